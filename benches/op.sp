@@ -1,0 +1,34 @@
+* balun_lna operating point: supply current, VCE and the arm currents
+.param iref_nom=50u
+vvdd vdd 0 {vdd}
+iiref 0 irefs {iref_nom*iref_scale}
+viref irefs iref 0
+vs src 0 dc 0
+rs src inx 50
+cin inx in 1
+xdut in outp outn iref vdd 0 balun_lna
+cop outp op 1
+rop op 0 50
+con outn on 1
+ron on 0 50
+.control
+op
+let idd_ma = 1e3*(-i(vvdd) + i(viref))
+let vce_ce = v(xdut.cce) - v(xdut.ece)
+let vce_cb = v(xdut.ccb) - v(xdut.ecb)
+let vce_max_v = vce_ce
+if vce_cb > vce_ce
+  let vce_max_v = vce_cb
+end
+let i_ce_ma = 1e3*(v(vdd) - v(xdut.cce))/800
+let i_cb_ma = 1e3*(v(vdd) - v(xdut.ccb))/800
+let ce_cb_ratio = (v(vdd) - v(xdut.cce))/(v(vdd) - v(xdut.ccb))
+let vds_sink_ce_v = v(xdut.ece)
+let vds_sink_cb_v = v(xdut.ecb)
+let vdsat_sink_ce_v = @n.xdut.xcore.xmsce1.nsg13_lv_nmos[vdss]
+let vdsat_sink_cb_v = @n.xdut.xcore.xmscb1.nsg13_lv_nmos[vdss]
+let v_inverter_out_v = v(xdut.o1)
+let v_base_v = v(xdut.vb)
+print idd_ma vce_max_v i_ce_ma i_cb_ma ce_cb_ratio vds_sink_ce_v vds_sink_cb_v vdsat_sink_ce_v vdsat_sink_cb_v v_inverter_out_v v_base_v
+.endc
+.end

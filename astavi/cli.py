@@ -17,8 +17,8 @@ def command_netlist(args):
 
 def command_layout(args):
     from .layout import build
-    point = design_module.load(args.design)
-    for path in build(point, Path(args.out)):
+    design_module.load(args.design)
+    for path in build(args.design, Path(args.out)):
         print(f"astavi layout: wrote {path}")
 
 

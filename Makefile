@@ -1,0 +1,45 @@
+# astavi: build, sign off and test balun_lna
+
+DESIGN ?= designs/balun_lna.toml
+CONFIG ?= signoff/balun_lna.toml
+VENV ?= .venv
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
+
+.PHONY: all build netlist layout signoff test venv op-corners clean
+
+all: build signoff
+
+# Install the package and its test tools
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Build the netlists and the drawn cells from the design point
+netlist:
+	$(PYTHON) -m astavi.cli netlist $(DESIGN)
+
+layout:
+	$(PYTHON) -m astavi.cli layout $(DESIGN)
+
+build: venv
+	$(MAKE) netlist layout PYTHON=$(VENV)/bin/python
+
+# Run every check of signoff on what was built
+signoff: build
+	signoff run $(CONFIG)
+
+# Run the tests
+test: venv
+	$(VENV)/bin/python -m pytest
+
+# Print the op bench at every locked corner on the schematic
+op-corners: netlist
+	for corner in $(CORNERS); do signoff sim $(CONFIG) op --corner $$corner --schematic || exit 1; done
+
+clean:
+	rm -rf build

@@ -5,8 +5,9 @@ CONFIG ?= signoff/balun_lna.toml
 VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout signoff test venv op-corners clean
+.PHONY: all build netlist layout signoff test venv op-corners studies clean
 
 all: build signoff
 
@@ -40,6 +41,16 @@ test: venv
 # Print the op bench at every locked corner on the schematic
 op-corners: netlist
 	for corner in $(CORNERS); do signoff sim $(CONFIG) op --corner $$corner --schematic || exit 1; done
+
+# Run the study decks, one ngspice process each, with the kit's init file
+studies:
+	mkdir -p build/studies
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	for deck in studies/*.sp; do \
+		echo "== $$deck"; \
+		(cd build/studies && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../$$deck > $$(basename $$deck .sp).log 2>&1) || exit 1; \
+		grep -E "^[a-z_]+ = " build/studies/$$(basename $$deck .sp).log || exit 1; \
+	done
 
 clean:
 	rm -rf build

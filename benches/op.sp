@@ -20,15 +20,14 @@ let vce_max_v = vce_ce
 if vce_cb > vce_ce
   let vce_max_v = vce_cb
 end
-let i_ce_ma = 1e3*(v(vdd) - v(xdut.cce))/800
-let i_cb_ma = 1e3*(v(vdd) - v(xdut.ccb))/800
 let ce_cb_ratio = (v(vdd) - v(xdut.cce))/(v(vdd) - v(xdut.ccb))
 let vds_sink_ce_v = v(xdut.ece)
 let vds_sink_cb_v = v(xdut.ecb)
 let vdsat_sink_ce_v = @n.xdut.xcore.xmsce1.nsg13_lv_nmos[vdss]
 let vdsat_sink_cb_v = @n.xdut.xcore.xmscb1.nsg13_lv_nmos[vdss]
 let v_inverter_out_v = v(xdut.o1)
+let vdsat_inverter_v = @n.xdut.xmin.nsg13_lv_nmos[vdss]
 let v_base_v = v(xdut.vb)
-print idd_ma vce_max_v i_ce_ma i_cb_ma ce_cb_ratio vds_sink_ce_v vds_sink_cb_v vdsat_sink_ce_v vdsat_sink_cb_v v_inverter_out_v v_base_v
+print idd_ma vce_max_v ce_cb_ratio vds_sink_ce_v vds_sink_cb_v vdsat_sink_ce_v vdsat_sink_cb_v v_inverter_out_v vdsat_inverter_v v_base_v
 .endc
 .end

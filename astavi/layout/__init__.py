@@ -1,0 +1,58 @@
+"""Layout generators"""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import design as design_module
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+
+# Cells that have a generator, each a KLayout script beside this file
+CELLS = ("balun_core",)
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def kit_folder():
+    """The KLayout folder of IHP SG13G2 under $PDK_ROOT, or raise LayoutError"""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LayoutError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not (folder / "tech" / "sg13g2.lyt").is_file():
+        raise LayoutError(f"{folder}: no KLayout technology of ihp-sg13g2 there")
+    return folder
+
+
+def build(design_path, out_folder):
+    """Draw every generated cell of a design point; return the GDS paths written"""
+    design_path = Path(design_path).resolve()
+    design_module.load(design_path)
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise LayoutError("klayout is not on PATH; the layout can't be drawn")
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit_folder()))
+    out_folder = Path(out_folder).resolve()
+    out_folder.mkdir(parents=True, exist_ok=True)
+
+    written = []
+    for cell in CELLS:
+        # Remove the old GDS first, so that a run that writes nothing can't pass on a stale file
+        path = out_folder / f"{cell}.gds"
+        path.unlink(missing_ok=True)
+        command = [klayout, "-zz", "-r", str(HERE / f"{cell}.py"),
+                   "-rd", f"design={design_path}", "-rd", f"out={path}", "-rd", f"root={ROOT}"]
+        result = subprocess.run(command, env=environment, capture_output=True, text=True)
+        for line in result.stdout.splitlines():
+            print(f"  {line}")
+        if result.returncode != 0:
+            detail = (result.stderr.strip() or result.stdout.strip())[-2000:]
+            raise LayoutError(f"klayout failed on {cell} (exit {result.returncode}):\n{detail}")
+        if not path.is_file() or path.stat().st_size == 0:
+            raise LayoutError(f"klayout wrote no GDS for {cell} at {path}")
+        written.append(path)
+    return written

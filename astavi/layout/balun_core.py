@@ -1,0 +1,445 @@
+"""balun_core layout"""
+import sys
+from pathlib import Path
+
+import pya
+
+# Find astavi, from the root given by astavi.layout.build or from this file
+ROOT = Path(globals().get("root") or Path(__file__).resolve().parents[2])
+sys.path.insert(0, str(ROOT))
+
+from astavi import design as design_module  # noqa: E402
+from astavi.layout.shapes import Canvas, nm, snap  # noqa: E402
+
+CELL = "balun_core"
+RING = 1000            # width of the ptap1 guard ring
+SIDE_GAP = 1500        # from any device to the inside of the ring
+ROW_GAP = 800          # between the sink row and the arm array
+TRUNK = 1000           # width of the Metal4 trunks
+NPN_STUB = 600         # half width of the Metal2 stubs of an npn13G2
+MOS_GAP = 440          # Activ space between two sink units
+RPPD_GAP = 600         # between two rppd outlines
+TRACK_PITCH = 800      # Metal3 tracks beside the rppd row
+
+
+def mirrored(first, second, count_first, count_second):
+    """A row of two kinds that reads the same from both ends as far as the counts allow"""
+    pairs = {first: count_first // 2, second: count_second // 2}
+    outer = []
+    while pairs[first] or pairs[second]:
+        # Alternate by pairs (A B B A A B B A) until one kind runs out
+        kind = first if (len(outer) + 1) // 2 % 2 == 0 else second
+        if not pairs[kind]:
+            kind = second if kind == first else first
+        outer.append(kind)
+        pairs[kind] -= 1
+    middle = [kind for kind, count in ((first, count_first), (second, count_second)) if count % 2]
+    return outer + middle + outer[::-1]
+
+
+def alternated(first, second, count_first, count_second):
+    """A row of two kinds in turn, the larger count spread evenly"""
+    row, taken_first, taken_second = [], 0, 0
+    while taken_first < count_first or taken_second < count_second:
+        if taken_second >= count_second or (taken_first < count_first
+                                            and taken_first * count_second <= taken_second * count_first):
+            row.append(first)
+            taken_first += 1
+        else:
+            row.append(second)
+            taken_second += 1
+    return row
+
+
+def with_dummies(row, count):
+    return ["dummy"] * ((count + 1) // 2) + row + ["dummy"] * (count // 2)
+
+
+def arm_rows(balun):
+    """Two rows of the npn13G2 array; the second one holds the other arm where the first holds one"""
+    ce, cb, dummies = balun["ce_units"], balun["cb_units"], balun["hbt_dummies"]
+    first = mirrored("ce", "cb", (ce + 1) // 2, cb // 2)
+    second = mirrored("cb", "ce", cb - cb // 2, ce - (ce + 1) // 2)
+    return [with_dummies(first, (dummies + 1) // 2), with_dummies(second, dummies // 2)]
+
+
+def boxes(cell, layer):
+    layout = cell.layout()
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    return [polygon.bbox() for polygon in region.merged().each()]
+
+
+def edges(box):
+    return box.left, box.bottom, box.right, box.top
+
+
+def overlapping(region, left, right):
+    """The part of a region between two x positions"""
+    return (max(region[0], left), region[1], min(region[2], right), region[3])
+
+
+class Balun:
+    def __init__(self, point):
+        self.point = point
+        self.balun = point["balun"]
+        self.canvas = Canvas(CELL)
+        self.counts = {"npn13G2": 0, "rppd": 0, "nmos": 0}
+
+    # Read the devices
+    def make_devices(self):
+        balun, unit = self.balun, self.point["mirror_unit"]
+        length = design_module.rppd_length(balun["rc"] / balun["rc_units"], balun["rc_w"])
+        self.npn = self.canvas.device("npn13G2", {"Nx": balun["nx"]})
+        self.rppd = self.canvas.device("rppd", {"w": f"{balun['rc_w']:g}u", "l": f"{length:g}u", "b": "0"})
+        self.nmos = self.canvas.device("nmos", {"w": f"{unit['w']:g}u", "l": f"{unit['l']:g}u",
+                                                "ng": str(unit["ng"])})
+
+        # Take the pins of each device from its PCell
+        pins = sorted(boxes(self.npn, (8, 2)), key=lambda box: box.bottom)
+        emitter = boxes(self.npn, (10, 0))
+        if len(pins) != 2 or len(emitter) != 1:
+            raise RuntimeError(f"npn13G2 drew {len(pins)} Metal1 pins and {len(emitter)} Metal2 shapes, not 2 and 1")
+        self.npn_base, self.npn_collector = map(edges, pins)
+        self.npn_emitter = edges(emitter[0])
+        self.npn_outline = edges(self.npn.bbox())
+        pads = sorted(boxes(self.rppd, (8, 2)), key=lambda box: box.bottom)
+        if len(pads) != 2:
+            raise RuntimeError(f"rppd drew {len(pads)} Metal1 pins, not 2")
+        self.rppd_bottom, self.rppd_top = map(edges, pads)
+        self.rppd_outline = edges(self.rppd.bbox())
+        self.stripes = [edges(box) for box in sorted(boxes(self.nmos, (8, 0)), key=lambda box: box.left)]
+        self.fingers = [edges(box) for box in sorted(boxes(self.nmos, (5, 0)), key=lambda box: box.left)]
+        active = boxes(self.nmos, (1, 0))
+        if len(self.stripes) != unit["ng"] + 1 or len(self.fingers) != unit["ng"] or len(active) != 1:
+            raise RuntimeError(f"nmos with ng={unit['ng']} drew {len(self.stripes)} Metal1 stripes and "
+                               f"{len(self.fingers)} gates")
+        self.active = edges(active[0])
+
+    # Size the floor plan
+    def plan(self):
+        balun = self.balun
+        self.arm = arm_rows(balun)
+        self.loads = with_dummies(mirrored("ce", "cb", balun["rc_units"], balun["rc_units"]), balun["rc_dummies"])
+        self.sinks = with_dummies(alternated("ce", "cb", balun["ce_sink_units"], balun["cb_sink_units"]),
+                                  balun["sink_dummies"])
+
+        left, bottom, right, top = self.npn_outline
+        self.npn_pitch, self.npn_row_pitch = right - left, top - bottom
+        self.mos_pitch = self.active[2] - self.active[0] + MOS_GAP
+        left, _, right, _ = self.rppd_outline
+        self.rppd_pitch = right - left + RPPD_GAP
+        widths = [max(map(len, self.arm)) * self.npn_pitch,
+                  len(self.sinks) * self.mos_pitch - MOS_GAP,
+                  len(self.loads) * self.rppd_pitch + 2 * RPPD_GAP]
+        self.width = 2 * (RING + SIDE_GAP) + snap(max(widths), 10)
+        self.middle = self.width // 2
+
+        # Stack the rows upwards: sinks, second and first arm row, loads
+        self.mos_y = RING + SIDE_GAP - (self.fingers[0][1] - self.active[1])
+        gate_top = self.mos_y + self.active[3] + 600
+        self.gate_top = gate_top
+        self.arm_y = [0, 0]
+        self.arm_y[1] = gate_top + ROW_GAP - self.npn_outline[1]
+        self.arm_y[0] = self.arm_y[1] + self.npn_row_pitch
+        self.plan_loads()
+
+        # Put the loads over the first arm row, with their lower tracks clear of its buses
+        lowest = min([track[0] for track in self.bottom_tracks] + [self.rppd_outline[1]])
+        self.rppd_y = max(self.arm_y[0] + self.npn_buses()["far_c"][1] + 300 - lowest,
+                          self.arm_y[0] + self.npn_outline[3] + 300 - self.rppd_outline[1])
+        self.rppd_y = snap(self.rppd_y, 10)
+        top = self.rppd_y + max(self.top_tracks[-1][1], self.rppd_outline[3])
+        self.height = top + SIDE_GAP // 2 + RING
+
+    def plan_loads(self):
+        """Chains of the collector loads; each unit runs opposite to the one before it"""
+        self.chains = {}
+        for arm in ("ce", "cb"):
+            slots = [n for n, kind in enumerate(self.loads) if kind == arm]
+            # End the ce chain at its leftmost unit and the cb chain at its rightmost
+            self.chains[arm] = slots[::-1] if arm == "ce" else slots
+        bottom_nodes, top_nodes = [], []
+        for arm, slots in self.chains.items():
+            for n in range(len(slots) - 1):
+                (bottom_nodes if n % 2 == 0 else top_nodes).append((arm, n))
+        _, pad_bottom, _, _ = self.rppd_bottom
+        _, _, _, pad_top = self.rppd_top
+        self.bottom_tracks = [(pad_bottom - 370 - TRACK_PITCH * k - 500, pad_bottom - 370 - TRACK_PITCH * k)
+                              for k in range(len(bottom_nodes))]
+        self.top_tracks = [(pad_top + 370 + TRACK_PITCH * k, pad_top + 370 + TRACK_PITCH * k + 500)
+                           for k in range(len(top_nodes))]
+        self.top_tracks.append((pad_top + 370 + TRACK_PITCH * len(top_nodes),
+                                pad_top + 370 + TRACK_PITCH * len(top_nodes) + 800))
+        self.node_tracks = {node: ("bottom", k) for k, node in enumerate(bottom_nodes)}
+        self.node_tracks |= {node: ("top", k) for k, node in enumerate(top_nodes)}
+
+    def npn_buses(self):
+        """Metal3 buses over an npn13G2 row, as (bottom, top) from the device's origin"""
+        _, _, _, collector_top = self.npn_collector
+        _, base_bottom, _, _ = self.npn_base
+        _, emitter_bottom, _, emitter_top = self.npn_emitter
+        return {"near_c": (collector_top + 100, collector_top + 900),
+                "far_c": (collector_top + 1200, collector_top + 2000),
+                "near_b": (base_bottom - 890, base_bottom - 90),
+                "far_b": (base_bottom - 1990, base_bottom - 1190),
+                "low_e": (emitter_bottom + 25, emitter_bottom + 635),
+                "high_e": (emitter_top - 635, emitter_top - 10)}
+
+    # Draw the ptap1 guard ring
+    def draw_ring(self):
+        canvas, width, height = self.canvas, self.width, self.height
+        side = canvas.device("ptap1", {"w": f"{RING / 1000:g}u", "l": f"{height / 1000:g}u"})
+        across = canvas.device("ptap1", {"w": f"{(width - 2 * RING) / 1000:g}u", "l": f"{RING / 1000:g}u"})
+        canvas.place(side, 0, 0)
+        canvas.place(side, width - RING, 0)
+        canvas.place(across, RING, 0)
+        canvas.place(across, RING, height - RING)
+
+        # Join the Metal1 of the four sides at the corners
+        for x in (80, width - RING - 330):
+            canvas.box("metal1", x, 180, x + RING + 250, RING - 30)
+            canvas.box("metal1", x, height - RING + 30, x + RING + 250, height - 180)
+        canvas.label("metal1", "vss", RING // 2, height // 2)
+
+    def tie_to_ring(self, metal, bottom, top, left, right):
+        """A wire from one side of the ring to the other side, or from a side to a point"""
+        canvas = self.canvas
+        canvas.box(metal, left, bottom, right, top)
+        for ring_left in (80, self.width - RING + 80):
+            if left <= ring_left and ring_left + RING - 160 <= right:
+                canvas.stack("metal1", metal, (ring_left, bottom, ring_left + RING - 160, top))
+
+    # Draw the npn13G2 array
+    def draw_arm(self):
+        canvas, buses = self.canvas, self.npn_buses()
+        collector, base, emitter = self.npn_collector, self.npn_base, self.npn_emitter
+        self.arm_spans = []
+        for row, kinds in enumerate(self.arm):
+            y = self.arm_y[row]
+            x0 = self.middle - (len(kinds) - 1) * self.npn_pitch // 2
+            # The first row has the ce buses nearer the device; the second the cb buses
+            near = "ce" if row == 0 else "cb"
+            far = "cb" if row == 0 else "ce"
+            rows = {"c": {near: buses["near_c"], far: buses["far_c"]},
+                    "b": {near: buses["near_b"], far: buses["far_b"]},
+                    "e": {near: buses["low_e"], far: buses["high_e"]}}
+            active = []
+            for n, kind in enumerate(kinds):
+                x = x0 + n * self.npn_pitch
+                canvas.place(self.npn, x, y)
+                self.counts["npn13G2"] += 1
+                if kind == "dummy":
+                    self.draw_npn_dummy(x, y, n < len(kinds) // 2)
+                    continue
+                active.append(x)
+                stub_left, stub_right = x - NPN_STUB, x + NPN_STUB
+
+                # Lift the collector and drop the base to their buses
+                bus = rows["c"][kind]
+                canvas.cuts("via1", (stub_left, y + collector[1], stub_right, y + collector[3]), 50, 25)
+                canvas.box("metal2", stub_left, y + collector[1] + 20, stub_right, y + bus[1])
+                canvas.cuts("via2", (stub_left, y + bus[0], stub_right, y + bus[1]))
+                bus = rows["b"][kind]
+                canvas.cuts("via1", (stub_left, y + base[1], stub_right, y + base[3]), 50, 25)
+                canvas.box("metal2", stub_left, y + bus[0], stub_right, y + base[3] - 20)
+                canvas.cuts("via2", (stub_left, y + bus[0], stub_right, y + bus[1]))
+
+                # Tie the emitter to its bus
+                bus = rows["e"][kind]
+                canvas.cuts("via2", (x + emitter[0], y + bus[0], x + emitter[2], y + bus[1]))
+
+            # Run the Metal3 buses over the row
+            left, right = min(active) + emitter[0], max(active) + emitter[2]
+            for terminal in rows.values():
+                for bus in terminal.values():
+                    canvas.box("metal3", left, y + bus[0], right, y + bus[1])
+            self.arm_spans.append((left, right, rows))
+
+    def draw_npn_dummy(self, x, y, on_left):
+        """Short the three terminals and take them to the ring"""
+        canvas = self.canvas
+        collector, base, emitter = self.npn_collector, self.npn_base, self.npn_emitter
+        canvas.box("metal2", x + base[0], y + base[1], x + base[2], y + collector[3])
+        canvas.cuts("via1", (x + collector[0], y + collector[1], x + collector[2], y + collector[3]), 50, 25)
+        canvas.cuts("via1", (x + base[0], y + base[1], x + base[2], y + base[3]), 50, 25)
+        strap = (y + emitter[1] + 200, y + emitter[3] - 200)
+        if on_left:
+            self.tie_to_ring("metal2", *strap, 80, x)
+        else:
+            self.tie_to_ring("metal2", *strap, x, self.width - 80)
+
+    # Draw the emitter sinks
+    def draw_sinks(self):
+        canvas = self.canvas
+        active, stripes, fingers = self.active, self.stripes, self.fingers
+        y = self.mos_y
+        x0 = self.middle - (len(self.sinks) * self.mos_pitch - MOS_GAP) // 2 - active[0]
+        height = active[3] - active[1]
+        bus_height = min(700, snap((height - 100 - 600) // 3, 10))
+        if bus_height < 290:
+            raise RuntimeError(f"mirror unit fingers of {height} nm leave no room for three Metal2 buses")
+        bottom = y + active[1] + 50
+        self.sink_buses = {"vss": (bottom, bottom + bus_height),
+                           "ce": (y + (active[1] + active[3] - bus_height) // 2 // 5 * 5,
+                                  y + (active[1] + active[3] - bus_height) // 2 // 5 * 5 + bus_height),
+                           "cb": (y + active[3] - 50 - bus_height, y + active[3] - 50)}
+        bar_bottom, bar_top = y + active[3] + 300, y + active[3] + 600
+        gates = []
+        for n, kind in enumerate(self.sinks):
+            x = x0 + n * self.mos_pitch
+            canvas.place(self.nmos, x, y)
+            self.counts["nmos"] += 1
+
+            # Take sources to vss and drains to their arm's bus
+            for k, stripe in enumerate(stripes):
+                net = "vss" if k % 2 == 0 or kind == "dummy" else kind
+                bus = self.sink_buses[net]
+                centre = x + (stripe[0] + stripe[2]) // 2
+                pad = (centre - 105, bus[0], centre + 105, bus[1])
+                canvas.box("metal1", *pad)
+                canvas.cuts("via1", pad, 10, 50)
+
+            # Contact the gates from above the Activ
+            for finger in fingers:
+                canvas.box("gatpoly", x + finger[0], y + finger[3] - 10, x + finger[2], bar_top)
+            canvas.box("gatpoly", x + fingers[0][0], bar_bottom, x + fingers[-1][2], bar_top)
+            canvas.cuts("cont", (x + fingers[0][0], bar_bottom, x + fingers[-1][2], bar_top), 70, 70)
+            if kind == "dummy":
+                canvas.box("metal1", x + stripes[0][0], bar_bottom + 20, x + fingers[-1][2], bar_top - 20)
+                canvas.box("metal1", x + stripes[0][0], y + active[3] - 100, x + stripes[0][2], bar_bottom + 20)
+            else:
+                gates.append(x)
+
+        # Join the gates on Metal1 and run the Metal2 buses
+        canvas.box("metal1", min(gates) + fingers[0][0], bar_bottom + 20, max(gates) + fingers[-1][2], bar_top - 20)
+        canvas.label("metal1", "nb", (min(gates) + max(gates)) // 2 + fingers[0][0], (bar_bottom + bar_top) // 2)
+        left, right = x0 + active[0], x0 + (len(self.sinks) - 1) * self.mos_pitch + active[2]
+        for net in ("ce", "cb"):
+            canvas.box("metal2", left, self.sink_buses[net][0], right, self.sink_buses[net][1])
+        self.tie_to_ring("metal2", *self.sink_buses["vss"], 80, self.width - 80)
+
+    # Draw the collector loads
+    def draw_loads(self):
+        canvas = self.canvas
+        y = self.rppd_y
+        pad_bottom, pad_top = self.rppd_bottom, self.rppd_top
+        body_width = self.rppd_outline[2] + self.rppd_outline[0]
+        x0 = self.middle - (len(self.loads) - 1) * self.rppd_pitch // 2 - body_width // 2
+        self.load_x = [x0 + n * self.rppd_pitch for n in range(len(self.loads))]
+        for n, kind in enumerate(self.loads):
+            canvas.place(self.rppd, self.load_x[n], y)
+            self.counts["rppd"] += 1
+            if kind == "dummy":
+                self.draw_rppd_dummy(self.load_x[n], n < len(self.loads) // 2)
+
+        vdd_track = self.top_tracks[-1]
+        self.outputs = {}
+        for arm, slots in self.chains.items():
+            # Give each unit an entry and an exit pad, top and bottom in turn
+            ends = []
+            for n, slot in enumerate(slots):
+                ends.append(("top", "bottom") if n % 2 == 0 else ("bottom", "top"))
+            self.stub(slots[0], "top", vdd_track)
+            spans = {}
+            for n in range(len(slots) - 1):
+                side, k = self.node_tracks[arm, n]
+                track = (self.bottom_tracks if side == "bottom" else self.top_tracks)[k]
+                self.stub(slots[n], side, track)
+                self.stub(slots[n + 1], side, track)
+                spans[side, k] = sorted(self.load_x[slot] for slot in slots[n:n + 2])
+            for (side, k), (left, right) in spans.items():
+                track = (self.bottom_tracks if side == "bottom" else self.top_tracks)[k]
+                canvas.box("metal3", left + 200, y + track[0], right + body_width - 200, y + track[1])
+            pad = pad_top if ends[-1][1] == "top" else pad_bottom
+            x = self.load_x[slots[-1]]
+            region = (x + 200, y + pad[1], x + body_width - 200, y + pad[3])
+            canvas.stack("metal1", "metal4", region)
+            self.outputs[arm] = region
+
+        # Run the vdd track over the first unit of each chain
+        firsts = [self.load_x[slots[0]] for slots in self.chains.values()]
+        canvas.box("metal3", min(firsts) + 200, y + vdd_track[0], max(firsts) + body_width - 200, y + vdd_track[1])
+        canvas.label("metal3", "vdd", (min(firsts) + max(firsts) + body_width) // 2, y + sum(vdd_track) // 2)
+
+    def stub(self, slot, side, track):
+        """A Metal2 stub from one pad of an rppd unit to a Metal3 track"""
+        canvas, y = self.canvas, self.rppd_y
+        x = self.load_x[slot]
+        body_width = self.rppd_outline[2] + self.rppd_outline[0]
+        left, right = x + 200, x + body_width - 200
+        pad = self.rppd_top if side == "top" else self.rppd_bottom
+        canvas.cuts("via1", (left, y + pad[1], right, y + pad[3]))
+        if side == "top":
+            canvas.box("metal2", left, y + pad[1], right, y + track[1])
+        else:
+            canvas.box("metal2", left, y + track[0], right, y + pad[3])
+        canvas.cuts("via2", (left, y + track[0], right, y + track[1]))
+
+    def draw_rppd_dummy(self, x, on_left):
+        """Short both pads beside the body and take them to the top of the ring"""
+        canvas, y = self.canvas, self.rppd_y
+        body_width = self.rppd_outline[2] + self.rppd_outline[0]
+        strip = (x - 450, x - 150) if on_left else (x + body_width + 150, x + body_width + 450)
+        for pad in (self.rppd_bottom, self.rppd_top):
+            canvas.box("metal1", min(strip[0], x + pad[0]), y + pad[1], max(strip[1], x + pad[2]), y + pad[3])
+        canvas.box("metal1", strip[0], y + self.rppd_bottom[1], strip[1], self.height - RING + 500)
+
+    # Draw the Metal4 trunks between the rows
+    def draw_trunks(self):
+        canvas = self.canvas
+        half = min((right - left) // 2 for left, right, _ in self.arm_spans)
+        out = {arm: (region[0] + region[2]) // 2 - self.middle for arm, region in self.outputs.items()}
+        reach = snap((abs(out["ce"]) + abs(out["cb"])) / 2)
+        places = {"ce_c": [-reach], "cb_c": [reach],
+                  "ce_b": [-snap(0.3 * half)], "cb_b": [snap(0.3 * half)],
+                  "ce_e": [-snap(0.75 * half), snap(0.5 * half)], "cb_e": [-snap(0.5 * half), snap(0.75 * half)]}
+        centres = sorted(self.middle + place for spots in places.values() for place in spots)
+        if any(b - a < TRUNK + 300 for a, b in zip(centres, centres[1:])):
+            raise RuntimeError(f"Metal4 trunks would touch: {centres}")
+
+        for net, spots in places.items():
+            arm, terminal = net.split("_")
+            for spot in spots:
+                left, right = self.middle + spot - TRUNK // 2, self.middle + spot + TRUNK // 2
+                landings = []
+                for row, (_, _, rows) in enumerate(self.arm_spans):
+                    bus = rows[terminal][arm]
+                    landing = (left, self.arm_y[row] + bus[0], right, self.arm_y[row] + bus[1])
+                    canvas.cuts("via3", landing)
+                    landings.append(landing)
+                bottom = min(landing[1] for landing in landings)
+                top = max(landing[3] for landing in landings)
+                if terminal == "e":
+                    bus = self.sink_buses[arm]
+                    canvas.stack("metal2", "metal4", (left, bus[0], right, bus[1]))
+                    bottom = bus[0]
+                if terminal == "c":
+                    region = self.outputs[arm]
+                    canvas.box("metal4", min(left, region[0]), region[1], max(right, region[2]), region[3])
+                    top = region[3]
+                canvas.box("metal4", left, bottom, right, top)
+            canvas.label("metal4", net, self.middle + spots[0], (bottom + top) // 2)
+
+    def draw(self):
+        self.make_devices()
+        self.plan()
+        self.draw_ring()
+        self.draw_sinks()
+        self.draw_arm()
+        self.draw_loads()
+        self.draw_trunks()
+        return self.canvas
+
+
+def main():
+    point = design_module.load(design)  # noqa: F821 (given by klayout -rd)
+    balun = Balun(point)
+    canvas = balun.draw()
+    path = Path(out)  # noqa: F821
+    path.parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(path)
+    counts = ", ".join(f"{count} {kind}" for kind, count in balun.counts.items())
+    print(f"balun_core: {counts}, {balun.width / 1000:g} x {balun.height / 1000:g} um, wrote {path}")
+
+
+main()

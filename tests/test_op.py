@@ -1,0 +1,70 @@
+"""Tests of the op bench against hand calculations and device currents"""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from astavi import bias, design, netlist
+from conftest import DESIGN, ROOT, changed_design, have
+
+pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
+                                reason="signoff and ngspice are needed")
+
+
+def simulate(folder, corner="tt"):
+    """Run the op bench on the schematic in a copy of the project and return its figures"""
+    command = ["signoff", "sim", "signoff/balun_lna.toml", "op", "--corner", corner, "--schematic"]
+    print(f"running {' '.join(command)} in {folder}")
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    line = next((line for line in run.stdout.splitlines() if line.startswith(f"op {corner}:")), "")
+    figures = {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+    assert figures, f"op bench printed no figures\n{run.stdout}\n{run.stderr}"
+    return figures
+
+
+def project_copy(tmp_path, design_path):
+    """Copy the configuration and benches, and build the netlists of a design point there"""
+    folder = tmp_path / "project"
+    for name in ("signoff", "benches"):
+        shutil.copytree(ROOT / name, folder / name)
+    point = design.load(design_path)
+    netlist.write(point, folder / "build" / "netlist")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return simulate(project_copy(tmp_path_factory.mktemp("nominal"), DESIGN))
+
+
+def test_supply_current_matches_the_mirror_ratios(nominal):
+    hand = bias.supply_current(design.load(DESIGN))
+    print(f"idd at tt: hand {hand:.3f} mA, op bench {nominal['idd_ma']:.3f} mA")
+    assert nominal["idd_ma"] == pytest.approx(hand, rel=0.10)
+
+
+def test_supply_current_sense(tmp_path, nominal):
+    # Halve the reference diode, which must double the mirrored branches
+    path = changed_design(tmp_path, r"^ref_units = 2", "ref_units = 1")
+    doubled = simulate(project_copy(tmp_path, path))
+    print(f"idd at tt: nominal {nominal['idd_ma']:.3f} mA, half reference diode {doubled['idd_ma']:.3f} mA")
+    assert 1.6 < doubled["idd_ma"] / nominal["idd_ma"] < 2.2
+
+
+@pytest.mark.parametrize("ce_sinks, cb_sinks", [(9, 12), (12, 9)])
+def test_arm_ratio_against_the_sink_ratio(tmp_path, ce_sinks, cb_sinks):
+    path = changed_design(tmp_path, r"^ce_sink_units = 12", f"ce_sink_units = {ce_sinks}")
+    path.write_text(re.sub(r"^cb_sink_units = 12", f"cb_sink_units = {cb_sinks}", path.read_text(), flags=re.M))
+    figures = simulate(project_copy(tmp_path, path))
+    expected = ce_sinks / cb_sinks
+    print(f"CE to CB current ratio: op bench {figures['ce_cb_ratio']:.4f}, sink ratio {expected:.4f}")
+    assert figures["ce_cb_ratio"] == pytest.approx(expected, rel=0.03)
+
+
+def test_sinks_saturated_at_ss_cold(tmp_path):
+    figures = simulate(project_copy(tmp_path, DESIGN), "ss_cold")
+    for arm in ("ce", "cb"):
+        vds, vdsat = figures[f"vds_sink_{arm}_v"], figures[f"vdsat_sink_{arm}_v"]
+        print(f"{arm} sink at ss_cold: VDS {vds:.3f} V, VDSAT {vdsat:.3f} V")
+        assert vds > vdsat + 0.05

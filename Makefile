@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout signoff test venv op-corners studies clean
+.PHONY: all build netlist layout signoff test venv op-corners op-table studies clean
 
 all: build signoff
 
@@ -41,6 +41,10 @@ test: venv
 # Print the op bench at every locked corner on the schematic
 op-corners: netlist
 	for corner in $(CORNERS); do signoff sim $(CONFIG) op --corner $$corner --schematic || exit 1; done
+
+# Write the op table of every corner into the docs
+op-table: netlist
+	$(PYTHON) -m astavi.optable $(CONFIG) doc/op_corners.md
 
 # Run the study decks, one ngspice process each, with the kit's init file
 studies:

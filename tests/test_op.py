@@ -1,4 +1,5 @@
 """Tests of the op bench against hand calculations and device currents"""
+import math
 import re
 import shutil
 import subprocess
@@ -74,3 +75,14 @@ def test_sinks_saturated_at_ss_cold(tmp_path):
         vds, vdsat = figures[f"vds_sink_{arm}_v"], figures[f"vdsat_sink_{arm}_v"]
         print(f"{arm} sink at ss_cold: VDS {vds:.3f} V, VDSAT {vdsat:.3f} V")
         assert vds > vdsat + 0.05
+
+
+def test_vce_matches_a_hand_calculation(nominal):
+    # Take VCE = VBE - I * RC with the base at vdd, and VBE of one Nx = 1 unit scaled from
+    # the plan's 0.88 V at 1 mA and 27 C by kT/q times the log of the current ratio
+    point = design.load(DESIGN)
+    arm = bias.branch_currents(point)["cb_arm"]
+    vbe = 0.88 - 0.02569 * math.log(1.0 / (arm / point["balun"]["cb_units"]))
+    hand = vbe - arm * 1e-3 * point["balun"]["rc"]
+    print(f"VCE at tt: hand {hand:.3f} V (VBE {vbe:.3f} V), op bench {nominal['vce_max_v']:.3f} V")
+    assert nominal["vce_max_v"] == pytest.approx(hand, rel=0.10)

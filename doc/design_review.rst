@@ -1,0 +1,123 @@
+Design review of balun_lna
+==========================
+
+The plan of balun_lna was reviewed before design work, and the findings R1 to R11 changed it. A
+second reading of the plan found the cases C1 and C2. This table gives each finding in short, its
+severity, the fix or the reason for none, and the test or run that now covers it. Where nothing
+covers it yet, the row names the pending row of ``signoff/pending`` that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first stage gains 3.3 to 4.2, not 6, once the inverter's output resistance and the
+       real balun load are counted.
+     - serious
+     - RF follows from the match, and the gain is taken with ro and every load on the inverter
+       output.
+     - Not yet, pending row astavi:equations:paper.
+   * - R2
+     - Source followers strong enough for the gain break the 10 mA row.
+     - blocker
+     - Each side has an NMOS common-source buffer, AC-coupled from its collector, with an rppd
+       drain load. The netlister draws the buffers so (tests/test_netlist.py).
+     - Gain at every corner not yet, pending rows balun_lna:spec:gain_ac, gain_sp and gain_tran,
+       and astavi:sizing:first for the report with 30 fF on each collector.
+   * - R3
+     - The noise budget left out the balun's shot noise, RC and the load ports.
+     - serious
+     - The noise is taken per device from .noise, and the inverter carries most of the current.
+     - Not yet, pending rows balun_lna:spec:noise_figure and astavi:sizing:first.
+   * - R4
+     - S11 at 3 GHz is bounded by the inverter's gate capacitance, and ss_cold is tightest.
+     - blocker
+     - S11, gain, noise and current are solved together. The first point keeps the probe's
+       inverter (Wn 80 um, Wp 160 um, RF 300 ohm).
+     - Not yet, pending row balun_lna:spec:s11.
+   * - R5
+     - VBE-copied arm currents differ by about 13 % sigma, and the old CB reference had no
+       headroom.
+     - blocker
+     - Both emitter currents are forced by NMOS sinks of 12 mirror units each, copies of the
+       reference diode. Every matched device is an array of repeated units.
+     - The op bench prints the CE to CB current ratio at every corner (doc/op_corners.md, 0.990
+       to 0.999), and tests/test_op.py checks it against unequal sinks (9 and 12 units, in both
+       orders). The 40 mismatch samples are not run yet, pending rows
+       balun_lna:spec:gain_imbalance_mc and phase_imbalance_mc.
+   * - R6
+     - With forced currents, a CB arm at half its area moves the imbalance only 0.33 to 0.44 dB.
+     - serious
+     - The planted fault takes the CB arm to 2 of its 8 units. Every array size is its own
+       field of the design point.
+     - tests/test_netlist.py changes cb_units alone. The fault is not written yet, pending row
+       astavi:fault:cb_emitter_area.
+   * - R7
+     - signoff runs each bench in its own folder, so the transient bench never sees the .ac and
+       .sp gains.
+     - serious
+     - The tran deck runs .ac, .sp and the transient sines in one control block.
+     - Not yet, pending row balun_lna:spec:gain_agreement.
+   * - R8
+     - The wrapped phase formula gives the same value with the outputs exchanged.
+     - serious
+     - The sp measurement applies the polarity rule first. The design point names the arm of
+       each output in ``[ports]``, so a patch can swap them.
+     - tests/test_netlist.py swaps the ports in the netlist. The measurement and the fault are
+       not written yet, pending rows balun_lna:spec:phase_imbalance and astavi:fault:output_swap.
+   * - R9
+     - In a batch, a candidate that fails shifts the figures of the ones after it.
+     - serious
+     - Every figure is tagged with its candidate and corner.
+     - Not yet, pending row astavi:sizing:refine.
+   * - R10
+     - A mirror error in one arm moves the supply current too little to reach the 10 mA row.
+     - serious
+     - The planted fault halves the reference diode (2 units to 1), which doubles every branch.
+     - The fault mirror_ratio in signoff/balun_lna.toml fails spec:supply_current on the
+       schematic (15.6 mA at ff_hot in the signoff run of this design point). It is caught at every
+       corner but ss_cold, where the faulty block draws 9.35 mA, because the doubled inverter
+       current is limited by the inverter's own headroom. That corner is a listed miss.
+   * - R11
+     - An objective over every row runs the transients for every candidate, about a day.
+     - serious
+     - The refinement uses op, sp, ac and noise only, and the transients run on the last few
+       candidates.
+     - Not yet, pending row astavi:sizing:refine.
+   * - C1
+     - The PMOS mirror that fed the base replica had about 20 mV of VSD at ss_cold, so the bases
+       and emitters sag and the sinks leave saturation.
+     - serious
+     - The replica and its PMOS mirror are replaced by an rppd of 5 kohm from vdd to the
+       decoupled base node, so the emitters sit at vdd minus VBE.
+     - ``make studies`` runs studies/base_bias_headroom.sp at ss_cold. The plan's scheme gives a
+       PMOS VSD of 0.10 V against a VDSAT of 0.19 V, a replica current of 12.2 uA instead of
+       18 uA, and emitters at 0.147 V, 19 mV above the sink VDSAT. The rppd gives emitters at
+       0.245 V and 7 % more sink current. The op bench gives 0.237 V against 0.128 V at ss_cold.
+   * - C2
+     - The corners never cross a high reference current with the low supply, and a crossing run
+       only with the op bench cannot see an S11 miss.
+     - serious
+     - signoff/balun_lna.toml adds the crossings of the ranges (ss with bcs passives, ff with wcs
+       passives, ss hot, ff cold, each at both supply ends and both reference ends) and ss_cold
+       with iref_scale 1.1 as corners of its own, so every bench runs there.
+     - The op bench at all 17 crossings (doc/op_corners.md). At ss_cold with iref_scale 1.1 the
+       inverter output falls to 0.307 V against an NMOS VDSAT of 0.236 V, and the supply current
+       stays at or under 9.34 mA. S11 and noise at the crossings are not run yet, pending rows
+       balun_lna:spec:s11, noise_figure and astavi:crossings.
+
+Other findings
+--------------
+
+The supply current of the first point at tt is 7.39 mA, against 6.11 mA from the reference
+current times the drawn mirror ratios. The L = 0.13 um buffer copies sit at about 1.09 V against
+0.51 V on their diode and carry about 50 % more than the ratio, and the NMOS feed of the PMOS
+mirror sits at 0.64 V against 0.37 V on the reference diode and carries 12 % more. The test
+``test_supply_current_matches_the_mirror_ratios`` is kept as a listed miss. The design point sets
+its PMOS unit counts for the currents that the simulation gives, and the first sizing will take
+the output conductance from the gm/gds tables.

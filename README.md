@@ -53,4 +53,4 @@ so it will get a virtual environment of its own when the extraction comparison i
 
 - doc/op_corners.md holds the operating point at every locked corner, with the command that made it.
 - doc/design_review.rst holds the findings of the design review and what covers each of them.
-- doc/studies.md holds the short studies of the plan's open cases.
+- studies/ holds short ngspice studies of the plan's open cases, which `make studies` runs.

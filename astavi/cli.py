@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import design as design_module
 from . import netlist
+from .layout import LayoutError
 
 
 def command_netlist(args):
@@ -17,6 +18,7 @@ def command_netlist(args):
 
 def command_layout(args):
     from .layout import build
+
     design_module.load(args.design)
     for path in build(args.design, Path(args.out)):
         print(f"astavi layout: wrote {path}")
@@ -39,6 +41,9 @@ def main(argv=None):
     except design_module.DesignError as error:
         print(f"astavi {args.step}: {error}", file=sys.stderr)
         return 2
+    except LayoutError as error:
+        print(f"astavi {args.step}: {error}", file=sys.stderr)
+        return 1
     except subprocess.CalledProcessError as error:
         print(f"astavi {args.step}: {error}", file=sys.stderr)
         return 1

@@ -80,9 +80,11 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - serious
      - The planted fault halves the reference diode (2 units to 1), which doubles every branch.
      - The fault mirror_ratio in signoff/balun_lna.toml fails spec:supply_current on the
-       schematic (15.6 mA at ff_hot in the signoff run of this design point). It is caught at every
-       corner but ss_cold, where the faulty block draws 9.35 mA, because the doubled inverter
-       current is limited by the inverter's own headroom. That corner is a listed miss.
+       schematic (15.6 mA at ff_hot in the full signoff run of this design point). It is caught at
+       20 of the 23 corners. The three it misses are the slow process at 1.08 V with iref_scale
+       0.9 (ss_cold 9.35 mA, x_ss_bcs_cold_low_iref_low 9.37 mA and x_ss_wcs_hot_low_iref_low
+       9.62 mA, from ``signoff sim`` on a patched copy), because the doubled inverter current is
+       limited by the inverter's own headroom there. Those corners are a listed miss.
    * - R11
      - An objective over every row runs the transients for every candidate, about a day.
      - serious

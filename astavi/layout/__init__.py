@@ -18,10 +18,8 @@ class LayoutError(RuntimeError):
 
 
 def kit_folder():
-    """The KLayout folder of IHP SG13G2 under $PDK_ROOT, or raise LayoutError"""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LayoutError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    """The KLayout folder of IHP SG13G2 under $PDK_ROOT (default /opt/pdk), or raise LayoutError"""
+    pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
     folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
     if not (folder / "tech" / "sg13g2.lyt").is_file():
         raise LayoutError(f"{folder}: no KLayout technology of ihp-sg13g2 there")

@@ -9,10 +9,11 @@ ROOT = Path(globals().get("root") or Path(__file__).resolve().parents[2])
 sys.path.insert(0, str(ROOT))
 
 from astavi import design as design_module  # noqa: E402
-from astavi.layout.shapes import Canvas, nm, snap  # noqa: E402
+from astavi.layout.shapes import Canvas, snap  # noqa: E402
 
 CELL = "balun_core"
 RING = 1000            # width of the ptap1 guard ring
+RING_JOINT = 300       # Activ between the sides of the ring at each corner
 SIDE_GAP = 1500        # from any device to the inside of the ring
 ROW_GAP = 800          # between the sink row and the arm array
 TRUNK = 1000           # width of the Metal4 trunks
@@ -73,11 +74,6 @@ def edges(box):
     return box.left, box.bottom, box.right, box.top
 
 
-def overlapping(region, left, right):
-    """The part of a region between two x positions"""
-    return (max(region[0], left), region[1], min(region[2], right), region[3])
-
-
 class Balun:
     def __init__(self, point):
         self.point = point
@@ -128,26 +124,28 @@ class Balun:
         self.mos_pitch = self.active[2] - self.active[0] + MOS_GAP
         left, _, right, _ = self.rppd_outline
         self.rppd_pitch = right - left + RPPD_GAP
+        self.body_width = right + left
+        self.plan_loads()
+        self.plan_trunks()
         widths = [max(map(len, self.arm)) * self.npn_pitch,
                   len(self.sinks) * self.mos_pitch - MOS_GAP,
-                  len(self.loads) * self.rppd_pitch + 2 * RPPD_GAP]
+                  len(self.loads) * self.rppd_pitch + 2 * RPPD_GAP,
+                  2 * self.trunk_reach]
         self.width = 2 * (RING + SIDE_GAP) + snap(max(widths), 10)
         self.middle = self.width // 2
 
         # Stack the rows upwards: sinks, second and first arm row, loads
         self.mos_y = RING + SIDE_GAP - (self.fingers[0][1] - self.active[1])
         gate_top = self.mos_y + self.active[3] + 600
-        self.gate_top = gate_top
         self.arm_y = [0, 0]
         self.arm_y[1] = gate_top + ROW_GAP - self.npn_outline[1]
         self.arm_y[0] = self.arm_y[1] + self.npn_row_pitch
-        self.plan_loads()
 
         # Put the loads over the first arm row, with their lower tracks clear of its buses
         lowest = min([track[0] for track in self.bottom_tracks] + [self.rppd_outline[1]])
-        self.rppd_y = max(self.arm_y[0] + self.npn_buses()["far_c"][1] + 300 - lowest,
+        self.rppd_y = max(self.arm_y[0] + self.npn_buses()["shield_top"][1] + 300 - lowest,
                           self.arm_y[0] + self.npn_outline[3] + 300 - self.rppd_outline[1])
-        self.rppd_y = snap(self.rppd_y, 10)
+        self.rppd_y = -(-self.rppd_y // 10) * 10
         top = self.rppd_y + max(self.top_tracks[-1][1], self.rppd_outline[3])
         self.height = top + SIDE_GAP // 2 + RING
 
@@ -172,33 +170,69 @@ class Balun:
                                 pad_top + 370 + TRACK_PITCH * len(top_nodes) + 800))
         self.node_tracks = {node: ("bottom", k) for k, node in enumerate(bottom_nodes)}
         self.node_tracks |= {node: ("top", k) for k, node in enumerate(top_nodes)}
+        self.load_places = [(n - (len(self.loads) - 1) / 2) * self.rppd_pitch for n in range(len(self.loads))]
+
+    def plan_trunks(self):
+        """Metal4 trunks, as x from the middle; the cb ones mirror the ce ones"""
+        _, _, emitter_right, _ = self.npn_emitter
+        half = min((sum(kind != "dummy" for kind in kinds) - 1) * self.npn_pitch // 2 + emitter_right
+                   for kinds in self.arm)
+        outputs = [abs(self.load_places[slots[-1]]) for slots in self.chains.values()]
+        wanted = {"c": snap(sum(outputs) / 2), "b": snap(0.3 * half), "inner_e": snap(0.5 * half),
+                  "outer_e": snap(0.75 * half)}
+
+        # Push each trunk out until it clears the one inside it and its own mirror image
+        least, last, right = TRUNK + 300, -(TRUNK + 300) // 2, {}
+        for name, want in sorted(wanted.items(), key=lambda item: item[1]):
+            last = max(want, last + least)
+            right[name] = last
+        self.trunks = {"ce_c": [-right["c"]], "cb_c": [right["c"]],
+                       "ce_b": [-right["b"]], "cb_b": [right["b"]],
+                       "ce_e": [-right["outer_e"], right["inner_e"]],
+                       "cb_e": [-right["inner_e"], right["outer_e"]]}
+        self.trunk_reach = max(right.values()) + TRUNK // 2 + 100
 
     def npn_buses(self):
         """Metal3 buses over an npn13G2 row, as (bottom, top) from the device's origin"""
         _, _, _, collector_top = self.npn_collector
         _, base_bottom, _, _ = self.npn_base
         _, emitter_bottom, _, emitter_top = self.npn_emitter
-        return {"near_c": (collector_top + 100, collector_top + 900),
-                "far_c": (collector_top + 1200, collector_top + 2000),
-                "near_b": (base_bottom - 890, base_bottom - 90),
-                "far_b": (base_bottom - 1990, base_bottom - 1190),
-                "low_e": (emitter_bottom + 25, emitter_bottom + 635),
-                "high_e": (emitter_top - 635, emitter_top - 10)}
+        _, outline_bottom, _, outline_top = self.npn_outline
+        buses = {"shield_bottom": (outline_bottom - 150, outline_bottom + 150),
+                 "far_b": (outline_bottom + 390, outline_bottom + 1090),
+                 "near_b": (base_bottom - 690, base_bottom - 90),
+                 "low_e": (emitter_bottom + 25, emitter_bottom + 635),
+                 "high_e": (emitter_top - 635, emitter_top - 10),
+                 "near_c": (collector_top + 100, collector_top + 500),
+                 "far_c": (outline_top - 790, outline_top - 390),
+                 "shield_top": (outline_top - 150, outline_top + 150)}
+        spans = list(buses.values())
+        if any(upper[0] - lower[1] < 240 for lower, upper in zip(spans, spans[1:])):
+            raise RuntimeError(f"the Metal3 buses of an npn13G2 row overlap: {buses}")
+        return buses
 
     # Draw the ptap1 guard ring
     def draw_ring(self):
         canvas, width, height = self.canvas, self.width, self.height
         side = canvas.device("ptap1", {"w": f"{RING / 1000:g}u", "l": f"{height / 1000:g}u"})
-        across = canvas.device("ptap1", {"w": f"{(width - 2 * RING) / 1000:g}u", "l": f"{RING / 1000:g}u"})
+        across = canvas.device("ptap1", {"w": f"{(width - 2 * RING - 2 * RING_JOINT) / 1000:g}u",
+                                         "l": f"{RING / 1000:g}u"})
         canvas.place(side, 0, 0)
         canvas.place(side, width - RING, 0)
-        canvas.place(across, RING, 0)
-        canvas.place(across, RING, height - RING)
+        canvas.place(across, RING + RING_JOINT, 0)
+        canvas.place(across, RING + RING_JOINT, height - RING)
 
-        # Join the Metal1 of the four sides at the corners
-        for x in (80, width - RING - 330):
-            canvas.box("metal1", x, 180, x + RING + 250, RING - 30)
-            canvas.box("metal1", x, height - RING + 30, x + RING + 250, height - 180)
+        # Close the corners with Activ and no contacts, since the PCell spaces its contacts by its own length
+        for x in (RING, width - RING - RING_JOINT):
+            for y in (0, height - RING):
+                canvas.box("activ", x, y, x + RING_JOINT, y + RING)
+                canvas.box("psd", x - 30, y - 30, x + RING_JOINT + 30, y + RING + 30)
+
+        # Join the Metal1 of the four sides
+        reach = RING + RING_JOINT + 700
+        for x in (80, width - 80 - reach):
+            canvas.box("metal1", x, 180, x + reach, RING - 30)
+            canvas.box("metal1", x, height - RING + 30, x + reach, height - 180)
         canvas.label("metal1", "vss", RING // 2, height // 2)
 
     def tie_to_ring(self, metal, bottom, top, left, right):
@@ -248,11 +282,14 @@ class Balun:
                 bus = rows["e"][kind]
                 canvas.cuts("via2", (x + emitter[0], y + bus[0], x + emitter[2], y + bus[1]))
 
-            # Run the Metal3 buses over the row
-            left, right = min(active) + emitter[0], max(active) + emitter[2]
+            # Run the Metal3 buses over the row, between two vss shields
+            left = min(min(active) + emitter[0], self.middle - self.trunk_reach)
+            right = max(max(active) + emitter[2], self.middle + self.trunk_reach)
             for terminal in rows.values():
                 for bus in terminal.values():
                     canvas.box("metal3", left, y + bus[0], right, y + bus[1])
+            for shield in ("shield_bottom", "shield_top"):
+                self.tie_to_ring("metal3", y + buses[shield][0], y + buses[shield][1], 80, self.width - 80)
             self.arm_spans.append((left, right, rows))
 
     def draw_npn_dummy(self, x, y, on_left):
@@ -299,7 +336,7 @@ class Balun:
                 canvas.box("metal1", *pad)
                 canvas.cuts("via1", pad, 10, 50)
 
-            # Contact the gates from above the Activ
+            # Contact the gates above the Activ, since the PCell leaves them bare
             for finger in fingers:
                 canvas.box("gatpoly", x + finger[0], y + finger[3] - 10, x + finger[2], bar_top)
             canvas.box("gatpoly", x + fingers[0][0], bar_bottom, x + fingers[-1][2], bar_top)
@@ -313,7 +350,8 @@ class Balun:
         # Join the gates on Metal1 and run the Metal2 buses
         canvas.box("metal1", min(gates) + fingers[0][0], bar_bottom + 20, max(gates) + fingers[-1][2], bar_top - 20)
         canvas.label("metal1", "nb", (min(gates) + max(gates)) // 2 + fingers[0][0], (bar_bottom + bar_top) // 2)
-        left, right = x0 + active[0], x0 + (len(self.sinks) - 1) * self.mos_pitch + active[2]
+        left = min(x0 + active[0], self.middle - self.trunk_reach)
+        right = max(x0 + (len(self.sinks) - 1) * self.mos_pitch + active[2], self.middle + self.trunk_reach)
         for net in ("ce", "cb"):
             canvas.box("metal2", left, self.sink_buses[net][0], right, self.sink_buses[net][1])
         self.tie_to_ring("metal2", *self.sink_buses["vss"], 80, self.width - 80)
@@ -323,9 +361,8 @@ class Balun:
         canvas = self.canvas
         y = self.rppd_y
         pad_bottom, pad_top = self.rppd_bottom, self.rppd_top
-        body_width = self.rppd_outline[2] + self.rppd_outline[0]
-        x0 = self.middle - (len(self.loads) - 1) * self.rppd_pitch // 2 - body_width // 2
-        self.load_x = [x0 + n * self.rppd_pitch for n in range(len(self.loads))]
+        body_width = self.body_width
+        self.load_x = [snap(self.middle + place - body_width / 2) for place in self.load_places]
         for n, kind in enumerate(self.loads):
             canvas.place(self.rppd, self.load_x[n], y)
             self.counts["rppd"] += 1
@@ -335,10 +372,7 @@ class Balun:
         vdd_track = self.top_tracks[-1]
         self.outputs = {}
         for arm, slots in self.chains.items():
-            # Give each unit an entry and an exit pad, top and bottom in turn
-            ends = []
-            for n, slot in enumerate(slots):
-                ends.append(("top", "bottom") if n % 2 == 0 else ("bottom", "top"))
+            # Enter each unit at the pad where the one before it left, starting at vdd on top
             self.stub(slots[0], "top", vdd_track)
             spans = {}
             for n in range(len(slots) - 1):
@@ -350,7 +384,7 @@ class Balun:
             for (side, k), (left, right) in spans.items():
                 track = (self.bottom_tracks if side == "bottom" else self.top_tracks)[k]
                 canvas.box("metal3", left + 200, y + track[0], right + body_width - 200, y + track[1])
-            pad = pad_top if ends[-1][1] == "top" else pad_bottom
+            pad = pad_top if len(slots) % 2 == 0 else pad_bottom
             x = self.load_x[slots[-1]]
             region = (x + 200, y + pad[1], x + body_width - 200, y + pad[3])
             canvas.stack("metal1", "metal4", region)
@@ -365,7 +399,7 @@ class Balun:
         """A Metal2 stub from one pad of an rppd unit to a Metal3 track"""
         canvas, y = self.canvas, self.rppd_y
         x = self.load_x[slot]
-        body_width = self.rppd_outline[2] + self.rppd_outline[0]
+        body_width = self.body_width
         left, right = x + 200, x + body_width - 200
         pad = self.rppd_top if side == "top" else self.rppd_bottom
         canvas.cuts("via1", (left, y + pad[1], right, y + pad[3]))
@@ -378,7 +412,7 @@ class Balun:
     def draw_rppd_dummy(self, x, on_left):
         """Short both pads beside the body and take them to the top of the ring"""
         canvas, y = self.canvas, self.rppd_y
-        body_width = self.rppd_outline[2] + self.rppd_outline[0]
+        body_width = self.body_width
         strip = (x - 450, x - 150) if on_left else (x + body_width + 150, x + body_width + 450)
         for pad in (self.rppd_bottom, self.rppd_top):
             canvas.box("metal1", min(strip[0], x + pad[0]), y + pad[1], max(strip[1], x + pad[2]), y + pad[3])
@@ -387,17 +421,7 @@ class Balun:
     # Draw the Metal4 trunks between the rows
     def draw_trunks(self):
         canvas = self.canvas
-        half = min((right - left) // 2 for left, right, _ in self.arm_spans)
-        out = {arm: (region[0] + region[2]) // 2 - self.middle for arm, region in self.outputs.items()}
-        reach = snap((abs(out["ce"]) + abs(out["cb"])) / 2)
-        places = {"ce_c": [-reach], "cb_c": [reach],
-                  "ce_b": [-snap(0.3 * half)], "cb_b": [snap(0.3 * half)],
-                  "ce_e": [-snap(0.75 * half), snap(0.5 * half)], "cb_e": [-snap(0.5 * half), snap(0.75 * half)]}
-        centres = sorted(self.middle + place for spots in places.values() for place in spots)
-        if any(b - a < TRUNK + 300 for a, b in zip(centres, centres[1:])):
-            raise RuntimeError(f"Metal4 trunks would touch: {centres}")
-
-        for net, spots in places.items():
+        for net, spots in self.trunks.items():
             arm, terminal = net.split("_")
             for spot in spots:
                 left, right = self.middle + spot - TRUNK // 2, self.middle + spot + TRUNK // 2

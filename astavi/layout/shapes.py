@@ -92,7 +92,3 @@ class Canvas:
 
 def snap(value, grid=5):
     return int(round(value / grid)) * grid
-
-
-def nm(microns):
-    return snap(microns * 1000)

@@ -1,0 +1,112 @@
+"""Tests of the balun_core layout generator"""
+import collections
+
+import klayout.db as db
+import pytest
+
+from astavi import design, netlist
+from astavi.layout import LayoutError, build
+from conftest import DESIGN, changed_design, run_astavi
+
+# Metal layer numbers of SG13G2, Metal1 to TopMetal1; a port label is datatype 25 on one of them
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def device_counts(layout):
+    """Instances of each PCell placed in balun_core, by the PCell's name"""
+    counts = collections.Counter()
+    for instance in layout.cell("balun_core").each_inst():
+        counts[instance.cell.basic_name()] += instance.size()
+    return counts
+
+
+def expected_counts(point):
+    balun = point["balun"]
+    return {"npn13G2": balun["ce_units"] + balun["cb_units"] + balun["hbt_dummies"],
+            "rppd": 2 * balun["rc_units"] + balun["rc_dummies"],
+            "nmos": balun["ce_sink_units"] + balun["cb_sink_units"] + balun["sink_dummies"]}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    print(f"drawing balun_core from {DESIGN}")
+    paths = build(DESIGN, folder)
+    assert paths == [folder / "balun_core.gds"]
+    return read(paths[0])
+
+
+def test_top_cell_is_balun_core(drawn):
+    names = [cell.name for cell in drawn.top_cells()]
+    print(f"top cells: {names}")
+    assert names == ["balun_core"]
+
+
+def test_device_counts_follow_the_design_point(drawn):
+    counts = device_counts(drawn)
+    print(f"devices: {dict(counts)}")
+    for kind, count in expected_counts(design.load(DESIGN)).items():
+        assert counts[kind] == count, f"{kind}: {counts[kind]} drawn, {count} in the design point"
+    assert counts["ptap1"] >= 4, "the guard ring has fewer than four ptap1 sides"
+
+
+def test_every_port_is_labelled_on_its_metal(drawn):
+    top = drawn.cell("balun_core")
+    found = collections.defaultdict(list)
+    for index in drawn.layer_indexes():
+        info = drawn.get_info(index)
+        if info.datatype != 25 or info.layer not in METALS:
+            continue
+        metal = db.Region(top.begin_shapes_rec(drawn.find_layer(info.layer, 0)))
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            on_metal = metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+            found[text.string].append((METALS[info.layer], not on_metal.is_empty()))
+    print(f"labels: {dict(found)}")
+    for port in netlist.CORE_PORTS.split():
+        assert found.get(port), f"port {port} has no label on metal"
+        assert all(on for _, on in found[port]), f"a label of {port} lies off its metal"
+
+
+def test_fewer_cb_units_give_fewer_npn13g2(tmp_path, drawn):
+    path = changed_design(tmp_path, r"^cb_units = 8\b", "cb_units = 2")
+    print(f"drawing balun_core from {path} with cb_units = 2")
+    counts = device_counts(read(build(path, tmp_path / "gds")[0]))
+    print(f"devices: {dict(counts)}")
+    assert counts == collections.Counter(expected_counts(design.load(path))) + collections.Counter(ptap1=counts["ptap1"])
+    assert device_counts(drawn)["npn13G2"] - counts["npn13G2"] == 6
+
+
+def test_missing_design_fails_clearly(tmp_path):
+    with pytest.raises(design.DesignError, match="no such design file"):
+        build(tmp_path / "none.toml", tmp_path / "gds")
+    result = run_astavi("layout", tmp_path / "none.toml", "--out", tmp_path / "gds")
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert "no such design file" in result.stderr
+    assert not (tmp_path / "gds" / "balun_core.gds").exists()
+
+
+def test_missing_klayout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="klayout is not on PATH"):
+        build(DESIGN, tmp_path / "gds")
+    print("no klayout: LayoutError raised")
+
+
+def test_generator_error_fails_and_leaves_no_gds(tmp_path):
+    # Fingers of 0.5 um leave no room for the three Metal2 buses over a sink unit
+    path = changed_design(tmp_path, r"^w = 8.0$", "w = 1.0")
+    out = tmp_path / "gds"
+    out.mkdir()
+    (out / "balun_core.gds").write_bytes(b"stale")
+    with pytest.raises(LayoutError, match="no room for three Metal2 buses") as error:
+        build(path, out)
+    print(str(error.value).splitlines()[0])
+    assert not (out / "balun_core.gds").exists()

@@ -1,8 +1,8 @@
 Design review of balun_lna
 ==========================
 
-The plan of balun_lna was reviewed before design work, and the findings R1 to R11 changed it. A
-second reading of the plan found the cases C1 and C2. This table gives each finding in short, its
+The plan of balun_lna went through a design review before design work, and its findings R1 to
+R11 changed it. A second reading of the plan found the cases C1 and C2. This table gives each finding in short, its
 severity, the fix or the reason for none, and the test or run that now covers it. Where nothing
 covers it yet, the row names the pending row of ``signoff/pending`` that holds it open.
 

@@ -19,24 +19,23 @@ def built(tmp_path_factory):
     return {path.stem: path.read_text() for path in folder.glob("*.spice")}
 
 
-def test_missing_design_fails_and_writes_nothing(tmp_path):
+def fails_and_writes_nothing(path, message, tmp_path):
     out = tmp_path / "out"
-    result = run_astavi("netlist", tmp_path / "none.toml", "--out", out)
+    result = run_astavi("netlist", path, "--out", out)
     print(result.stderr.strip())
     assert result.returncode == 2
-    assert "no such design file" in result.stderr
+    assert message in result.stderr
     assert not out.exists()
+
+
+def test_missing_design_fails_and_writes_nothing(tmp_path):
+    fails_and_writes_nothing(tmp_path / "none.toml", "no such design file", tmp_path)
 
 
 def test_garbled_design_fails_and_writes_nothing(tmp_path):
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[block\nname = balun_lna\n")
-    out = tmp_path / "out"
-    result = run_astavi("netlist", garbled, "--out", out)
-    print(result.stderr.strip())
-    assert result.returncode == 2
-    assert "not a readable TOML design point" in result.stderr
-    assert not out.exists()
+    fails_and_writes_nothing(garbled, "not a readable TOML design point", tmp_path)
 
 
 def test_missing_field_fails(tmp_path):
@@ -47,12 +46,7 @@ def test_missing_field_fails(tmp_path):
 
 def test_kit_nokit_fails(tmp_path):
     path = changed_design(tmp_path, r'^kit = "ihp-sg13g2"', 'kit = "nokit"')
-    out = tmp_path / "out"
-    result = run_astavi("netlist", path, "--out", out)
-    print(result.stderr.strip())
-    assert result.returncode == 2
-    assert "'nokit' is not on this machine" in result.stderr
-    assert not out.exists()
+    fails_and_writes_nothing(path, "'nokit' is not on this machine", tmp_path)
 
 
 @pytest.mark.parametrize("field, value", [("ce_units", "0"), ("ce_units", "2.5"), ("rc", "-800"),

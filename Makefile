@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout signoff test venv op-corners op-table studies clean
+.PHONY: all build netlist layout signoff test venv op-corners op-table studies study-core clean
 
 all: build signoff
 
@@ -55,6 +55,11 @@ studies:
 		(cd build/studies && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../$$deck > $$(basename $$deck .sp).log 2>&1) || exit 1; \
 		grep -E "^[a-z_]+ = " build/studies/$$(basename $$deck .sp).log || exit 1; \
 	done
+
+# Compare the block with the schematic and the extracted balun_core, after a signoff run
+study-core: netlist
+	$(PYTHON) -m astavi.study signoff/balun_lna.limits.toml build/netlist/balun_lna.spice \
+		build/netlist/balun_core.spice build/signoff/balun_lna/netlists/balun_core.spice
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout signoff test venv op-corners op-table studies study-core clean
+.PHONY: all build netlist layout check-layout signoff test venv op-corners op-table studies study-core clean
 
 all: build signoff
 
@@ -25,6 +25,10 @@ netlist:
 
 layout:
 	$(PYTHON) -m astavi.cli layout $(DESIGN)
+
+# Check the guard ring and the matched groups of the drawn cell
+check-layout: layout
+	$(PYTHON) -m astavi.checks.layout build/gds/balun_core.gds $(DESIGN)
 
 build: venv
 	$(MAKE) netlist layout PYTHON=$(VENV)/bin/python

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from astavi import design, netlist
-from astavi.layout import LayoutError, build
+from astavi.layout import GROUP_PROPERTY, LayoutError, build
 from conftest import DESIGN, changed_design, run_astavi
 
 # Metal layer numbers of SG13G2, Metal1 to TopMetal1; a port label is datatype 25 on one of them
@@ -72,6 +72,27 @@ def test_every_port_is_labelled_on_its_metal(drawn):
     for port in netlist.CORE_PORTS.split():
         assert found.get(port), f"port {port} has no label on metal"
         assert all(on for _, on in found[port]), f"a label of {port} lies off its metal"
+
+
+def centres(layout, tag):
+    return sorted((instance.bbox().center().x, instance.bbox().center().y)
+                  for instance in layout.cell("balun_core").each_inst() if instance.property(GROUP_PROPERTY) == tag)
+
+
+def test_collector_loads_mirror_each_other(drawn):
+    axis = drawn.cell("balun_core").bbox().center().x
+    ce, cb = centres(drawn, "load ce"), centres(drawn, "load cb")
+    print(f"load ce at {ce}, cb at {cb}, axis at x = {axis}")
+    assert ce and sorted((2 * axis - x, y) for x, y in ce) == cb
+
+
+def test_metal4_is_its_own_mirror_image(drawn):
+    top = drawn.cell("balun_core")
+    axis = top.bbox().center().x
+    metal = db.Region(top.begin_shapes_rec(drawn.find_layer(50, 0))).merged()
+    mirrored = metal.transformed(db.Trans(db.Trans.M90, 2 * axis, 0))
+    print(f"Metal4: {metal.count()} shapes, {(metal ^ mirrored).area() / 1e6:g} um2 off its mirror image")
+    assert not metal.is_empty() and (metal ^ mirrored).is_empty()
 
 
 def test_fewer_cb_units_give_fewer_npn13g2(tmp_path, drawn):

@@ -12,6 +12,9 @@ ROOT = HERE.parent.parent
 # Cells that have a generator, each a KLayout script beside this file
 CELLS = ("balun_core",)
 
+# GDS attribute of a matched unit's instance, valued "GROUP SIDE" (GDS keeps numbered attributes only)
+GROUP_PROPERTY = 41
+
 
 class LayoutError(RuntimeError):
     pass

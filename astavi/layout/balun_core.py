@@ -20,7 +20,7 @@ TRUNK = 1000           # width of the Metal4 trunks
 NPN_STUB = 600         # half width of the Metal2 stubs of an npn13G2
 MOS_GAP = 440          # Activ space between two sink units
 RPPD_GAP = 600         # between two rppd outlines
-TRACK_PITCH = 800      # Metal3 tracks beside the rppd row
+TRACK_SPACE = 300      # between the Metal3 tracks beside an rppd row
 
 
 def mirrored(first, second, count_first, count_second):
@@ -38,20 +38,6 @@ def mirrored(first, second, count_first, count_second):
     return outer + middle + outer[::-1]
 
 
-def alternated(first, second, count_first, count_second):
-    """A row of two kinds in turn, the larger count spread evenly"""
-    row, taken_first, taken_second = [], 0, 0
-    while taken_first < count_first or taken_second < count_second:
-        if taken_second >= count_second or (taken_first < count_first
-                                            and taken_first * count_second <= taken_second * count_first):
-            row.append(first)
-            taken_first += 1
-        else:
-            row.append(second)
-            taken_second += 1
-    return row
-
-
 def with_dummies(row, count):
     return ["dummy"] * ((count + 1) // 2) + row + ["dummy"] * (count // 2)
 
@@ -62,6 +48,15 @@ def arm_rows(balun):
     first = mirrored("ce", "cb", (ce + 1) // 2, cb // 2)
     second = mirrored("cb", "ce", cb - cb // 2, ce - (ce + 1) // 2)
     return [with_dummies(first, (dummies + 1) // 2), with_dummies(second, dummies // 2)]
+
+
+def load_rows(balun):
+    """Two rows of the collector loads; each arm holds one half of the upper row and the other half of the lower"""
+    units, dummies = balun["rc_units"], balun["rc_dummies"]
+    upper, lower = (units + 1) // 2, units // 2
+    lower_dummies = dummies // 4 * 2
+    return [with_dummies(["ce"] * upper + ["cb"] * upper, dummies - lower_dummies),
+            with_dummies(["cb"] * lower + ["ce"] * lower, lower_dummies)]
 
 
 def boxes(cell, layer):
@@ -115,8 +110,8 @@ class Balun:
     def plan(self):
         balun = self.balun
         self.arm = arm_rows(balun)
-        self.loads = with_dummies(mirrored("ce", "cb", balun["rc_units"], balun["rc_units"]), balun["rc_dummies"])
-        self.sinks = with_dummies(alternated("ce", "cb", balun["ce_sink_units"], balun["cb_sink_units"]),
+        self.loads = load_rows(balun)
+        self.sinks = with_dummies(mirrored("ce", "cb", balun["ce_sink_units"], balun["cb_sink_units"]),
                                   balun["sink_dummies"])
 
         left, bottom, right, top = self.npn_outline
@@ -129,7 +124,7 @@ class Balun:
         self.plan_trunks()
         widths = [max(map(len, self.arm)) * self.npn_pitch,
                   len(self.sinks) * self.mos_pitch - MOS_GAP,
-                  len(self.loads) * self.rppd_pitch + 2 * RPPD_GAP,
+                  max(map(len, self.loads)) * self.rppd_pitch + 2 * RPPD_GAP,
                   2 * self.trunk_reach]
         self.width = 2 * (RING + SIDE_GAP) + snap(max(widths), 10)
         self.middle = self.width // 2
@@ -142,42 +137,109 @@ class Balun:
         self.arm_y[0] = self.arm_y[1] + self.npn_row_pitch
 
         # Put the loads over the first arm row, with their lower tracks clear of its buses
-        lowest = min([track[0] for track in self.bottom_tracks] + [self.rppd_outline[1]])
-        self.rppd_y = max(self.arm_y[0] + self.npn_buses()["shield_top"][1] + 300 - lowest,
-                          self.arm_y[0] + self.npn_outline[3] + 300 - self.rppd_outline[1])
-        self.rppd_y = -(-self.rppd_y // 10) * 10
-        top = self.rppd_y + max(self.top_tracks[-1][1], self.rppd_outline[3])
+        lowest = min([bottom for bottom, _ in self.band_tracks("below")] + [self.rppd_outline[1]])
+        lower_y = max(self.arm_y[0] + self.npn_buses()["shield_top"][1] + 300 - lowest,
+                      self.arm_y[0] + self.npn_outline[3] + 300 - self.rppd_outline[1])
+        lower_y = -(-lower_y // 10) * 10
+        self.load_y = [lower_y + self.load_row_pitch, lower_y]
+        top = self.load_y[0] + max([top for _, top in self.band_tracks("above")] + [self.rppd_outline[3]])
         self.height = top + SIDE_GAP // 2 + RING
 
     def plan_loads(self):
-        """Chains of the collector loads; each unit runs opposite to the one before it"""
+        """Chains of the collector loads and the Metal3 tracks that join their units"""
+        rows, pitch = self.loads, self.rppd_pitch
+        self.load_places = [[(n - (len(kinds) - 1) / 2) * pitch for n in range(len(kinds))] for kinds in rows]
+
+        # Run each chain from vdd inwards along the upper row, then outwards along the lower row
         self.chains = {}
         for arm in ("ce", "cb"):
-            slots = [n for n, kind in enumerate(self.loads) if kind == arm]
-            # End the ce chain at its leftmost unit and the cb chain at its rightmost
-            self.chains[arm] = slots[::-1] if arm == "ce" else slots
-        bottom_nodes, top_nodes = [], []
-        for arm, slots in self.chains.items():
-            for n in range(len(slots) - 1):
-                (bottom_nodes if n % 2 == 0 else top_nodes).append((arm, n))
+            upper = sorted((n for n, kind in enumerate(rows[0]) if kind == arm),
+                           key=lambda n: -abs(self.load_places[0][n]))
+            lower = sorted((n for n, kind in enumerate(rows[1]) if kind == arm),
+                           key=lambda n: abs(self.load_places[1][n]))
+            chain = []
+            for index, n in enumerate(upper):
+                # Leave the last unit of the upper row at its bottom pad, towards the lower row
+                leave = "bottom" if (len(upper) - 1 - index) % 2 == 0 else "top"
+                chain.append(((0, n), leave))
+            for index, n in enumerate(lower):
+                chain.append(((1, n), "bottom" if index % 2 == 0 else "top"))
+            self.chains[arm] = [(unit, "top" if leave == "bottom" else "bottom", leave) for unit, leave in chain]
+
+        # Give each pair of mirrored links one track, or two where they cross
+        self.tracks = {"above": [], "gap": [], "below": []}
+        self.links = {}
+        for index in range(len(self.chains["ce"]) - 1):
+            pads = {}
+            for arm, chain in self.chains.items():
+                (row, n), _, leave = chain[index]
+                (next_row, next_n), enter, _ = chain[index + 1]
+                pads[arm] = [(row, n, leave), (next_row, next_n, enter)]
+            band = self.band(*pads["ce"][0])
+            spans = {arm: self.span(pads[arm]) for arm in pads}
+            apart = spans["ce"][1] + TRACK_SPACE <= spans["cb"][0] or spans["cb"][1] + TRACK_SPACE <= spans["ce"][0]
+            for arm in ("ce", "cb"):
+                if arm == "ce" or not apart:
+                    self.tracks[band].append(500)
+                self.links[arm, index] = (pads[arm], band, len(self.tracks[band]) - 1)
+
+        # Feed both chains from one vdd track, the outermost of its band
+        self.vdd_pads = [(row, n, enter) for ((row, n), enter, _), *_ in self.chains.values()]
+        band = self.band(*self.vdd_pads[0])
+        self.tracks[band].append(800)
+        self.vdd_track = (band, len(self.tracks[band]) - 1)
+
+        # Space the rows so that the gap tracks clear both
+        outline_height = self.rppd_outline[3] - self.rppd_outline[1]
+        gap = [top for _, top in self.band_tracks("gap")]
+        self.load_row_pitch = max(outline_height + RPPD_GAP,
+                                  max(gap, default=self.rppd_top[3]) + 370 - self.rppd_bottom[1])
+        self.load_row_pitch = -(-self.load_row_pitch // 10) * 10
+
+    @staticmethod
+    def band(row, n, side):
+        if (row, side) == (0, "top"):
+            return "above"
+        return "below" if (row, side) == (1, "bottom") else "gap"
+
+    def band_tracks(self, band):
+        """Tracks of a band as (bottom, top), from the upper row's origin above it and the lower row's elsewhere"""
         _, pad_bottom, _, _ = self.rppd_bottom
         _, _, _, pad_top = self.rppd_top
-        self.bottom_tracks = [(pad_bottom - 370 - TRACK_PITCH * k - 500, pad_bottom - 370 - TRACK_PITCH * k)
-                              for k in range(len(bottom_nodes))]
-        self.top_tracks = [(pad_top + 370 + TRACK_PITCH * k, pad_top + 370 + TRACK_PITCH * k + 500)
-                           for k in range(len(top_nodes))]
-        self.top_tracks.append((pad_top + 370 + TRACK_PITCH * len(top_nodes),
-                                pad_top + 370 + TRACK_PITCH * len(top_nodes) + 800))
-        self.node_tracks = {node: ("bottom", k) for k, node in enumerate(bottom_nodes)}
-        self.node_tracks |= {node: ("top", k) for k, node in enumerate(top_nodes)}
-        self.load_places = [(n - (len(self.loads) - 1) / 2) * self.rppd_pitch for n in range(len(self.loads))]
+        tracks, offset = [], 370
+        for width in self.tracks[band]:
+            if band == "below":
+                tracks.append((pad_bottom - offset - width, pad_bottom - offset))
+            else:
+                tracks.append((pad_top + offset, pad_top + offset + width))
+            offset += width + TRACK_SPACE
+        return tracks
+
+    def stub_span(self, row, n, side):
+        """The x of a Metal2 stub on a pad, from the middle; in the gap the rows take opposite halves of a unit"""
+        place = self.load_places[row][n]
+        left = snap(place - self.body_width / 2)
+        if self.band(row, n, side) != "gap":
+            return left + 200, left + self.body_width - 200
+        on_left = place <= 0 if row == 0 else place > 0
+        if on_left:
+            return left + 150, left + self.body_width // 2 - 120
+        return left + self.body_width // 2 + 120, left + self.body_width - 150
+
+    def span(self, pads):
+        spans = [self.stub_span(*pad) for pad in pads]
+        return min(left for left, _ in spans), max(right for _, right in spans)
 
     def plan_trunks(self):
         """Metal4 trunks, as x from the middle; the cb ones mirror the ce ones"""
         _, _, emitter_right, _ = self.npn_emitter
         half = min((sum(kind != "dummy" for kind in kinds) - 1) * self.npn_pitch // 2 + emitter_right
                    for kinds in self.arm)
-        outputs = [abs(self.load_places[slots[-1]]) for slots in self.chains.values()]
+        ends = {}
+        for arm, chain in self.chains.items():
+            (row, n), _, _ = chain[-1]
+            ends[arm] = self.load_places[row][n]
+        outputs = [abs(place) for place in ends.values()]
         wanted = {"c": snap(sum(outputs) / 2), "b": snap(0.3 * half), "inner_e": snap(0.5 * half),
                   "outer_e": snap(0.75 * half)}
 
@@ -186,7 +248,8 @@ class Balun:
         for name, want in sorted(wanted.items(), key=lambda item: item[1]):
             last = max(want, last + least)
             right[name] = last
-        self.trunks = {"ce_c": [-right["c"]], "cb_c": [right["c"]],
+        side = 1 if ends["ce"] > 0 else -1
+        self.trunks = {"ce_c": [side * right["c"]], "cb_c": [-side * right["c"]],
                        "ce_b": [-right["b"]], "cb_b": [right["b"]],
                        "ce_e": [-right["outer_e"], right["inner_e"]],
                        "cb_e": [-right["inner_e"], right["outer_e"]]}
@@ -199,10 +262,10 @@ class Balun:
         _, emitter_bottom, _, emitter_top = self.npn_emitter
         _, outline_bottom, _, outline_top = self.npn_outline
         buses = {"shield_bottom": (outline_bottom - 150, outline_bottom + 150),
-                 "far_b": (outline_bottom + 390, outline_bottom + 1090),
+                 "far_b": (outline_bottom + 390, outline_bottom + 990),
                  "near_b": (base_bottom - 690, base_bottom - 90),
                  "low_e": (emitter_bottom + 25, emitter_bottom + 635),
-                 "high_e": (emitter_top - 635, emitter_top - 10),
+                 "high_e": (emitter_top - 620, emitter_top - 10),
                  "near_c": (collector_top + 100, collector_top + 500),
                  "far_c": (outline_top - 790, outline_top - 390),
                  "shield_top": (outline_top - 150, outline_top + 150)}
@@ -260,7 +323,7 @@ class Balun:
             active = []
             for n, kind in enumerate(kinds):
                 x = x0 + n * self.npn_pitch
-                canvas.place(self.npn, x, y)
+                canvas.place(self.npn, x, y, ("arm", kind))
                 self.counts["npn13G2"] += 1
                 if kind == "dummy":
                     self.draw_npn_dummy(x, y, n < len(kinds) // 2)
@@ -288,8 +351,10 @@ class Balun:
             for terminal in rows.values():
                 for bus in terminal.values():
                     canvas.box("metal3", left, y + bus[0], right, y + bus[1])
+            # Shield on Metal2 too, so that the far stubs of each net end next to vss, not next to another net
             for shield in ("shield_bottom", "shield_top"):
-                self.tie_to_ring("metal3", y + buses[shield][0], y + buses[shield][1], 80, self.width - 80)
+                for metal in ("metal2", "metal3"):
+                    self.tie_to_ring(metal, y + buses[shield][0], y + buses[shield][1], 80, self.width - 80)
             self.arm_spans.append((left, right, rows))
 
     def draw_npn_dummy(self, x, y, on_left):
@@ -324,7 +389,7 @@ class Balun:
         gates = []
         for n, kind in enumerate(self.sinks):
             x = x0 + n * self.mos_pitch
-            canvas.place(self.nmos, x, y)
+            canvas.place(self.nmos, x, y, ("sink", kind))
             self.counts["nmos"] += 1
 
             # Take sources to vss and drains to their arm's bus
@@ -358,90 +423,107 @@ class Balun:
 
     # Draw the collector loads
     def draw_loads(self):
-        canvas = self.canvas
-        y = self.rppd_y
-        pad_bottom, pad_top = self.rppd_bottom, self.rppd_top
-        body_width = self.body_width
-        self.load_x = [snap(self.middle + place - body_width / 2) for place in self.load_places]
-        for n, kind in enumerate(self.loads):
-            canvas.place(self.rppd, self.load_x[n], y)
-            self.counts["rppd"] += 1
-            if kind == "dummy":
-                self.draw_rppd_dummy(self.load_x[n], n < len(self.loads) // 2)
+        canvas, body_width = self.canvas, self.body_width
+        for row, kinds in enumerate(self.loads):
+            for n, kind in enumerate(kinds):
+                x, y = self.load_x(row, n), self.load_y[row]
+                canvas.place(self.rppd, x, y, ("load", kind))
+                self.counts["rppd"] += 1
+                if kind == "dummy":
+                    self.draw_rppd_dummy(x, y, n < len(kinds) // 2, row == 0)
 
-        vdd_track = self.top_tracks[-1]
+        # Join the pads of each link on its Metal3 track
+        for pads, band, k in self.links.values():
+            track = self.track_y(band, k)
+            spans = [self.stub(pad, track) for pad in pads]
+            canvas.box("metal3", min(left for left, _ in spans), track[0], max(right for _, right in spans), track[1])
+
+        # Feed the first unit of each chain from the vdd track
+        track = self.track_y(*self.vdd_track)
+        spans = [self.stub(pad, track) for pad in self.vdd_pads]
+        left, right = min(left for left, _ in spans), max(right for _, right in spans)
+        canvas.box("metal3", left, track[0], right, track[1])
+        canvas.label("metal3", "vdd", (left + right) // 2, (track[0] + track[1]) // 2)
+
+        # Lift the last pad of each chain to Metal4 for its collector trunk
         self.outputs = {}
-        for arm, slots in self.chains.items():
-            # Enter each unit at the pad where the one before it left, starting at vdd on top
-            self.stub(slots[0], "top", vdd_track)
-            spans = {}
-            for n in range(len(slots) - 1):
-                side, k = self.node_tracks[arm, n]
-                track = (self.bottom_tracks if side == "bottom" else self.top_tracks)[k]
-                self.stub(slots[n], side, track)
-                self.stub(slots[n + 1], side, track)
-                spans[side, k] = sorted(self.load_x[slot] for slot in slots[n:n + 2])
-            for (side, k), (left, right) in spans.items():
-                track = (self.bottom_tracks if side == "bottom" else self.top_tracks)[k]
-                canvas.box("metal3", left + 200, y + track[0], right + body_width - 200, y + track[1])
-            pad = pad_top if len(slots) % 2 == 0 else pad_bottom
-            x = self.load_x[slots[-1]]
+        for arm, chain in self.chains.items():
+            (row, n), _, leave = chain[-1]
+            x, y = self.load_x(row, n), self.load_y[row]
+            pad = self.rppd_top if leave == "top" else self.rppd_bottom
             region = (x + 200, y + pad[1], x + body_width - 200, y + pad[3])
             canvas.stack("metal1", "metal4", region)
             self.outputs[arm] = region
 
-        # Run the vdd track over the first unit of each chain
-        firsts = [self.load_x[slots[0]] for slots in self.chains.values()]
-        canvas.box("metal3", min(firsts) + 200, y + vdd_track[0], max(firsts) + body_width - 200, y + vdd_track[1])
-        canvas.label("metal3", "vdd", (min(firsts) + max(firsts) + body_width) // 2, y + sum(vdd_track) // 2)
+    def load_x(self, row, n):
+        return self.middle + snap(self.load_places[row][n] - self.body_width / 2)
 
-    def stub(self, slot, side, track):
-        """A Metal2 stub from one pad of an rppd unit to a Metal3 track"""
-        canvas, y = self.canvas, self.rppd_y
-        x = self.load_x[slot]
-        body_width = self.body_width
-        left, right = x + 200, x + body_width - 200
-        pad = self.rppd_top if side == "top" else self.rppd_bottom
-        canvas.cuts("via1", (left, y + pad[1], right, y + pad[3]))
-        if side == "top":
-            canvas.box("metal2", left, y + pad[1], right, y + track[1])
-        else:
-            canvas.box("metal2", left, y + track[0], right, y + pad[3])
-        canvas.cuts("via2", (left, y + track[0], right, y + track[1]))
+    def track_y(self, band, k):
+        bottom, top = self.band_tracks(band)[k]
+        y = self.load_y[0] if band == "above" else self.load_y[1]
+        return y + bottom, y + top
 
-    def draw_rppd_dummy(self, x, on_left):
-        """Short both pads beside the body and take them to the top of the ring"""
-        canvas, y = self.canvas, self.rppd_y
+    def stub(self, pad, track):
+        """A Metal2 stub from one pad of an rppd unit to a Metal3 track; return its x span"""
+        canvas = self.canvas
+        row, n, side = pad
+        y = self.load_y[row]
+        left, right = (self.middle + x for x in self.stub_span(row, n, side))
+        edges = self.rppd_top if side == "top" else self.rppd_bottom
+        canvas.cuts("via1", (left, y + edges[1], right, y + edges[3]))
+        canvas.box("metal2", left, min(y + edges[1], track[0]), right, max(y + edges[3], track[1]))
+        canvas.cuts("via2", (left, track[0], right, track[1]))
+        return left, right
+
+    def draw_rppd_dummy(self, x, y, on_left, upper):
+        """Short both pads beside the body and take them to the ring: up from the upper row, sideways from the lower"""
+        canvas = self.canvas
         body_width = self.body_width
         strip = (x - 450, x - 150) if on_left else (x + body_width + 150, x + body_width + 450)
         for pad in (self.rppd_bottom, self.rppd_top):
             canvas.box("metal1", min(strip[0], x + pad[0]), y + pad[1], max(strip[1], x + pad[2]), y + pad[3])
-        canvas.box("metal1", strip[0], y + self.rppd_bottom[1], strip[1], self.height - RING + 500)
+        if upper:
+            canvas.box("metal1", strip[0], y + self.rppd_bottom[1], strip[1], self.height - RING + 500)
+            return
+        canvas.box("metal1", strip[0], y + self.rppd_bottom[1], strip[1], y + self.rppd_top[3])
+        middle = snap((self.rppd_bottom[3] + self.rppd_top[1]) / 2)
+        strap = (y + middle - 300, y + middle + 300)
+        canvas.cuts("via1", (strip[0], strap[0], strip[1], strap[1]))
+        if on_left:
+            self.tie_to_ring("metal2", *strap, 80, strip[1])
+        else:
+            self.tie_to_ring("metal2", *strap, strip[0], self.width - 80)
 
     # Draw the Metal4 trunks between the rows
     def draw_trunks(self):
         canvas = self.canvas
+        heights = {}
         for net, spots in self.trunks.items():
             arm, terminal = net.split("_")
             for spot in spots:
                 left, right = self.middle + spot - TRUNK // 2, self.middle + spot + TRUNK // 2
-                landings = []
+                heights[net, spot] = []
                 for row, (_, _, rows) in enumerate(self.arm_spans):
                     bus = rows[terminal][arm]
                     landing = (left, self.arm_y[row] + bus[0], right, self.arm_y[row] + bus[1])
                     canvas.cuts("via3", landing)
-                    landings.append(landing)
-                bottom = min(landing[1] for landing in landings)
-                top = max(landing[3] for landing in landings)
+                    heights[net, spot] += [landing[1], landing[3]]
                 if terminal == "e":
                     bus = self.sink_buses[arm]
                     canvas.stack("metal2", "metal4", (left, bus[0], right, bus[1]))
-                    bottom = bus[0]
+                    heights[net, spot].append(bus[0])
                 if terminal == "c":
                     region = self.outputs[arm]
                     canvas.box("metal4", min(left, region[0]), region[1], max(right, region[2]), region[3])
-                    top = region[3]
-                canvas.box("metal4", left, bottom, right, top)
+                    heights[net, spot].append(region[3])
+
+        # Run every trunk of a terminal over the same height, so that each one is as long as its mirror image
+        for net, spots in self.trunks.items():
+            _, terminal = net.split("_")
+            reach = [y for (other, _), ys in heights.items() if other.endswith(terminal) for y in ys]
+            bottom, top = min(reach), max(reach)
+            for spot in spots:
+                canvas.box("metal4", self.middle + spot - TRUNK // 2, bottom, self.middle + spot + TRUNK // 2, top)
             canvas.label("metal4", net, self.middle + spots[0], (bottom + top) // 2)
 
     def draw(self):

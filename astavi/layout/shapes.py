@@ -1,6 +1,8 @@
 """Drawing helpers on IHP SG13G2"""
 import pya
 
+from astavi.layout import GROUP_PROPERTY
+
 # Layers as (number, datatype); labels take datatype 25 on the same number
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
@@ -52,8 +54,14 @@ class Canvas:
             self.devices[key] = cell
         return self.devices[key]
 
-    def place(self, cell, x, y):
-        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+    def place(self, cell, x, y, group=None):
+        """Place a cell; a matched unit carries its group and side, such as ("arm", "ce"), for the layout check"""
+        instance = pya.CellInstArray(cell.cell_index(), pya.Trans(x, y))
+        if group is None:
+            self.top.insert(instance)
+            return
+        properties = self.layout.properties_id([[GROUP_PROPERTY, " ".join(group)]])
+        self.top.insert(instance, properties)
 
     def cuts(self, cut, region, margin_x=50, margin_y=50):
         """Fill a region with as many cuts as fit, centred; return their count"""

@@ -1,0 +1,75 @@
+# balun_core
+
+balun_core is the first drawn cell of balun_lna. It holds the two npn13G2 arms of the active balun,
+their collector loads and their emitter sinks, inside a closed ptap1 guard ring. The coupling and
+bypass capacitors, the base bias and the buffers stay outside it, in the block.
+
+`astavi layout designs/balun_lna.toml` draws it with the kit's SG13_dev PCells into
+build/gds/balun_core.gds, and `astavi netlist` writes its schematic, build/netlist/balun_core.spice.
+Every count and size comes from the sections [balun] and [mirror_unit] of the design point, so a
+change of one field gives a matching schematic and layout.
+
+## Ports
+
+| Port | Net in balun_lna | Description |
+|---|---|---|
+| ce_c | cce | common-emitter collector, drives the buffer of outn |
+| cb_c | ccb | common-base collector, drives the buffer of outp |
+| ce_b | bce | common-emitter base, AC-coupled from the inverter output |
+| cb_b | vb | common-base base, the decoupled base bias node |
+| ce_e | ece | common-emitter emitter and CE sink drain, bypassed to vss in the block |
+| cb_e | ecb | common-base emitter and CB sink drain, the CB arm's input |
+| nb | iref | gate of both sinks, the reference diode's node |
+| vdd | vdd | supply of the collector loads |
+| vss | vss | ground, substrate and guard ring |
+
+Every port is labelled on metal in the top cell (vss and nb on Metal1, vdd on Metal3, the six arm
+nets on Metal4).
+
+## Devices and floorplan
+
+| Group | Devices | Arrangement |
+|---|---|---|
+| Arms | 8 + 8 npn13G2 (Nx = 1) and 4 dummies | two rows, D A B B A A B B A D over D B A A B B A A B D, every unit in one orientation |
+| Collector loads | 2 + 2 rppd units in series (w = 2 um, 400 ohm each) and 2 dummies | two rows, D A B D over B A, both chains drawn as mirror images |
+| Emitter sinks | 12 + 12 sg13_lv_nmos units (w = 8 um, l = 1 um, ng = 2) and 2 dummies | one row, D A B B A A B B ... A B B A D |
+
+Each dummy has every terminal on vss. The two sides of each group share one centroid. The
+collector nets are drawn as mirror images, so that the two collector poles match at 3 GHz.
+
+## Checks
+
+| Check | Command | Result on this design point |
+|---|---|---|
+| DRC, LVS and extraction | `signoff run signoff/balun_lna.toml` | pass, 52 devices and 9 ports match |
+| Guard ring, centroids and dummies | `make check-layout` | LAYOUT CHECK PASS |
+
+The layout checker reads the GDS. It finds the guard ring from the drawn layers (a closed loop
+of Activ with pSD and of Metal1 around every device). It takes the group and side of each unit
+from a GDS property that the generator writes, and checks that both sides of each group share a
+centroid within 0.01 um and that the dummies of the design point sit at the row ends.
+
+## After extraction
+
+`make study-core`, after a signoff run, simulates the block at four corners with the schematic of
+balun_core and with the netlist that signoff extracts from its layout. It uses the probe's
+small-signal method (S11 from the input node, gain and NF from .ac and .noise at 0.5, 1.75 and
+3 GHz), with no polarity rule, so it is a study and not the specification's sp bench.
+
+| Corner | balun_core | S11 (dB) | Gain (dB) | Imbalance (dB) | Phase (deg) | NF (dB) |
+|---|---|---|---|---|---|---|
+| tt | schematic | -11.67 | 19.42 | 0.062 | 1.56 | 3.33 |
+| tt | extracted | -12.15 | 17.58 | 0.064 | 2.54 | 3.43 |
+| ss_cold | schematic | -10.11 | 18.38 | 0.071 | 1.64 | 3.50 |
+| ss_cold | extracted | -10.42 | 16.48 | 0.072 | 2.62 | 3.63 |
+| ff_hot | schematic | -13.04 | 20.06 | 0.049 | 1.47 | 3.27 |
+| ff_hot | extracted | -13.78 | 18.30 | 0.051 | 2.43 | 3.35 |
+| ff_hot_low | schematic | -13.13 | 15.94 | 0.039 | 1.90 | 3.89 |
+| ff_hot_low | extracted | -13.85 | 14.13 | 0.043 | 3.12 | 4.07 |
+
+The wiring of the cell takes about 1.8 dB of gain at 3 GHz and adds about 1 degree of phase
+imbalance. Most of it is the capacitance of the collector nets (about 27 fF each, 4.6 fF of it
+between the two collectors, which swing in antiphase) and the couplings between collectors and
+emitters. At ff_hot_low the least gain is then only 0.13 dB above the specification's 14 dB,
+before the rest of the block is drawn, so the first sizing and the refinement must add gain margin
+or the layout must lose collector capacitance.

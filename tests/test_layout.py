@@ -86,12 +86,13 @@ def test_collector_loads_mirror_each_other(drawn):
     assert ce and sorted((2 * axis - x, y) for x, y in ce) == cb
 
 
-def test_metal4_is_its_own_mirror_image(drawn):
+@pytest.mark.parametrize("layer", [50, 67])
+def test_trunks_and_collector_tracks_are_their_own_mirror_image(drawn, layer):
     top = drawn.cell("balun_core")
     axis = top.bbox().center().x
-    metal = db.Region(top.begin_shapes_rec(drawn.find_layer(50, 0))).merged()
+    metal = db.Region(top.begin_shapes_rec(drawn.find_layer(layer, 0))).merged()
     mirrored = metal.transformed(db.Trans(db.Trans.M90, 2 * axis, 0))
-    print(f"Metal4: {metal.count()} shapes, {(metal ^ mirrored).area() / 1e6:g} um2 off its mirror image")
+    print(f"{METALS[layer]}: {metal.count()} shapes, {(metal ^ mirrored).area() / 1e6:g} um2 off its mirror image")
     assert not metal.is_empty() and (metal ^ mirrored).is_empty()
 
 

@@ -9,15 +9,23 @@ ROOT = Path(globals().get("root") or Path(__file__).resolve().parents[2])
 sys.path.insert(0, str(ROOT))
 
 from astavi import design as design_module  # noqa: E402
-from astavi.layout.shapes import Canvas, snap  # noqa: E402
+from astavi.layout.shapes import METALS, Canvas, snap  # noqa: E402
 
 CELL = "balun_core"
 RING = 1000            # width of the ptap1 guard ring
 RING_JOINT = 300       # Activ between the sides of the ring at each corner
 SIDE_GAP = 1500        # from any device to the inside of the ring
 ROW_GAP = 800          # between the sink row and the arm array
-TRUNK = 1000           # width of the Metal4 trunks
-NPN_STUB = 600         # half width of the Metal2 stubs of an npn13G2
+ARM_GAP = 3500         # between the two rows of the arm array, where the far collector track runs
+TRUNK = 300            # width of the Metal4 trunks; 0.6 mA on 0.2 to 0.3 um, for the 0.3 mA of an arm
+LANDING = 800          # length of the Metal3 pads where an emitter trunk meets its sink bus, for two cuts
+TRUNK_CLEAR = 600      # from a trunk to the stubs of a unit
+NPN_STUB = 350         # half width of the base stubs of an npn13G2, two cuts of each via
+COLLECTOR_STUB = 145   # half width of a collector stub, one cut of each via for the 37.5 uA of a unit
+PAD = 500              # height of a collector stub's via pads, for the least metal area of 0.144 um2
+LOAD_CLEAR = 1000      # from the highest track of the arm array to the tracks of the loads
+SINK_BUS = 300         # height of the Metal2 buses over the sinks; 0.6 mA on 0.2 to 0.3 um
+SINK_BUS_SPACE = 600   # least space between two of them
 MOS_GAP = 440          # Activ space between two sink units
 RPPD_GAP = 600         # between two rppd outlines
 TRACK_SPACE = 300      # between the Metal3 tracks beside an rppd row
@@ -134,11 +142,12 @@ class Balun:
         gate_top = self.mos_y + self.active[3] + 600
         self.arm_y = [0, 0]
         self.arm_y[1] = gate_top + ROW_GAP - self.npn_outline[1]
-        self.arm_y[0] = self.arm_y[1] + self.npn_row_pitch
+        self.arm_y[0] = self.arm_y[1] + self.npn_row_pitch + ARM_GAP
 
         # Put the loads over the first arm row, with their lower tracks clear of its buses
         lowest = min([bottom for bottom, _ in self.band_tracks("below")] + [self.rppd_outline[1]])
-        lower_y = max(self.arm_y[0] + self.npn_buses()["shield_top"][1] + 300 - lowest,
+        highest = max(top for _, _, top in self.npn_tracks().values())
+        lower_y = max(self.arm_y[0] + highest + LOAD_CLEAR - lowest,
                       self.arm_y[0] + self.npn_outline[3] + 300 - self.rppd_outline[1])
         lower_y = -(-lower_y // 10) * 10
         self.load_y = [lower_y + self.load_row_pitch, lower_y]
@@ -230,8 +239,12 @@ class Balun:
         spans = [self.stub_span(*pad) for pad in pads]
         return min(left for left, _ in spans), max(right for _, right in spans)
 
+    def npn_places(self, kinds):
+        """The x of each unit of an arm row, from the middle"""
+        return [n * self.npn_pitch - (len(kinds) - 1) * self.npn_pitch // 2 for n in range(len(kinds))]
+
     def plan_trunks(self):
-        """Metal4 trunks, as x from the middle; the cb ones mirror the ce ones"""
+        """Metal4 trunks, as x from the middle; each cb trunk mirrors a ce trunk"""
         _, _, emitter_right, _ = self.npn_emitter
         half = min((sum(kind != "dummy" for kind in kinds) - 1) * self.npn_pitch // 2 + emitter_right
                    for kinds in self.arm)
@@ -240,39 +253,41 @@ class Balun:
             (row, n), _, _ = chain[-1]
             ends[arm] = self.load_places[row][n]
         outputs = [abs(place) for place in ends.values()]
-        wanted = {"c": snap(sum(outputs) / 2), "b": snap(0.3 * half), "inner_e": snap(0.5 * half),
-                  "outer_e": snap(0.75 * half)}
+        wanted = {"c": snap(sum(outputs) / 2), "b": snap(0.3 * half), "e": snap(0.55 * half)}
+        units = [place for kinds in self.arm for place in self.npn_places(kinds)]
 
-        # Push each trunk out until it clears the one inside it and its own mirror image
-        least, last, right = TRUNK + 300, -(TRUNK + 300) // 2, {}
+        # Push each trunk out until it clears the one inside it, its own mirror image and the stubs of every unit
+        least, last, right = LANDING + 1000, -(LANDING + 1000) // 2, {}
         for name, want in sorted(wanted.items(), key=lambda item: item[1]):
-            last = max(want, last + least)
-            right[name] = last
+            spot = max(want, last + least)
+            while any(abs(abs(spot) - abs(unit)) < NPN_STUB + TRUNK_CLEAR + TRUNK // 2 for unit in units):
+                spot += 50
+            right[name] = last = spot
         side = 1 if ends["ce"] > 0 else -1
         self.trunks = {"ce_c": [side * right["c"]], "cb_c": [-side * right["c"]],
-                       "ce_b": [-right["b"]], "cb_b": [right["b"]],
-                       "ce_e": [-right["outer_e"], right["inner_e"]],
-                       "cb_e": [-right["inner_e"], right["outer_e"]]}
-        self.trunk_reach = max(right.values()) + TRUNK // 2 + 100
+                       "ce_b": [-side * right["b"]], "cb_b": [side * right["b"]],
+                       "ce_e": [side * right["e"]], "cb_e": [-side * right["e"]]}
+        self.trunk_reach = max(right.values()) + LANDING // 2 + 100
 
-    def npn_buses(self):
-        """Metal3 buses over an npn13G2 row, as (bottom, top) from the device's origin"""
+    def npn_tracks(self):
+        """Tracks over an npn13G2 row, as (metal, bottom, top) from the device's origin"""
         _, _, _, collector_top = self.npn_collector
         _, base_bottom, _, _ = self.npn_base
         _, emitter_bottom, _, emitter_top = self.npn_emitter
         _, outline_bottom, _, outline_top = self.npn_outline
-        buses = {"shield_bottom": (outline_bottom - 150, outline_bottom + 150),
-                 "far_b": (outline_bottom + 390, outline_bottom + 990),
-                 "near_b": (base_bottom - 690, base_bottom - 90),
-                 "low_e": (emitter_bottom + 25, emitter_bottom + 635),
-                 "high_e": (emitter_top - 620, emitter_top - 10),
-                 "near_c": (collector_top + 100, collector_top + 500),
-                 "far_c": (outline_top - 790, outline_top - 390),
-                 "shield_top": (outline_top - 150, outline_top + 150)}
-        spans = list(buses.values())
-        if any(upper[0] - lower[1] < 240 for lower, upper in zip(spans, spans[1:])):
-            raise RuntimeError(f"the Metal3 buses of an npn13G2 row overlap: {buses}")
-        return buses
+
+        # Run the far collector track above the outline, 3 um from the near one; the two collectors swing in
+        # antiphase, so each fF between them costs about as much gain as 3 fF to vss
+        tracks = {"far_b": ("metal3", outline_bottom + 300, outline_bottom + 600),
+                  "near_b": ("metal3", base_bottom - 600, base_bottom - 300),
+                  "low_e": ("metal3", emitter_bottom, emitter_bottom + 300),
+                  "high_e": ("metal3", emitter_top - 300, emitter_top),
+                  "near_c": ("metal5", collector_top - 20, collector_top + 280),
+                  "far_c": ("metal5", outline_top + 700, outline_top + 1000)}
+        spans = sorted((bottom, top) for metal, bottom, top in tracks.values() if metal == "metal3")
+        if any(upper[0] - lower[1] < 210 for lower, upper in zip(spans, spans[1:])):
+            raise RuntimeError(f"the Metal3 tracks of an npn13G2 row overlap: {tracks}")
+        return tracks
 
     # Draw the ptap1 guard ring
     def draw_ring(self):
@@ -308,54 +323,56 @@ class Balun:
 
     # Draw the npn13G2 array
     def draw_arm(self):
-        canvas, buses = self.canvas, self.npn_buses()
+        canvas, tracks = self.canvas, self.npn_tracks()
         collector, base, emitter = self.npn_collector, self.npn_base, self.npn_emitter
-        self.arm_spans = []
+        self.arm_tracks = []
         for row, kinds in enumerate(self.arm):
             y = self.arm_y[row]
-            x0 = self.middle - (len(kinds) - 1) * self.npn_pitch // 2
-            # The first row has the ce buses nearer the device; the second the cb buses
+            # The first row has the ce collector and base on the near tracks; the second the cb ones
             near = "ce" if row == 0 else "cb"
             far = "cb" if row == 0 else "ce"
-            rows = {"c": {near: buses["near_c"], far: buses["far_c"]},
-                    "b": {near: buses["near_b"], far: buses["far_b"]},
-                    "e": {near: buses["low_e"], far: buses["high_e"]}}
-            active = []
-            for n, kind in enumerate(kinds):
-                x = x0 + n * self.npn_pitch
+            rows = {"c": {near: tracks["near_c"], far: tracks["far_c"]},
+                    "b": {near: tracks["near_b"], far: tracks["far_b"]},
+                    "e": {near: tracks["high_e"], far: tracks["low_e"]}}
+            reach = {"c": COLLECTOR_STUB, "b": NPN_STUB, "e": emitter[2]}
+            spans = {}
+            for n, (kind, place) in enumerate(zip(kinds, self.npn_places(kinds))):
+                x = self.middle + place
                 canvas.place(self.npn, x, y, ("arm", kind))
                 self.counts["npn13G2"] += 1
                 if kind == "dummy":
                     self.draw_npn_dummy(x, y, n < len(kinds) // 2)
                     continue
-                active.append(x)
+                for terminal in rows:
+                    spans.setdefault((terminal, kind), []).append(x)
                 stub_left, stub_right = x - NPN_STUB, x + NPN_STUB
 
-                # Lift the collector and drop the base to their buses
-                bus = rows["c"][kind]
-                canvas.cuts("via1", (stub_left, y + collector[1], stub_right, y + collector[3]), 50, 25)
-                canvas.box("metal2", stub_left, y + collector[1] + 20, stub_right, y + bus[1])
-                canvas.cuts("via2", (stub_left, y + bus[0], stub_right, y + bus[1]))
-                bus = rows["b"][kind]
+                # Lift the collector to its Metal5 track on a narrow stub, which keeps its edge short over the emitter
+                metal, bottom, top = rows["c"][kind]
+                left, right = x - COLLECTOR_STUB, x + COLLECTOR_STUB
+                canvas.cuts("via1", (left, y + collector[1], right, y + collector[3]), 50, 25)
+                canvas.box("metal2", left, y + collector[1] + 20, right, y + top)
+                canvas.stack("metal2", "metal4", (left, y + top - PAD, right, y + top))
+                canvas.cuts("via4", (left, y + bottom, right, y + top))
+
+                # Drop the base to its Metal3 track
+                metal, bottom, top = rows["b"][kind]
                 canvas.cuts("via1", (stub_left, y + base[1], stub_right, y + base[3]), 50, 25)
-                canvas.box("metal2", stub_left, y + bus[0], stub_right, y + base[3] - 20)
-                canvas.cuts("via2", (stub_left, y + bus[0], stub_right, y + bus[1]))
+                canvas.box("metal2", stub_left, y + bottom, stub_right, y + max(top, base[3] - 20))
+                canvas.cuts("via2", (stub_left, y + bottom, stub_right, y + top))
 
-                # Tie the emitter to its bus
-                bus = rows["e"][kind]
-                canvas.cuts("via2", (x + emitter[0], y + bus[0], x + emitter[2], y + bus[1]))
+                # Tie the emitter to its track
+                metal, bottom, top = rows["e"][kind]
+                canvas.cuts("via2", (x + emitter[0], y + bottom, x + emitter[2], y + top))
 
-            # Run the Metal3 buses over the row, between two vss shields
-            left = min(min(active) + emitter[0], self.middle - self.trunk_reach)
-            right = max(max(active) + emitter[2], self.middle + self.trunk_reach)
-            for terminal in rows.values():
-                for bus in terminal.values():
-                    canvas.box("metal3", left, y + bus[0], right, y + bus[1])
-            # Shield on Metal2 too, so that the far stubs of each net end next to vss, not next to another net
-            for shield in ("shield_bottom", "shield_top"):
-                for metal in ("metal2", "metal3"):
-                    self.tie_to_ring(metal, y + buses[shield][0], y + buses[shield][1], 80, self.width - 80)
-            self.arm_spans.append((left, right, rows))
+            # Run each track from its first unit to its last, and over its trunk
+            for (terminal, arm), xs in spans.items():
+                metal, bottom, top = rows[terminal][arm]
+                spots = [self.middle + spot for spot in self.trunks[f"{arm}_{terminal}"]]
+                left = min(min(xs) - reach[terminal], min(spots) - TRUNK // 2)
+                right = max(max(xs) + reach[terminal], max(spots) + TRUNK // 2)
+                canvas.box(metal, left, y + bottom, right, y + top)
+            self.arm_tracks.append(rows)
 
     def draw_npn_dummy(self, x, y, on_left):
         """Short the three terminals and take them to the ring"""
@@ -377,8 +394,8 @@ class Balun:
         y = self.mos_y
         x0 = self.middle - (len(self.sinks) * self.mos_pitch - MOS_GAP) // 2 - active[0]
         height = active[3] - active[1]
-        bus_height = min(700, snap((height - 100 - 600) // 3, 10))
-        if bus_height < 290:
+        bus_height = SINK_BUS
+        if height - 100 < 3 * bus_height + 2 * SINK_BUS_SPACE:
             raise RuntimeError(f"mirror unit fingers of {height} nm leave no room for three Metal2 buses")
         bottom = y + active[1] + 50
         self.sink_buses = {"vss": (bottom, bottom + bus_height),
@@ -501,16 +518,21 @@ class Balun:
         for net, spots in self.trunks.items():
             arm, terminal = net.split("_")
             for spot in spots:
+                # Land no wider than the trunk, so that Metal4 stays its own mirror image; one cut carries 0.4 mA
                 left, right = self.middle + spot - TRUNK // 2, self.middle + spot + TRUNK // 2
                 heights[net, spot] = []
-                for row, (_, _, rows) in enumerate(self.arm_spans):
-                    bus = rows[terminal][arm]
-                    landing = (left, self.arm_y[row] + bus[0], right, self.arm_y[row] + bus[1])
-                    canvas.cuts("via3", landing)
+                for row, rows in enumerate(self.arm_tracks):
+                    metal, bottom, top = rows[terminal][arm]
+                    landing = (left, self.arm_y[row] + bottom, right, self.arm_y[row] + top)
+                    canvas.stack(*sorted((metal, "metal4"), key=METALS.index), landing)
                     heights[net, spot] += [landing[1], landing[3]]
+
+                # Take the whole arm current from the sink bus on two cuts of each via, along the bus and then the trunk
                 if terminal == "e":
                     bus = self.sink_buses[arm]
-                    canvas.stack("metal2", "metal4", (left, bus[0], right, bus[1]))
+                    pad = (self.middle + spot - LANDING // 2, bus[0], self.middle + spot + LANDING // 2, bus[1])
+                    canvas.stack("metal2", "metal3", pad)
+                    canvas.stack("metal3", "metal4", (left, bus[0], right, bus[0] + LANDING))
                     heights[net, spot].append(bus[0])
                 if terminal == "c":
                     region = self.outputs[arm]

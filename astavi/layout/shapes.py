@@ -7,14 +7,15 @@ from astavi.layout import GROUP_PROPERTY
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
-    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
 }
-METALS = ("metal1", "metal2", "metal3", "metal4")
-VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3"}
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
+VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3",
+        ("metal4", "metal5"): "via4"}
 
 # Cut sizes and spaces in nm; arrays past 3 by 3 cuts (4 by 4 for contacts) need the wider space
 CUT = {"cont": (160, 180, 200, 4), "via1": (190, 220, 290, 3), "via2": (190, 220, 290, 3),
-       "via3": (190, 220, 290, 3)}
+       "via3": (190, 220, 290, 3), "via4": (190, 220, 290, 3)}
 
 
 class Canvas:

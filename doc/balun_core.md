@@ -24,7 +24,8 @@ change of one field gives a matching schematic and layout.
 | vss | vss | ground, substrate and guard ring |
 
 Every port is labelled on metal in the top cell (vss and nb on Metal1, vdd on Metal3, the six arm
-nets on Metal4).
+nets on Metal4). The collector tracks run on Metal5, so the block's cap_cmim capacitors, which are
+built between Metal5 and TopMetal1, must not be placed over this cell.
 
 ## Devices and floorplan
 
@@ -35,7 +36,10 @@ nets on Metal4).
 | Emitter sinks | 12 + 12 sg13_lv_nmos units (w = 8 um, l = 1 um, ng = 2) and 2 dummies | one row, D A B B A A B B ... A B B A D |
 
 Each dummy has every terminal on vss. The two sides of each group share one centroid. The
-collector nets are drawn as mirror images, so that the two collector poles match at 3 GHz.
+collector wiring on Metal4 and Metal5 is drawn as a mirror image, so that the two collector poles
+match at 3 GHz. The collectors run on Metal5 in narrow tracks, one near each arm row and one in the
+3.5 um gap between the rows, to keep their capacitance to the substrate and to the emitters low.
+The cell is 95.56 um by 40.295 um (3859 um2 in the signoff report).
 
 ## Checks
 
@@ -59,17 +63,21 @@ small-signal method (S11 from the input node, gain and NF from .ac and .noise at
 | Corner | balun_core | S11 (dB) | Gain (dB) | Imbalance (dB) | Phase (deg) | NF (dB) |
 |---|---|---|---|---|---|---|
 | tt | schematic | -11.67 | 19.42 | 0.062 | 1.56 | 3.33 |
-| tt | extracted | -12.15 | 17.58 | 0.064 | 2.54 | 3.43 |
+| tt | extracted | -11.93 | 18.66 | 0.050 | 1.76 | 3.37 |
 | ss_cold | schematic | -10.11 | 18.38 | 0.071 | 1.64 | 3.50 |
-| ss_cold | extracted | -10.42 | 16.48 | 0.072 | 2.62 | 3.63 |
+| ss_cold | extracted | -10.30 | 17.59 | 0.059 | 1.85 | 3.55 |
 | ff_hot | schematic | -13.04 | 20.06 | 0.049 | 1.47 | 3.27 |
-| ff_hot | extracted | -13.78 | 18.30 | 0.051 | 2.43 | 3.35 |
+| ff_hot | extracted | -13.39 | 19.33 | 0.037 | 1.65 | 3.30 |
 | ff_hot_low | schematic | -13.13 | 15.94 | 0.039 | 1.90 | 3.89 |
-| ff_hot_low | extracted | -13.85 | 14.13 | 0.043 | 3.12 | 4.07 |
+| ff_hot_low | extracted | -13.49 | 15.19 | 0.037 | 2.18 | 3.96 |
 
-The wiring of the cell takes about 1.8 dB of gain at 3 GHz and adds about 1 degree of phase
-imbalance. Most of it is the capacitance of the collector nets (about 27 fF each, 4.6 fF of it
-between the two collectors, which swing in antiphase) and the couplings between collectors and
-emitters. At ff_hot_low the least gain is then only 0.13 dB above the specification's 14 dB,
-before the rest of the block is drawn, so the first sizing and the refinement must add gain margin
-or the layout must lose collector capacitance.
+The wiring of the cell (134 fF in all in the signoff report) takes about 0.8 dB of gain at 3 GHz and
+adds about 0.2 degrees of phase imbalance. The extracted collectors carry 10.9 fF (ce_c) and
+11.8 fF (cb_c), 2.0 fF of it between the two collectors, which swing in antiphase and so cost the
+most gain per fF. The two totals differ because the emitter and base trunks run under the near
+collector track of one arm row only. The extra capacitance sits on cb_c on purpose, because
+capacitance on cb_c lowers the phase imbalance and on ce_c raises it. An earlier drawing of the
+cell with vss shields beside the collector buses carried 27 fF on each collector and lost 1.8 dB at
+3 GHz (14.13 dB at ff_hot_low), so every change to the arm routing should be measured with
+`make study-core`. At ff_hot_low the least gain is now 1.19 dB above the specification's 14 dB,
+before the rest of the block is drawn.

@@ -123,3 +123,8 @@ mirror sits at 0.64 V against 0.37 V on the reference diode and carries 12 % mor
 ``test_supply_current_matches_the_mirror_ratios`` is kept as a listed miss. The design point sets
 its PMOS unit counts for the currents that the simulation gives, and the first sizing will take
 the output conductance from the gm/gds tables.
+
+The extracted balun_core takes 0.8 dB of gain at 3 GHz and adds 0.2 degrees of phase imbalance in
+``make study-core`` (doc/balun_core.md). At ff_hot_low the least gain with the extracted core is
+15.19 dB, 1.19 dB above the specification, before the inverter, the buffers and their wiring are
+drawn. That margin belongs to R2 and R4, and the refinement must keep it.

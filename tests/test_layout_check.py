@@ -31,6 +31,13 @@ def edited(source, path, change):
     layout.write(str(path))
     return path
 
+def fails_with(gds, tmp_path, change, message):
+    """The check of an edited copy exits 1 and prints message"""
+    result = check(edited(gds, tmp_path / "balun_core.gds", change))
+    assert result.returncode == 1
+    assert message in result.stdout
+
+
 
 def tagged(cell, tag):
     return [instance for instance in cell.each_inst() if instance.property(GROUP_PROPERTY) == tag]
@@ -88,9 +95,7 @@ def test_removed_ring_fails(gds, tmp_path):
         for name in ("activ", "psd"):
             cell.shapes(layout.layer(*LAYERS[name])).clear()
 
-    result = check(edited(gds, tmp_path / "balun_core.gds", change))
-    assert result.returncode == 1
-    assert "FAIL guard ring: missing" in result.stdout
+    fails_with(gds, tmp_path, change, "FAIL guard ring: missing")
 
 
 @pytest.mark.parametrize("layers, says", [
@@ -174,9 +179,7 @@ def test_group_with_no_instance_fails(gds, tmp_path):
         for instance in tagged(cell, "load ce"):
             instance.delete()
 
-    result = check(edited(gds, tmp_path / "balun_core.gds", change))
-    assert result.returncode == 1
-    assert "FAIL load: no ce instance" in result.stdout
+    fails_with(gds, tmp_path, change, "FAIL load: no ce instance")
 
 
 def test_dummy_between_units_fails(gds, tmp_path):
@@ -188,27 +191,21 @@ def test_dummy_between_units_fails(gds, tmp_path):
         dummy.transform(db.Trans(right - left, 0))
         unit.transform(db.Trans(left - right, 0))
 
-    result = check(edited(gds, tmp_path / "balun_core.gds", change))
-    assert result.returncode == 1
-    assert "lies between units, not at an end" in result.stdout
+    fails_with(gds, tmp_path, change, "lies between units, not at an end")
 
 
 def test_unreadable_tag_fails(gds, tmp_path):
     def change(layout, cell):
         tagged(cell, "arm dummy")[0].set_property(GROUP_PROPERTY, "arm spare")
 
-    result = check(edited(gds, tmp_path / "balun_core.gds", change))
-    assert result.returncode == 1
-    assert "unreadable group tag 'arm spare'" in result.stdout
+    fails_with(gds, tmp_path, change, "unreadable group tag 'arm spare'")
 
 
 def test_device_outside_the_ring_fails(gds, tmp_path):
     def change(layout, cell):
         tagged(cell, "sink dummy")[0].transform(db.Trans(0, -20000))
 
-    result = check(edited(gds, tmp_path / "balun_core.gds", change))
-    assert result.returncode == 1
-    assert "FAIL guard ring: no closed loop encloses every device" in result.stdout
+    fails_with(gds, tmp_path, change, "FAIL guard ring: no closed loop encloses every device")
 
 
 def sink_dummies(cell):
@@ -237,9 +234,7 @@ def test_dummies_at_one_end_fail(gds, tmp_path):
                 instance.transform(db.Trans(pitch, 0))
         dummy.transform(db.Trans(left - right, 0))
 
-    result = check(edited(gds, tmp_path / "balun_core.gds", change))
-    assert result.returncode == 1
-    assert "FAIL sink: 2 dummies at the left ends and 0 at the right ends" in result.stdout
+    fails_with(gds, tmp_path, change, "FAIL sink: 2 dummies at the left ends and 0 at the right ends")
 
 
 def test_one_dummy_at_one_end_passes(gds, tmp_path):

@@ -32,6 +32,7 @@ list of figures not yet met and parts of the specification not yet built.
 |---|---|---|
 | Netlist | `astavi netlist designs/balun_lna.toml` | build/netlist/balun_lna.spice and build/netlist/balun_core.spice |
 | Layout | `astavi layout designs/balun_lna.toml` | build/gds/balun_core.gds |
+| Layout check | `make check-layout` | guard ring, centroids and dummies of balun_core, printed |
 
 The design point `designs/balun_lna.toml` holds every size of the block. Each array of matched
 devices is a count of repeated unit instances in its own field, and the netlister repeats the
@@ -39,7 +40,10 @@ instance rather than give it a multiplier. The block has no ideal element. Its o
 bias is the reference current at the port `iref`, which the benches supply from an ideal source.
 
 While you design, `signoff sim signoff/balun_lna.toml op --corner ss_cold --schematic` prints the
-operating point of one corner, and `make op-corners` prints all six.
+operating point of one corner, and `make op-corners` prints all six. `make op-table` writes the
+operating point of every corner, the crossings of the ranges included, into doc/op_corners.md.
+After a signoff run, `make study-core` compares the block with the schematic and with the
+extracted balun_core at four corners.
 
 ## Packages
 
@@ -51,6 +55,7 @@ so it will get a virtual environment of its own when the extraction comparison i
 
 ## Documents
 
-- doc/op_corners.md holds the operating point at every locked corner, with the command that made it.
+- doc/op_corners.md holds the operating point at every corner, with the command that made it.
+- doc/balun_core.md describes the drawn cell, its checks and its figures after extraction.
 - doc/design_review.rst holds the findings of the design review and what covers each of them.
 - studies/ holds short ngspice studies of the plan's open cases, which `make studies` runs.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import design as design_module
 from . import netlist
-from .layout import LayoutError
+from .layout import LayoutError, build
 
 
 def command_netlist(args):
@@ -17,9 +17,6 @@ def command_netlist(args):
 
 
 def command_layout(args):
-    from .layout import build
-
-    design_module.load(args.design)
     for path in build(args.design, Path(args.out)):
         print(f"astavi layout: wrote {path}")
 

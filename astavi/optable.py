@@ -50,18 +50,17 @@ def run(config, corner):
     command = ["signoff", "sim", config, "op", "--corner", corner, "--schematic"]
     print("running " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    return " ".join(command), parse(corner, result.stdout)
+    return parse(corner, result.stdout)
 
 
 def table(config):
-    rows, commands = [], []
+    rows = []
     for corner in corners(config):
-        command, figures = run(config, corner)
-        commands.append(command)
+        figures = run(config, corner)
         rows.append("| " + " | ".join([corner] + [form.format(figures[name]) for name, _, form in COLUMNS]) + " |")
     head = "| corner | " + " | ".join(title for _, title, _ in COLUMNS) + " |"
     rule = "|" + "---|" * (len(COLUMNS) + 1)
-    return [head, rule] + rows, commands
+    return [head, rule] + rows
 
 
 INTRO = """# Operating point of balun_lna over the corners
@@ -87,7 +86,7 @@ def main(argv=None):
         return 2
     config, out = argv
     try:
-        lines, _ = table(config)
+        lines = table(config)
     except (OpError, subprocess.TimeoutExpired, OSError) as error:
         print(f"optable: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "balun_lna.toml"
@@ -25,11 +24,6 @@ def changed_design(tmp_path, pattern, replacement, name="design.toml"):
     path = tmp_path / name
     path.write_text(text)
     return path
-
-
-@pytest.fixture
-def root():
-    return ROOT
 
 
 def have(tool):

@@ -7,10 +7,8 @@ import klayout.db as db
 import pytest
 
 from astavi.checks.layout import TOLERANCE_UM
-from astavi.layout import GROUP_PROPERTY, build
+from astavi.layout import GROUP_PROPERTY, LAYERS, build
 from conftest import DESIGN, ROOT, changed_design
-
-LAYERS = {"activ": (1, 0), "psd": (14, 0), "metal1": (8, 0), "cont": (6, 0)}
 
 
 def check(gds, design=DESIGN, *extra):

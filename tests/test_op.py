@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from astavi import bias, design, netlist
+from astavi import bias, design, netlist, optable
 from conftest import DESIGN, ROOT, changed_design, have
 
 pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
@@ -18,10 +18,7 @@ def simulate(folder, corner="tt"):
     command = ["signoff", "sim", "signoff/balun_lna.toml", "op", "--corner", corner, "--schematic"]
     print(f"running {' '.join(command)} in {folder}")
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
-    line = next((line for line in run.stdout.splitlines() if line.startswith(f"op {corner}:")), "")
-    figures = {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
-    assert figures, f"op bench printed no figures\n{run.stdout}\n{run.stderr}"
-    return figures
+    return optable.parse(corner, run.stdout)
 
 
 def project_copy(tmp_path, design_path):

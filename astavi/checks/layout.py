@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from astavi import design as design_module
-from astavi.layout import GROUP_PROPERTY
+from astavi.layout import GROUP_PROPERTY, LAYERS
 
 # What the check trusts: the ring is found from the drawn layers alone, but the membership of a unit
 # in a matched group and side is read from the GROUP_PROPERTY tag that the generator puts on each
@@ -32,7 +32,6 @@ GROUPS = {
 }
 SIDES = ("ce", "cb", "dummy")
 TAPS = ("ptap1", "ntap1")
-LAYERS = {"activ": (1, 0), "psd": (14, 0), "metal1": (8, 0), "cont": (6, 0), "nwell": (31, 0)}
 
 
 class CheckError(Exception):

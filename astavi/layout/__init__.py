@@ -15,6 +15,13 @@ CELLS = ("balun_core",)
 # GDS attribute of a matched unit's instance, valued "GROUP SIDE" (GDS keeps numbered attributes only)
 GROUP_PROPERTY = 41
 
+# Drawn layers of IHP SG13G2 as (number, datatype); labels take datatype 25 on the same number
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+}
+
 
 class LayoutError(RuntimeError):
     pass

@@ -1,14 +1,8 @@
 """Drawing helpers on IHP SG13G2"""
 import pya
 
-from astavi.layout import GROUP_PROPERTY
+from astavi.layout import GROUP_PROPERTY, LAYERS
 
-# Layers as (number, datatype); labels take datatype 25 on the same number
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
-    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-}
 METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
 VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3",
         ("metal4", "metal5"): "via4"}

@@ -25,11 +25,65 @@ REQUIRED = {
     "resistor": ("w_bias", "w_signal"),
 }
 
+# Text fields; every other field is a number
+TEXTS = {("block", "name"), ("block", "kit"), ("ports", "outp"), ("ports", "outn")}
+
+# Whole-number fields of each section, with the least value of each
+INTEGERS = {
+    "mirror_unit": {"ng": 1},
+    "pmos_unit": {"ng": 1},
+    "bias": {"ref_units": 1, "feed_units": 1, "pmos_diode_units": 1, "pmos_inverter_units": 1,
+             "pmos_buffer_units": 1, "inverter_diode_ng": 1, "buffer_diode_ng": 1, "c_base_units": 1},
+    "inverter": {"ngn": 1, "ngp": 1, "c_gate_units": 1},
+    "balun": {"ce_units": 1, "cb_units": 1, "nx": 1, "ce_sink_units": 1, "cb_sink_units": 1, "rc_units": 1,
+              "c_couple_units": 1, "c_bypass_units": 1, "c_base_ce_units": 1, "hbt_dummies": 0,
+              "rc_dummies": 0, "sink_dummies": 0},
+    "buffer": {"ce_units": 1, "cb_units": 1, "ng": 1, "c_couple_units": 1},
+}
+
+# MOS devices as (width, fingers, length) fields; a diode takes its length from the devices it feeds
+MOS = {
+    "mirror unit": (("mirror_unit", "w"), ("mirror_unit", "ng"), ("mirror_unit", "l")),
+    "PMOS unit": (("pmos_unit", "w"), ("pmos_unit", "ng"), ("pmos_unit", "l")),
+    "inverter NMOS": (("inverter", "wn"), ("inverter", "ngn"), ("inverter", "l")),
+    "inverter PMOS": (("inverter", "wp"), ("inverter", "ngp"), ("inverter", "l")),
+    "inverter mirror diode": (("bias", "inverter_diode_w"), ("bias", "inverter_diode_ng"), ("inverter", "l")),
+    "buffer mirror diode": (("bias", "buffer_diode_w"), ("bias", "buffer_diode_ng"), ("buffer", "l")),
+    "buffer unit": (("buffer", "w"), ("buffer", "ng"), ("buffer", "l")),
+}
+
+# rppd devices as (resistance, series units or None, width) fields
+RESISTORS = {
+    "collector load": (("balun", "rc"), ("balun", "rc_units"), ("balun", "rc_w")),
+    "feedback resistor": (("inverter", "rf"), None, ("resistor", "w_signal")),
+    "buffer drain load": (("buffer", "rd"), None, ("buffer", "rd_w")),
+    "inverter gate resistor": (("bias", "r_gate_inverter"), None, ("resistor", "w_bias")),
+    "CE base resistor": (("bias", "r_base_ce"), None, ("resistor", "w_bias")),
+    "base supply resistor": (("bias", "r_base_supply"), None, ("resistor", "w_bias")),
+    "buffer gate resistor": (("bias", "r_gate_buffer"), None, ("resistor", "w_bias")),
+}
+
+# cap_cmim unit values in pF
+CAPACITORS = {"capacitor unit": ("capacitor", "unit_pf"), "buffer coupling unit": ("buffer", "c_couple_unit_pf")}
+
+# Limits of the kit: the PCell limits nmos_minL, pmos_minL, nmos_minW and pmos_minW (a finger's width),
+# rppd_minW and rppd_minL, and the cap_cmim side from the rules MIM.a (least width) and MIM.g (largest
+# area, 5625 um2)
+MOS_MIN_L = 0.13
+MOS_MIN_W = 0.15
+RPPD_MIN_W = 0.5
+RPPD_MIN_L = 0.5
+CMIM_MIN_SIDE = 1.14
+CMIM_MAX_SIDE = 75.0
+
 # Sheet resistance and head resistance of rppd at the typical corner
 RPPD_SHEET = 260.0
 RPPD_HEAD = 35.0
 RPPD_DW = 0.006
 MIM_DENSITY = 1.5e-3
+
+# Slack on a kit limit for values read from decimal text
+EPSILON = 1e-9
 
 
 class DesignError(Exception):
@@ -56,38 +110,79 @@ def load(path):
     kit = design["block"]["kit"]
     if kit not in KITS:
         raise DesignError(f"{path}: kit {kit!r} is not on this machine (known: {', '.join(KITS)})")
+
+    # Check every number, and every whole number against its least value
     for section, names in REQUIRED.items():
         for name in names:
-            value = design[section][name]
-            if section in ("block", "ports") and name in ("name", "kit", "outp", "outn"):
+            if (section, name) in TEXTS:
                 continue
+            value = design[section][name]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise DesignError(f"{path}: [{section}] {name} must be a number, not {value!r}")
-            if name.endswith("dummies"):
-                if not isinstance(value, int) or value < 0:
-                    raise DesignError(f"{path}: [{section}] {name} must be a whole number")
-            elif name.endswith(("units", "ng", "nx")):
-                if not isinstance(value, int) or value < 1:
-                    raise DesignError(f"{path}: [{section}] {name} must be a whole number of at least 1")
-            elif value <= 0:
-                raise DesignError(f"{path}: [{section}] {name} must be positive")
+            least = INTEGERS.get(section, {}).get(name)
+            if least is None:
+                if value <= 0:
+                    raise DesignError(f"{path}: [{section}] {name} must be positive, not {value!r}")
+            elif not isinstance(value, int) or value < least:
+                raise DesignError(f"{path}: [{section}] {name} must be a whole number of at least {least}, "
+                                  f"not {value!r}")
     if sorted((design["ports"]["outp"], design["ports"]["outn"])) != ["cb", "ce"]:
         raise DesignError(f"{path}: [ports] outp and outn must name the arms 'cb' and 'ce'")
+    check_devices(design, path)
     return design
+
+
+def check_devices(design, path):
+    """Refuse a device that the kit can't draw, naming its field"""
+    def value(key):
+        return design[key[0]][key[1]]
+
+    def name(key):
+        return f"[{key[0]}] {key[1]}"
+
+    # Check the MOS lengths and finger widths
+    for device, (width, fingers, length) in MOS.items():
+        if value(length) < MOS_MIN_L - EPSILON:
+            raise DesignError(f"{path}: {name(length)} = {value(length):g} um gives the {device} a length under "
+                              f"the kit's least MOS length of {MOS_MIN_L:g} um")
+        finger = value(width) / value(fingers)
+        if finger < MOS_MIN_W - EPSILON:
+            raise DesignError(f"{path}: {name(width)} = {value(width):g} um on {value(fingers)} fingers gives the "
+                              f"{device} fingers of {finger:g} um, under the kit's least of {MOS_MIN_W:g} um")
+
+    # Check that every rppd unit can be drawn
+    for device, (resistance, units, width) in RESISTORS.items():
+        if value(width) < RPPD_MIN_W - EPSILON:
+            raise DesignError(f"{path}: {name(width)} = {value(width):g} um gives the {device} a width under "
+                              f"the kit's least rppd width of {RPPD_MIN_W:g} um")
+        unit = value(resistance) / (value(units) if units else 1)
+        try:
+            rppd_length(unit, value(width))
+        except DesignError as error:
+            raise DesignError(f"{path}: {name(resistance)}, the {device}: {error}") from None
+
+    # Check that every cap_cmim unit can be drawn
+    for device, key in CAPACITORS.items():
+        try:
+            cmim_side(value(key))
+        except DesignError as error:
+            raise DesignError(f"{path}: {name(key)}, the {device}: {error}") from None
 
 
 def rppd_length(resistance, width):
     """Drawn length in um of an rppd of this resistance and width, on a 5 nm grid"""
     body = resistance - 2 * RPPD_HEAD / width
     length = round(body * (width + RPPD_DW) / RPPD_SHEET / 0.005) * 0.005
-    if length < 0.5:
-        raise DesignError(f"rppd of {resistance} ohm at w = {width} um would be shorter than 0.5 um")
+    if length < RPPD_MIN_L - EPSILON:
+        raise DesignError(f"rppd of {resistance:g} ohm at w = {width:g} um would be {length:.3f} um long, "
+                          f"under the kit's least of {RPPD_MIN_L:g} um")
     return length
 
 
 def cmim_side(capacitance_pf):
     """Side in um of a square cap_cmim of this capacitance, on a 5 nm grid"""
     side = round(math.sqrt(capacitance_pf * 1e-12 / (MIM_DENSITY * 1e-12)) / 0.005) * 0.005
-    if not 1.14 <= side <= 75.0:
-        raise DesignError(f"cap_cmim of {capacitance_pf} pF needs a side of {side:.2f} um, out of 1.14 to 75 um")
+    if not CMIM_MIN_SIDE - EPSILON <= side <= CMIM_MAX_SIDE + EPSILON:
+        raise DesignError(f"cap_cmim of {capacitance_pf:g} pF needs a side of {side:.3f} um, out of the kit's "
+                          f"{CMIM_MIN_SIDE:g} to {CMIM_MAX_SIDE:g} um")
     return side

@@ -18,11 +18,26 @@ def run_astavi(*args, cwd=ROOT):
 
 
 def changed_design(tmp_path, pattern, replacement, name="design.toml"):
-    """Copy the design point with one field changed"""
+    """Copy the design point with one line changed"""
     text, count = re.subn(pattern, replacement, DESIGN.read_text(), count=1, flags=re.M)
     assert count == 1, f"pattern {pattern!r} is not in the design point"
     path = tmp_path / name
     path.write_text(text)
+    return path
+
+
+def with_fields(tmp_path, changes, name="design.toml", source=DESIGN):
+    """Copy the design point with fields set, as {(section, field): TOML text}; None removes the field"""
+    lines = Path(source).read_text().splitlines()
+    for (section, field), value in changes.items():
+        start = lines.index(f"[{section}]")
+        end = next((n for n in range(start + 1, len(lines)) if lines[n].startswith("[")), len(lines))
+        found = [n for n in range(start + 1, end) if re.match(rf"{field}\s*=", lines[n])]
+        assert len(found) == 1, f"[{section}] {field} is not once in {source}"
+        print(f"design point: [{section}] {field} = {value}")
+        lines[found[0]] = "" if value is None else f"{field} = {value}"
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 

@@ -1,10 +1,13 @@
 """Tests of the design point reader and the netlister"""
+import json
+import os
 import re
+from pathlib import Path
 
 import pytest
 
 from astavi import design, netlist
-from conftest import DESIGN, changed_design, run_astavi
+from conftest import DESIGN, run_astavi, with_fields
 
 
 def instances(text, prefix):
@@ -39,26 +42,123 @@ def test_garbled_design_fails_and_writes_nothing(tmp_path):
 
 
 def test_missing_field_fails(tmp_path):
-    path = changed_design(tmp_path, r"^cb_units = 8.*$", "")
+    path = with_fields(tmp_path, {("balun", "cb_units"): None})
     with pytest.raises(design.DesignError, match="has no field cb_units"):
         design.load(path)
 
 
 def test_kit_nokit_fails(tmp_path):
-    path = changed_design(tmp_path, r'^kit = "ihp-sg13g2"', 'kit = "nokit"')
+    path = with_fields(tmp_path, {("block", "kit"): '"nokit"'})
     fails_and_writes_nothing(path, "'nokit' is not on this machine", tmp_path)
 
 
-@pytest.mark.parametrize("field, value", [("ce_units", "0"), ("ce_units", "2.5"), ("rc", "-800"),
-                                          ("rc", '"800"'), ("hbt_dummies", "-1")])
-def test_bad_values_fail(tmp_path, field, value):
-    path = changed_design(tmp_path, rf"^{field} = \S+", f"{field} = {value}")
-    with pytest.raises(design.DesignError, match=field):
+@pytest.mark.parametrize("section, field, value", [
+    ("balun", "ce_units", "0"), ("balun", "ce_units", "2.5"), ("balun", "rc", "0"), ("balun", "rc", '"800"'),
+    ("balun", "hbt_dummies", "-1"), ("balun", "hbt_dummies", "1.5"), ("inverter", "ngn", "20.5"),
+    ("inverter", "ngn", "0"), ("inverter", "ngp", "0.25"), ("buffer", "ng", "2.0"), ("balun", "nx", "1.5"),
+    ("bias", "inverter_diode_ng", "0.5"), ("capacitor", "unit_pf", "nan"), ("block", "iref_ua", "true"),
+])
+def test_bad_values_fail(tmp_path, section, field, value):
+    path = with_fields(tmp_path, {(section, field): value})
+    with pytest.raises(design.DesignError, match=rf"\[{section}\] {field}") as error:
+        design.load(path)
+    print(error.value)
+
+
+def test_fractional_fingers_write_no_netlist(tmp_path):
+    path = with_fields(tmp_path, {("inverter", "ngn"): "20.5"})
+    fails_and_writes_nothing(path, "[inverter] ngn must be a whole number of at least 1", tmp_path)
+
+
+def test_every_count_field_is_a_whole_number():
+    # A new *_units, *_ng or *_dummies field must be listed with its least value
+    for section, names in design.REQUIRED.items():
+        for name in names:
+            if name.endswith(("units", "dummies", "ng", "ngn", "ngp", "nx")):
+                assert name in design.INTEGERS.get(section, {}), f"[{section}] {name} is not a whole-number field"
+    print("every count field of the design point is a whole-number field")
+
+
+@pytest.mark.parametrize("length, passes", [(design.MOS_MIN_L - 0.001, False), (design.MOS_MIN_L, True),
+                                            (0.104, False)])
+def test_mos_length_limit(tmp_path, length, passes):
+    path = with_fields(tmp_path, {("inverter", "l"): f"{length:.3f}"})
+    if passes:
+        design.load(path)
+        return
+    with pytest.raises(design.DesignError, match="under the kit's least MOS length of 0.13 um") as error:
+        design.load(path)
+    print(error.value)
+    assert "[inverter] l" in str(error.value)
+
+
+@pytest.mark.parametrize("offset, passes", [(-0.001, False), (0.0, True)])
+def test_finger_width_limit(tmp_path, offset, passes):
+    # Give the buffer unit fingers just under or at the kit's least width
+    point = design.load(DESIGN)
+    width = (design.MOS_MIN_W + offset) * point["buffer"]["ng"]
+    path = with_fields(tmp_path, {("buffer", "w"): f"{width:.4f}"})
+    if passes:
+        design.load(path)
+        return
+    with pytest.raises(design.DesignError, match=r"\[buffer\] w = .* under the kit's least of 0.15 um") as error:
+        design.load(path)
+    print(error.value)
+
+
+def test_short_rppd_fails_with_its_field(tmp_path):
+    path = with_fields(tmp_path, {("buffer", "rd"): "20"})
+    with pytest.raises(design.DesignError, match=r"\[buffer\] rd, the buffer drain load: .* under the kit's least"):
         design.load(path)
 
 
+@pytest.mark.parametrize("width, passes", [(design.RPPD_MIN_W - 0.001, False), (design.RPPD_MIN_W, True)])
+def test_rppd_width_limit(tmp_path, width, passes):
+    path = with_fields(tmp_path, {("resistor", "w_bias"): f"{width:.3f}"})
+    if passes:
+        design.load(path)
+        return
+    with pytest.raises(design.DesignError, match=r"\[resistor\] w_bias .* least rppd width"):
+        design.load(path)
+
+
+def side_pf(side_um):
+    return side_um ** 2 * design.MIM_DENSITY
+
+
+# Just outside and at the kit's sides: the side is rounded to the 5 nm grid
+@pytest.mark.parametrize("capacitance, passes", [
+    (side_pf(design.CMIM_MAX_SIDE + 0.005), False), (side_pf(design.CMIM_MAX_SIDE), True),
+    (side_pf(design.CMIM_MIN_SIDE - 0.005), False), (side_pf(design.CMIM_MIN_SIDE), True),
+])
+def test_cmim_side_limits(tmp_path, capacitance, passes):
+    print(f"cap_cmim of {capacitance:.6f} pF, side {design.cmim_side(capacitance) if passes else 'out of range'}")
+    path = with_fields(tmp_path, {("buffer", "c_couple_unit_pf"): f"{capacitance!r}"})
+    if passes:
+        design.load(path)
+        return
+    with pytest.raises(design.DesignError, match=r"\[buffer\] c_couple_unit_pf, the buffer coupling unit: cap_cmim"):
+        design.load(path)
+
+
+def test_kit_limits_match_the_kit():
+    # Read the PCell limits from the kit's technology file
+    tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib"
+    params = json.loads((tech / "sg13g2_tech_mod.json").read_text())["pcells"]
+
+    def um(name):
+        return float(params[name].rstrip("u"))
+
+    print(f"kit: nmos_minL {params['nmos_minL']}, nmos_minW {params['nmos_minW']}, rppd_minW {params['rppd_minW']}, "
+          f"cmim_minLW {params['cmim_minLW']}")
+    assert um("nmos_minL") == um("pmos_minL") == design.MOS_MIN_L
+    assert um("nmos_minW") == um("pmos_minW") == design.MOS_MIN_W
+    assert um("rppd_minW") == design.RPPD_MIN_W and um("rppd_minL") == design.RPPD_MIN_L
+    assert um("cmim_minLW") == design.CMIM_MIN_SIDE
+
+
 def test_swapped_ports_must_name_both_arms(tmp_path):
-    path = changed_design(tmp_path, r'^outn = "ce"', 'outn = "cb"')
+    path = with_fields(tmp_path, {("ports", "outn"): '"cb"'})
     with pytest.raises(design.DesignError, match="outp and outn"):
         design.load(path)
 
@@ -93,12 +193,13 @@ def test_array_fields_give_the_instance_counts(built):
 
 
 def test_one_arm_changes_alone(tmp_path):
-    path = changed_design(tmp_path, r"^cb_units = 8", "cb_units = 2")
+    ce_units = design.load(DESIGN)["balun"]["ce_units"]
+    path = with_fields(tmp_path, {("balun", "cb_units"): "2"})
     point = design.load(path)
     text = "\n".join(netlist.core(point))
     print(f"qcb {len(instances(text, 'qcb'))}, qce {len(instances(text, 'qce'))}")
     assert len(instances(text, "qcb")) == 2
-    assert len(instances(text, "qce")) == 8
+    assert len(instances(text, "qce")) == ce_units
 
 
 def test_no_multiplier_on_any_instance(built):
@@ -121,8 +222,7 @@ def test_no_ideal_element_in_the_block(built):
 
 
 def test_port_swap_moves_the_outputs(tmp_path):
-    path = changed_design(tmp_path, r'^outp = "cb"', 'outp = "ce"')
-    path.write_text(path.read_text().replace('outn = "ce"', 'outn = "cb"'))
+    path = with_fields(tmp_path, {("ports", "outp"): '"ce"', ("ports", "outn"): '"cb"'})
     point = design.load(path)
     text = "\n".join(netlist.block(point))
     assert re.search(r"^xmbce1 outp gce ", text, re.M)

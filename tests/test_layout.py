@@ -5,11 +5,8 @@ import klayout.db as db
 import pytest
 
 from astavi import design, netlist
-from astavi.layout import GROUP_PROPERTY, LayoutError, build
-from conftest import DESIGN, changed_design, run_astavi
-
-# Metal layer numbers of SG13G2, Metal1 to TopMetal1; a port label is datatype 25 on one of them
-METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
+from astavi.layout import GROUP_PROPERTY, LAYERS, METALS, LayoutError, build
+from conftest import DESIGN, run_astavi, with_fields
 
 
 def read(path):
@@ -59,15 +56,16 @@ def test_device_counts_follow_the_design_point(drawn):
 def test_every_port_is_labelled_on_its_metal(drawn):
     top = drawn.cell("balun_core")
     found = collections.defaultdict(list)
-    for index in drawn.layer_indexes():
-        info = drawn.get_info(index)
-        if info.datatype != 25 or info.layer not in METALS:
+    for name in METALS:
+        index = drawn.find_layer(*LAYERS[f"{name}.text"])
+        if index is None:
             continue
-        metal = db.Region(top.begin_shapes_rec(drawn.find_layer(info.layer, 0)))
+        drawing = drawn.find_layer(*LAYERS[name])
+        metal = db.Region() if drawing is None else db.Region(top.begin_shapes_rec(drawing))
         for shape in top.shapes(index).each(db.Shapes.STexts):
             text = shape.text
             on_metal = metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
-            found[text.string].append((METALS[info.layer], not on_metal.is_empty()))
+            found[text.string].append((name, not on_metal.is_empty()))
     print(f"labels: {dict(found)}")
     for port in netlist.CORE_PORTS.split():
         assert found.get(port), f"port {port} has no label on metal"
@@ -86,23 +84,27 @@ def test_collector_loads_mirror_each_other(drawn):
     assert ce and sorted((2 * axis - x, y) for x, y in ce) == cb
 
 
-@pytest.mark.parametrize("layer", [50, 67])
+@pytest.mark.parametrize("layer", ["metal4", "metal5"])
 def test_trunks_and_collector_tracks_are_their_own_mirror_image(drawn, layer):
     top = drawn.cell("balun_core")
     axis = top.bbox().center().x
-    metal = db.Region(top.begin_shapes_rec(drawn.find_layer(layer, 0))).merged()
+    metal = db.Region(top.begin_shapes_rec(drawn.find_layer(*LAYERS[layer]))).merged()
     mirrored = metal.transformed(db.Trans(db.Trans.M90, 2 * axis, 0))
-    print(f"{METALS[layer]}: {metal.count()} shapes, {(metal ^ mirrored).area() / 1e6:g} um2 off its mirror image")
+    print(f"{layer}: {metal.count()} shapes, {(metal ^ mirrored).area() / 1e6:g} um2 off its mirror image")
     assert not metal.is_empty() and (metal ^ mirrored).is_empty()
 
 
-def test_fewer_cb_units_give_fewer_npn13g2(tmp_path, drawn):
-    path = changed_design(tmp_path, r"^cb_units = 8\b", "cb_units = 2")
-    print(f"drawing balun_core from {path} with cb_units = 2")
+def test_other_cb_units_give_other_npn13g2_counts(tmp_path, drawn):
+    # Take a quarter of the cb units, or three more where there is only one
+    drawn_cb = design.load(DESIGN)["balun"]["cb_units"]
+    cb = drawn_cb // 4 if drawn_cb >= 4 else drawn_cb + 3
+    path = with_fields(tmp_path, {("balun", "cb_units"): str(cb)})
+    print(f"drawing balun_core from {path} with cb_units = {cb}, not {drawn_cb}")
     counts = device_counts(read(build(path, tmp_path / "gds")[0]))
     print(f"devices: {dict(counts)}")
-    assert counts == collections.Counter(expected_counts(design.load(path))) + collections.Counter(ptap1=counts["ptap1"])
-    assert device_counts(drawn)["npn13G2"] - counts["npn13G2"] == 6
+    expected = collections.Counter(expected_counts(design.load(path)))
+    assert counts == expected + collections.Counter(ptap1=counts["ptap1"])
+    assert device_counts(drawn)["npn13G2"] - counts["npn13G2"] == drawn_cb - cb
 
 
 def test_missing_design_fails_clearly(tmp_path):
@@ -124,7 +126,8 @@ def test_missing_klayout_fails(tmp_path, monkeypatch):
 
 def test_generator_error_fails_and_leaves_no_gds(tmp_path):
     # Fingers of 0.5 um leave no room for the three Metal2 buses over a sink unit
-    path = changed_design(tmp_path, r"^w = 8.0$", "w = 1.0")
+    fingers = design.load(DESIGN)["mirror_unit"]["ng"]
+    path = with_fields(tmp_path, {("mirror_unit", "w"): f"{0.5 * fingers:g}"})
     out = tmp_path / "gds"
     out.mkdir()
     (out / "balun_core.gds").write_bytes(b"stale")

@@ -164,7 +164,7 @@ def centroid(units):
 
 
 def check_group(group, units, expected):
-    """Misses of one matched group, after printing its centroids and dummies"""
+    """Misses of one matched group, after printing its centroids and the dummies of each row"""
     misses = []
     for side, count in zip(SIDES, expected):
         if len(units[side]) != count:
@@ -183,16 +183,17 @@ def check_group(group, units, expected):
     if apart > TOLERANCE_UM:
         misses.append(f"{group}: the ce and cb centroids are {apart:.3f} um apart, more than {TOLERANCE_UM:.3f} um")
 
-    # Find the dummies at the two ends of each row
+    # Count the dummies at the two ends of each row, the top row first
     rows = {}
     for side in SIDES:
         for x, y, width in units[side]:
             rows.setdefault(y, []).append((x, side, width))
-    ends = {"left": 0, "right": 0}
-    for y, row in sorted(rows.items()):
+    totals, lines, row_misses = {"left": 0, "right": 0}, [], []
+    for number, (y, row) in enumerate(sorted(rows.items(), reverse=True), 1):
         row.sort()
         sides = [side for _, side, _ in row]
         active = [n for n, side in enumerate(sides) if side != "dummy"]
+        ends = {"left": 0, "right": 0}
         for n, (x, side, width) in enumerate(row):
             if side != "dummy":
                 continue
@@ -208,11 +209,26 @@ def check_group(group, units, expected):
                               f"from the next instance, not beside its row")
                 continue
             ends["left" if n < active[0] else "right"] += 1
+
+        # Balance each row alone, since a surplus at one end of a row can hide behind its opposite in another
+        name = f"{group} row {number} at y = {um(y):.3f} um"
+        counts = (f"{ends['left']} {'dummy' if ends['left'] == 1 else 'dummies'} at the left end and "
+                  f"{ends['right']} at the right end")
+        lines.append(f"{name}: {counts}")
+        if abs(ends["left"] - ends["right"]) > 1:
+            row_misses.append(f"{name}: {counts}, more than one apart")
+        for end in totals:
+            totals[end] += ends[end]
+
+    # Balance the rows together too, so that no end of the group gathers the odd dummies of its rows
     count = len(units["dummy"])
-    print(f"{group}: {count} {'dummy' if count == 1 else 'dummies'}, {ends['left']} at the left ends of the rows "
-          f"and {ends['right']} at the right ends")
-    if abs(ends["left"] - ends["right"]) > 1:
-        misses.append(f"{group}: {ends['left']} dummies at the left ends and {ends['right']} at the right ends")
+    print(f"{group}: {count} {'dummy' if count == 1 else 'dummies'}, {totals['left']} at the left ends of the rows "
+          f"and {totals['right']} at the right ends")
+    for line in lines:
+        print(line)
+    misses += row_misses
+    if len(rows) > 1 and abs(totals["left"] - totals["right"]) > 1:
+        misses.append(f"{group}: {totals['left']} dummies at the left ends and {totals['right']} at the right ends")
     return misses
 
 

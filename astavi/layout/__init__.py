@@ -2,6 +2,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from .. import design as design_module
@@ -15,12 +16,19 @@ CELLS = ("balun_core",)
 # GDS attribute of a matched unit's instance, valued "GROUP SIDE" (GDS keeps numbered attributes only)
 GROUP_PROPERTY = 41
 
-# Drawn layers of IHP SG13G2 as (number, datatype); labels take datatype 25 on the same number
+# Layers of IHP SG13G2 as (number, datatype), named as in the kit's layer properties
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topmetal1": (126, 0),
 }
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1")
+
+# Add the pin and text purposes of each metal on its own number, such as "metal1.pin" and "metal1.text"
+PURPOSES = {"pin": 2, "text": 25}
+LAYERS.update({f"{metal}.{purpose}": (LAYERS[metal][0], datatype)
+               for metal in METALS for purpose, datatype in PURPOSES.items()})
 
 
 class LayoutError(RuntimeError):
@@ -54,7 +62,12 @@ def build(design_path, out_folder):
         path.unlink(missing_ok=True)
         command = [klayout, "-zz", "-r", str(HERE / f"{cell}.py"),
                    "-rd", f"design={design_path}", "-rd", f"out={path}", "-rd", f"root={ROOT}"]
-        result = subprocess.run(command, env=environment, capture_output=True, text=True)
+
+        # Give each run its own temporary folder, since the kit's PCell library writes and deletes
+        # files of fixed names there, which breaks runs at once that share one
+        with tempfile.TemporaryDirectory(prefix="astavi_klayout_") as scratch:
+            result = subprocess.run(command, env=dict(environment, TMPDIR=scratch, TMP=scratch, TEMP=scratch),
+                                    capture_output=True, text=True)
         for line in result.stdout.splitlines():
             print(f"  {line}")
         if result.returncode != 0:

@@ -9,6 +9,7 @@ ROOT = Path(globals().get("root") or Path(__file__).resolve().parents[2])
 sys.path.insert(0, str(ROOT))
 
 from astavi import design as design_module  # noqa: E402
+from astavi.layout import LAYERS  # noqa: E402
 from astavi.layout.shapes import METALS, Canvas, snap  # noqa: E402
 
 CELL = "balun_core"
@@ -46,8 +47,10 @@ def mirrored(first, second, count_first, count_second):
     return outer + middle + outer[::-1]
 
 
-def with_dummies(row, count):
-    return ["dummy"] * ((count + 1) // 2) + row + ["dummy"] * (count // 2)
+def with_dummies(row, count, odd_on_left=True):
+    """A row with its dummies split between its ends, the odd one at the left end or the right"""
+    left = (count + 1) // 2 if odd_on_left else count // 2
+    return ["dummy"] * left + row + ["dummy"] * (count - left)
 
 
 def arm_rows(balun):
@@ -55,7 +58,8 @@ def arm_rows(balun):
     ce, cb, dummies = balun["ce_units"], balun["cb_units"], balun["hbt_dummies"]
     first = mirrored("ce", "cb", (ce + 1) // 2, cb // 2)
     second = mirrored("cb", "ce", cb - cb // 2, ce - (ce + 1) // 2)
-    return [with_dummies(first, (dummies + 1) // 2), with_dummies(second, dummies // 2)]
+    # Put the odd dummy of the second row at its right end, so that the two rows balance each other
+    return [with_dummies(first, (dummies + 1) // 2), with_dummies(second, dummies // 2, odd_on_left=False)]
 
 
 def load_rows(balun):
@@ -67,9 +71,9 @@ def load_rows(balun):
             with_dummies(["cb"] * lower + ["ce"] * lower, lower_dummies)]
 
 
-def boxes(cell, layer):
+def boxes(cell, name):
     layout = cell.layout()
-    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
     return [polygon.bbox() for polygon in region.merged().each()]
 
 
@@ -94,21 +98,21 @@ class Balun:
                                                 "ng": str(unit["ng"])})
 
         # Take the pins of each device from its PCell
-        pins = sorted(boxes(self.npn, (8, 2)), key=lambda box: box.bottom)
-        emitter = boxes(self.npn, (10, 0))
+        pins = sorted(boxes(self.npn, "metal1.pin"), key=lambda box: box.bottom)
+        emitter = boxes(self.npn, "metal2")
         if len(pins) != 2 or len(emitter) != 1:
             raise RuntimeError(f"npn13G2 drew {len(pins)} Metal1 pins and {len(emitter)} Metal2 shapes, not 2 and 1")
         self.npn_base, self.npn_collector = map(edges, pins)
         self.npn_emitter = edges(emitter[0])
         self.npn_outline = edges(self.npn.bbox())
-        pads = sorted(boxes(self.rppd, (8, 2)), key=lambda box: box.bottom)
+        pads = sorted(boxes(self.rppd, "metal1.pin"), key=lambda box: box.bottom)
         if len(pads) != 2:
             raise RuntimeError(f"rppd drew {len(pads)} Metal1 pins, not 2")
         self.rppd_bottom, self.rppd_top = map(edges, pads)
         self.rppd_outline = edges(self.rppd.bbox())
-        self.stripes = [edges(box) for box in sorted(boxes(self.nmos, (8, 0)), key=lambda box: box.left)]
-        self.fingers = [edges(box) for box in sorted(boxes(self.nmos, (5, 0)), key=lambda box: box.left)]
-        active = boxes(self.nmos, (1, 0))
+        self.stripes = [edges(box) for box in sorted(boxes(self.nmos, "metal1"), key=lambda box: box.left)]
+        self.fingers = [edges(box) for box in sorted(boxes(self.nmos, "gatpoly"), key=lambda box: box.left)]
+        active = boxes(self.nmos, "activ")
         if len(self.stripes) != unit["ng"] + 1 or len(self.fingers) != unit["ng"] or len(active) != 1:
             raise RuntimeError(f"nmos with ng={unit['ng']} drew {len(self.stripes)} Metal1 stripes and "
                                f"{len(self.fingers)} gates")

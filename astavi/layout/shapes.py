@@ -3,6 +3,7 @@ import pya
 
 from astavi.layout import GROUP_PROPERTY, LAYERS
 
+# Metals that the via stacks join, from the bottom up
 METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
 VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3",
         ("metal4", "metal5"): "via4"}
@@ -36,8 +37,7 @@ class Canvas:
         return (left, bottom, right, top)
 
     def label(self, metal, text, x, y):
-        number, _ = LAYERS[metal]
-        self.top.shapes(self.layout.layer(number, 25)).insert(pya.Text(text, pya.Trans(x, y)))
+        self.top.shapes(self.layer(f"{metal}.text")).insert(pya.Text(text, pya.Trans(x, y)))
 
     def device(self, kind, parameters):
         """A PCell variant of SG13_dev, made once for each set of parameters"""

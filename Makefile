@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout check-layout signoff test venv op-corners op-table studies study-core clean
+.PHONY: all build netlist layout check-layout signoff test venv op-corners op-table studies study-core study-table core-wiring clean
 
 all: build signoff
 
@@ -61,8 +61,17 @@ studies:
 
 # Compare the block with the schematic and the extracted balun_core, after a signoff run
 study-core: netlist
-	$(PYTHON) -m astavi.study signoff/balun_lna.limits.toml build/netlist/balun_lna.spice \
-		build/netlist/balun_core.spice build/signoff/balun_lna/netlists/balun_core.spice
+	$(PYTHON) -m astavi.study $(CONFIG) build/netlist/balun_lna.spice build/netlist/balun_core.spice \
+		--extracted build/signoff/balun_lna/netlists/balun_core.spice
+
+# Sum the extracted wiring capacitance on the collectors of balun_core, after a signoff run
+core-wiring:
+	$(PYTHON) -m astavi.wiring build/signoff/balun_lna/netlists/balun_core.spice ce_c cb_c
+
+# Write the study of the schematic at every corner into the docs
+study-table: netlist
+	$(PYTHON) -m astavi.study $(CONFIG) build/netlist/balun_lna.spice build/netlist/balun_core.spice \
+		--all --table doc/study_corners.md
 
 clean:
 	rm -rf build

@@ -1,13 +1,17 @@
 """Operating-point table of balun_lna over the corners"""
+import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from . import config as config_module
 
 COLUMNS = [
     ("idd_ma", "idd (mA)", "{:.2f}"),
     ("vce_max_v", "VCE max (V)", "{:.3f}"),
+    ("vce_ce_v", "VCE CE (V)", "{:.3f}"),
+    ("vce_cb_v", "VCE CB (V)", "{:.3f}"),
     ("ce_cb_ratio", "ICE/ICB", "{:.4f}"),
     ("vds_sink_ce_v", "CE sink VDS (V)", "{:.3f}"),
     ("vds_sink_cb_v", "CB sink VDS (V)", "{:.3f}"),
@@ -15,7 +19,12 @@ COLUMNS = [
     ("v_inverter_out_v", "inverter out (V)", "{:.3f}"),
     ("vdsat_inverter_v", "inverter VDSAT (V)", "{:.3f}"),
     ("v_base_v", "base (V)", "{:.3f}"),
+    ("buffer_copy_excess_pct", "buffer copy excess (%)", "{:.1f}"),
+    ("feed_copy_excess_pct", "feed copy excess (%)", "{:.1f}"),
 ]
+
+# A figure as signoff sim prints it: NAME=NUMBER, with an optional exponent
+FIGURE = re.compile(r"\s*(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
 
 
 class OpError(Exception):
@@ -24,26 +33,26 @@ class OpError(Exception):
 
 def parse(corner, text):
     """Figures of one corner from the output of signoff sim, or raise OpError"""
-    line = next((line for line in text.splitlines() if line.startswith(f"op {corner}:")), None)
-    if line is None:
+    lines = [line for line in text.splitlines() if line.startswith(f"op {corner}:")]
+    if not lines:
         raise OpError(f"{corner}: signoff sim printed no op line")
+    if len(lines) > 1:
+        raise OpError(f"{corner}: signoff sim printed {len(lines)} op lines")
+    line = lines[0]
     figures = {}
     for item in line.split(":", 1)[1].split(","):
-        match = re.fullmatch(r"\s*(\w+)=([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*", item)
+        match = FIGURE.fullmatch(item)
         if not match:
             raise OpError(f"{corner}: unreadable figure {item.strip()!r}")
+        if match[1] in figures:
+            raise OpError(f"{corner}: the op bench printed {match[1]} twice")
         figures[match[1]] = float(match[2])
+        if not math.isfinite(figures[match[1]]):
+            raise OpError(f"{corner}: {match[1]} is not finite ({match[2]})")
     missing = [name for name, _, _ in COLUMNS if name not in figures]
     if missing:
         raise OpError(f"{corner}: the op bench printed no {', '.join(missing)}")
     return figures
-
-
-def corners(config):
-    """Corner names of a signoff configuration and the limits file it includes"""
-    text = tomllib.loads(Path(config).read_text())
-    names = [corner["name"] for corner in tomllib.loads(Path(text["include"]).read_text()).get("corner", [])]
-    return names + [corner["name"] for corner in text.get("corner", [])]
 
 
 def run(config, corner):
@@ -55,7 +64,7 @@ def run(config, corner):
 
 def table(config):
     rows = []
-    for corner in corners(config):
+    for corner in [corner["name"] for corner in config_module.read(config)]:
         figures = run(config, corner)
         rows.append("| " + " | ".join([corner] + [form.format(figures[name]) for name, _, form in COLUMNS]) + " |")
     head = "| corner | " + " | ".join(title for _, title, _ in COLUMNS) + " |"
@@ -74,7 +83,10 @@ project's own configuration adds.
 The supply current counts vdd and the reference current. ICE/ICB is the ratio of the drops across
 the two collector loads, which equals the ratio of the arm currents when the loads are equal. The
 sink VDS is the emitter level of each arm, and it must stay above the sink VDSAT (the same for both
-sinks, which share their gate). The inverter output must stay above the inverter NMOS VDSAT.
+sinks, which share their gate). The inverter output must stay above the inverter NMOS VDSAT. The
+copy excess is the current per um of a mirror copy over that of its diode, less one: the first CE
+buffer unit against the buffer diode, and the NMOS feed against the reference diode. It is the
+drain-voltage error that the drawn mirror ratios leave out.
 
 """
 
@@ -87,7 +99,7 @@ def main(argv=None):
     config, out = argv
     try:
         lines = table(config)
-    except (OpError, subprocess.TimeoutExpired, OSError) as error:
+    except (OpError, config_module.ConfigError, subprocess.TimeoutExpired, OSError) as error:
         print(f"optable: {error}", file=sys.stderr)
         return 1
     Path(out).write_text(INTRO.format(config=config, out=out) + "\n".join(lines) + "\n")

@@ -3,7 +3,7 @@
 vvdd vdd 0 {vdd}
 iiref 0 irefs {iref_nom*iref_scale}
 viref irefs iref 0
-vs src 0 dc 0
+vs src 0 dc 0 ac 1
 rs src inx 50
 cin inx in 1
 xdut in outp outn iref vdd 0 balun_lna
@@ -16,6 +16,8 @@ op
 let idd_ma = 1e3*(-i(vvdd) + i(viref))
 let vce_ce = v(xdut.cce) - v(xdut.ece)
 let vce_cb = v(xdut.ccb) - v(xdut.ecb)
+let vce_ce_v = vce_ce
+let vce_cb_v = vce_cb
 let vce_max_v = vce_ce
 if vce_cb > vce_ce
   let vce_max_v = vce_cb
@@ -28,6 +30,11 @@ let vdsat_sink_cb_v = @n.xdut.xcore.xmscb1.nsg13_lv_nmos[vdss]
 let v_inverter_out_v = v(xdut.o1)
 let vdsat_inverter_v = @n.xdut.xmin.nsg13_lv_nmos[vdss]
 let v_base_v = v(xdut.vb)
-print idd_ma vce_max_v ce_cb_ratio vds_sink_ce_v vds_sink_cb_v vdsat_sink_ce_v vdsat_sink_cb_v v_inverter_out_v vdsat_inverter_v v_base_v
+
+* Compare the current per um of each copy with its diode's, in percent
+let buffer_copy_excess_pct = 100*(@n.xdut.xmbce1.nsg13_lv_nmos[ids]/@n.xdut.xmbce1.nsg13_lv_nmos[w]/(@n.xdut.xmbd.nsg13_lv_nmos[ids]/@n.xdut.xmbd.nsg13_lv_nmos[w]) - 1)
+let feed_copy_excess_pct = 100*(@n.xdut.xmfeed1.nsg13_lv_nmos[ids]/@n.xdut.xmfeed1.nsg13_lv_nmos[w]/(@n.xdut.xmref1.nsg13_lv_nmos[ids]/@n.xdut.xmref1.nsg13_lv_nmos[w]) - 1)
+print idd_ma vce_max_v vce_ce_v vce_cb_v ce_cb_ratio vds_sink_ce_v vds_sink_cb_v vdsat_sink_ce_v vdsat_sink_cb_v v_inverter_out_v vdsat_inverter_v v_base_v
+print buffer_copy_excess_pct feed_copy_excess_pct
 .endc
 .end

@@ -47,9 +47,10 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - Both emitter currents are forced by NMOS sinks of 12 mirror units each, copies of the
        reference diode. Every matched device is an array of repeated units.
      - The op bench prints the CE to CB current ratio at every corner (doc/op_corners.md, 0.990
-       to 0.999), and tests/test_op.py checks it against unequal sinks (9 and 12 units, in both
-       orders). The 40 mismatch samples are not run yet, pending rows
-       balun_lna:spec:gain_imbalance_mc and phase_imbalance_mc.
+       to 0.999), and tests/test_op.py checks it and the pick of the larger VCE against unequal
+       sinks (one arm at three quarters of the other's units, in both orders). The 40 mismatch
+       samples are not run yet, pending rows balun_lna:spec:gain_imbalance_mc and
+       phase_imbalance_mc.
    * - R6
      - With forced currents, a CB arm at half its area moves the imbalance only 0.33 to 0.44 dB.
      - serious
@@ -110,19 +111,27 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        with iref_scale 1.1 as corners of its own, so every bench runs there.
      - The op bench at all 17 crossings (doc/op_corners.md). At ss_cold with iref_scale 1.1 the
        inverter output falls to 0.307 V against an NMOS VDSAT of 0.236 V, and the supply current
-       stays at or under 9.34 mA. S11 and noise at the crossings are not run yet, pending rows
-       balun_lna:spec:s11, noise_figure and astavi:crossings.
+       stays at or under 9.34 mA. ``make study-table`` runs the small-signal study on the schematic
+       at all 23 corners (doc/study_corners.md). S11 misses at two crossings, -9.50 dB at
+       x_ss_cold_iref_high and -9.96 dB at x_ss_wcs_hot_low_iref_high, and ss_cold keeps 0.11 dB
+       (-10.11 dB). The design is not mended yet, and the misses stand in the pending row
+       astavi:crossings. The sp and noise benches at the crossings are not run yet, pending rows
+       balun_lna:spec:s11 and noise_figure.
 
 Other findings
 --------------
 
-The supply current of the first point at tt is 7.39 mA, against 6.11 mA from the reference
-current times the drawn mirror ratios. The L = 0.13 um buffer copies sit at about 1.09 V against
-0.51 V on their diode and carry about 50 % more than the ratio, and the NMOS feed of the PMOS
-mirror sits at 0.64 V against 0.37 V on the reference diode and carries 12 % more. The test
-``test_supply_current_matches_the_mirror_ratios`` is kept as a listed miss. The design point sets
-its PMOS unit counts for the currents that the simulation gives, and the first sizing will take
-the output conductance from the gm/gds tables.
+The supply current of the first point at tt is 7.39 mA, against 6.11 mA from the reference current
+times the drawn mirror ratios. The op bench prints the current per um of each copy against that of
+its diode (``signoff sim signoff/balun_lna.toml op --corner tt --schematic``). The L = 0.13 um
+buffer copies sit at about 1.09 V against 0.51 V on their diode and carry 59 % more than the ratio
+of the diode's own current (721 uA a side against 454 uA), and the NMOS feed of the PMOS mirror
+sits at 0.64 V against 0.37 V on the reference diode and carries 11.8 % more, which every PMOS-fed
+branch takes on. The drain levels are those of the nodes outp, nbuf, pb and iref in the deck of the
+same run, printed by ngspice with the bench's own set-up. The test
+``test_supply_current_matches_the_mirror_ratios`` is kept as a listed miss that fails the test run
+once it starts to pass. The design point sets its PMOS unit counts for the currents that the
+simulation gives, and the first sizing will take the output conductance from the gm/gds tables.
 
 The extracted balun_core takes 0.8 dB of gain at 3 GHz and adds 0.2 degrees of phase imbalance in
 ``make study-core`` (doc/balun_core.md). At ff_hot_low the least gain with the extracted core is

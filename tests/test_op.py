@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from astavi import bias, design, netlist, optable
-from conftest import DESIGN, ROOT, changed_design, have
+from conftest import DESIGN, ROOT, have, with_fields
 
 pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
                                 reason="signoff and ngspice are needed")
@@ -37,33 +37,58 @@ def nominal(tmp_path_factory):
 
 
 # Listed miss: the op bench gives 7.39 mA at tt against 6.11 mA from the drawn ratios (+21 %).
-# The L = 0.13 um buffer copies sit at about 1.09 V against 0.51 V on their diode (+50 % in
-# each buffer), and the NMOS feed of the PMOS mirror at 0.64 V against 0.37 V on the reference
-# diode (+12 % in every PMOS-fed branch). Ideal ratios leave that drain-voltage error out.
-@pytest.mark.xfail(reason="listed miss: the drawn mirror ratios leave out the drain-voltage error of the copies",
-                   strict=False)
+# It prints the current per um of each copy against its diode's: at tt the L = 0.13 um buffer
+# copies, at about 1.09 V against 0.51 V on their diode, carry +59 % (721 uA a side against 454 uA
+# by the ratio of the diode's own current), and the NMOS feed of the PMOS mirror, at 0.64 V against
+# 0.37 V on the reference diode, carries +11.8 %, which every PMOS-fed branch takes on. Ideal ratios
+# leave that drain-voltage error out.
+@pytest.mark.xfail(reason="listed miss: the drawn mirror ratios leave out the drain-voltage error of the copies "
+                          "(buffer copies +59 %, feed copy +11.8 % at tt)", strict=True)
 def test_supply_current_matches_the_mirror_ratios(nominal):
     hand = bias.supply_current(design.load(DESIGN))
-    print(f"idd at tt: hand {hand:.3f} mA, op bench {nominal['idd_ma']:.3f} mA")
+    print(f"idd at tt: hand {hand:.3f} mA, op bench {nominal['idd_ma']:.3f} mA; copy excess: buffer "
+          f"{nominal['buffer_copy_excess_pct']:.1f} %, feed {nominal['feed_copy_excess_pct']:.1f} %")
     assert nominal["idd_ma"] == pytest.approx(hand, rel=0.10)
 
 
 def test_supply_current_sense(tmp_path, nominal):
     # Halve the reference diode, which must double the mirrored branches
-    path = changed_design(tmp_path, r"^ref_units = 2", "ref_units = 1")
+    units = design.load(DESIGN)["bias"]["ref_units"]
+    path = with_fields(tmp_path, {("bias", "ref_units"): str(max(1, units // 2))})
+    ratio = units / max(1, units // 2)
     doubled = simulate(project_copy(tmp_path, path))
-    print(f"idd at tt: nominal {nominal['idd_ma']:.3f} mA, half reference diode {doubled['idd_ma']:.3f} mA")
-    assert 1.6 < doubled["idd_ma"] / nominal["idd_ma"] < 2.2
+    print(f"idd at tt: nominal {nominal['idd_ma']:.3f} mA, reference diode of {max(1, units // 2)} units "
+          f"{doubled['idd_ma']:.3f} mA")
+    assert 0.8 * ratio < doubled["idd_ma"] / nominal["idd_ma"] < 1.1 * ratio
 
 
-@pytest.mark.parametrize("ce_sinks, cb_sinks", [(9, 12), (12, 9)])
-def test_arm_ratio_against_the_sink_ratio(tmp_path, ce_sinks, cb_sinks):
-    path = changed_design(tmp_path, r"^ce_sink_units = 12", f"ce_sink_units = {ce_sinks}")
-    path.write_text(re.sub(r"^cb_sink_units = 12", f"cb_sink_units = {cb_sinks}", path.read_text(), flags=re.M))
-    figures = simulate(project_copy(tmp_path, path))
-    expected = ce_sinks / cb_sinks
-    print(f"CE to CB current ratio: op bench {figures['ce_cb_ratio']:.4f}, sink ratio {expected:.4f}")
+@pytest.fixture(scope="module", params=["ce", "cb"])
+def one_arm_lighter(request, tmp_path_factory):
+    """The op figures with the sinks of one arm at three quarters of the other's units"""
+    balun = design.load(DESIGN)["balun"]
+    units = max(balun["ce_sink_units"], balun["cb_sink_units"])
+    sinks = {"ce": units, "cb": units, request.param: units * 3 // 4}
+    tmp_path = tmp_path_factory.mktemp(f"lighter_{request.param}")
+    path = with_fields(tmp_path, {("balun", "ce_sink_units"): str(sinks["ce"]),
+                                  ("balun", "cb_sink_units"): str(sinks["cb"])})
+    return request.param, sinks, simulate(project_copy(tmp_path, path))
+
+
+def test_arm_ratio_against_the_sink_ratio(one_arm_lighter):
+    _, sinks, figures = one_arm_lighter
+    expected = sinks["ce"] / sinks["cb"]
+    print(f"sinks {sinks}: CE to CB current ratio: op bench {figures['ce_cb_ratio']:.4f}, sink ratio {expected:.4f}")
     assert figures["ce_cb_ratio"] == pytest.approx(expected, rel=0.03)
+
+
+def test_vce_max_is_the_larger_arm(one_arm_lighter):
+    # The arm with fewer sink units drops less across its load, so its collector and VCE are higher
+    lighter, sinks, figures = one_arm_lighter
+    other = "cb" if lighter == "ce" else "ce"
+    print(f"sinks {sinks}: VCE CE {figures['vce_ce_v']:.4f} V, CB {figures['vce_cb_v']:.4f} V, "
+          f"max {figures['vce_max_v']:.4f} V")
+    assert figures[f"vce_{lighter}_v"] > figures[f"vce_{other}_v"] + 0.02
+    assert figures["vce_max_v"] == figures[f"vce_{lighter}_v"]
 
 
 def test_sinks_saturated_at_ss_cold(tmp_path):

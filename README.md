@@ -42,20 +42,29 @@ bias is the reference current at the port `iref`, which the benches supply from 
 While you design, `signoff sim signoff/balun_lna.toml op --corner ss_cold --schematic` prints the
 operating point of one corner, and `make op-corners` prints all six. `make op-table` writes the
 operating point of every corner, the crossings of the ranges included, into doc/op_corners.md.
-After a signoff run, `make study-core` compares the block with the schematic and with the
-extracted balun_core at four corners.
+`make study-table` runs a small-signal study (S11, gain, imbalance and NF at three frequencies) on
+the schematic at every corner and writes doc/study_corners.md. After a signoff run,
+`make study-core` compares the block with the schematic and with the extracted balun_core at four
+corners, and `make core-wiring` sums the extracted wiring capacitance on the collectors.
+
+The design point reader refuses a point that the kit can't draw, such as a fractional finger
+count, a MOS length under 0.13 um or a cap_cmim side outside 1.14 to 75 um, and names the field.
 
 ## Packages
 
-This release imports only `klayout` (from PyPI, to read GDS in the tests) and `pytest`. The layout
-is drawn with the kit's PCells in the KLayout program (`klayout -zz`), where the kit's library
-SG13_dev is set up. Every other package that the plan names (spicelib, scipy, optuna, pygmid and
-klayout-pex) is listed by PyPI, so no stand-in is needed. klayout-pex installs only on Python 3.12,
-so it will get a virtual environment of its own when the extraction comparison is built.
+This release imports only `klayout` (from PyPI, to read GDS in the tests) and `pytest`. Setuptools
+finds every package under astavi/, so an install that is not editable holds them all
+(tests/test_packaging.py builds the package into a folder and imports every module from there). The
+layout is drawn with the kit's PCells in the KLayout program (`klayout -zz`), where the kit's
+library SG13_dev is set up. Every other package that the plan names (spicelib, scipy, optuna,
+pygmid and klayout-pex) is listed by PyPI, so no stand-in is needed. klayout-pex installs only on
+Python 3.12, so it will get a virtual environment of its own when the extraction comparison is
+built.
 
 ## Documents
 
 - doc/op_corners.md holds the operating point at every corner, with the command that made it.
+- doc/study_corners.md holds the small-signal study at every corner, with the command that made it.
 - doc/balun_core.md describes the drawn cell, its checks and its figures after extraction.
 - doc/design_review.rst holds the findings of the design review and what covers each of them.
 - studies/ holds short ngspice studies of the plan's open cases, which `make studies` runs.

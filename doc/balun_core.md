@@ -39,7 +39,8 @@ Each dummy has every terminal on vss. The two sides of each group share one cent
 collector wiring on Metal4 and Metal5 is drawn as a mirror image, so that the two collector poles
 match at 3 GHz. The collectors run on Metal5 in narrow tracks, one near each arm row and one in the
 3.5 um gap between the rows, to keep their capacitance to the substrate and to the emitters low.
-The cell is 95.56 um by 40.295 um (3859 um2 in the signoff report).
+The cell is 95.56 um by 40.295 um, as `astavi layout` prints it, and its area is 3859 um2 in the
+report of `signoff run signoff/balun_lna.toml`.
 
 ## Checks
 
@@ -51,14 +52,17 @@ The cell is 95.56 um by 40.295 um (3859 um2 in the signoff report).
 The layout checker reads the GDS. It finds the guard ring from the drawn layers (a closed loop
 of Activ with pSD and of Metal1 around every device). It takes the group and side of each unit
 from a GDS property that the generator writes, and checks that both sides of each group share a
-centroid within 0.01 um and that the dummies of the design point sit at the row ends.
+centroid within 0.01 um and that the dummies of the design point sit at the row ends, with the
+two ends of every row, and of the group, at most one dummy apart.
 
 ## After extraction
 
 `make study-core`, after a signoff run, simulates the block at four corners with the schematic of
 balun_core and with the netlist that signoff extracts from its layout. It uses the probe's
 small-signal method (S11 from the input node, gain and NF from .ac and .noise at 0.5, 1.75 and
-3 GHz), with no polarity rule, so it is a study and not the specification's sp bench.
+3 GHz, with the sources and terminations of benches/op.sp), with no polarity rule, so it is a study
+and not the specification's sp bench. The figures below are from `make study-core` on this design
+point.
 
 | Corner | balun_core | S11 (dB) | Gain (dB) | Imbalance (dB) | Phase (deg) | NF (dB) |
 |---|---|---|---|---|---|---|
@@ -71,13 +75,21 @@ small-signal method (S11 from the input node, gain and NF from .ac and .noise at
 | ff_hot_low | schematic | -13.13 | 15.94 | 0.039 | 1.90 | 3.89 |
 | ff_hot_low | extracted | -13.49 | 15.19 | 0.037 | 2.18 | 3.96 |
 
-The wiring of the cell (134 fF in all in the signoff report) takes about 0.8 dB of gain at 3 GHz and
-adds about 0.2 degrees of phase imbalance. The extracted collectors carry 10.9 fF (ce_c) and
-11.8 fF (cb_c), 2.0 fF of it between the two collectors, which swing in antiphase and so cost the
-most gain per fF. The two totals differ because the emitter and base trunks run under the near
-collector track of one arm row only. The extra capacitance sits on cb_c on purpose, because
-capacitance on cb_c lowers the phase imbalance and on ce_c raises it. An earlier drawing of the
-cell with vss shields beside the collector buses carried 27 fF on each collector and lost 1.8 dB at
-3 GHz (14.13 dB at ff_hot_low), so every change to the arm routing should be measured with
-`make study-core`. At ff_hot_low the least gain is now 1.19 dB above the specification's 14 dB,
-before the rest of the block is drawn.
+The wiring of the cell (134 fF in all, in the report of `signoff run signoff/balun_lna.toml`) takes
+about 0.8 dB of gain at 3 GHz and adds about 0.2 degrees of phase imbalance in the table above.
+`make core-wiring` sums the wiring capacitance of the extracted netlist on the collectors.
+
+| Net | Wiring capacitance (fF) |
+|---|---|
+| ce_c, to every other net | 10.94 |
+| cb_c, to every other net | 11.78 |
+| between ce_c and cb_c | 1.95 |
+
+The coupling between the two collectors costs the most gain per fF, because they swing in
+antiphase. The two totals differ because the emitter and base trunks run under the near collector
+track of one arm row only. The extra capacitance sits on cb_c on purpose, because capacitance on
+cb_c lowers the phase imbalance and on ce_c raises it. An earlier drawing of the cell with vss
+shields beside the collector buses, which is not kept, lost 1.8 dB at 3 GHz in `make study-core`
+(14.13 dB at ff_hot_low), so every change to the arm routing should be measured with
+`make core-wiring` and `make study-core`. At ff_hot_low the least gain is now 1.19 dB above the
+specification's 14 dB, before the rest of the block is drawn.

@@ -9,30 +9,33 @@ project's own configuration adds.
 The supply current counts vdd and the reference current. ICE/ICB is the ratio of the drops across
 the two collector loads, which equals the ratio of the arm currents when the loads are equal. The
 sink VDS is the emitter level of each arm, and it must stay above the sink VDSAT (the same for both
-sinks, which share their gate). The inverter output must stay above the inverter NMOS VDSAT.
+sinks, which share their gate). The inverter output must stay above the inverter NMOS VDSAT. The
+copy excess is the current per um of a mirror copy over that of its diode, less one: the first CE
+buffer unit against the buffer diode, and the NMOS feed against the reference diode. It is the
+drain-voltage error that the drawn mirror ratios leave out.
 
-| corner | idd (mA) | VCE max (V) | ICE/ICB | CE sink VDS (V) | CB sink VDS (V) | sink VDSAT (V) | inverter out (V) | inverter VDSAT (V) | base (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 7.39 | 0.529 | 0.9966 | 0.425 | 0.433 | 0.162 | 0.488 | 0.259 | 1.196 |
-| ss_cold | 5.49 | 0.634 | 0.9958 | 0.237 | 0.243 | 0.128 | 0.327 | 0.224 | 1.077 |
-| ff_hot | 9.36 | 0.439 | 0.9981 | 0.613 | 0.619 | 0.195 | 0.660 | 0.294 | 1.317 |
-| ff_hot_low | 6.86 | 0.491 | 0.9979 | 0.384 | 0.389 | 0.186 | 0.472 | 0.271 | 1.078 |
-| sf | 7.39 | 0.532 | 0.9966 | 0.426 | 0.433 | 0.162 | 0.521 | 0.255 | 1.196 |
-| fs | 7.38 | 0.527 | 0.9966 | 0.425 | 0.432 | 0.162 | 0.454 | 0.261 | 1.196 |
-| x_ss_bcs_cold_low_iref_low | 5.50 | 0.649 | 0.9990 | 0.255 | 0.257 | 0.128 | 0.327 | 0.224 | 1.079 |
-| x_ss_bcs_cold_low_iref_high | 6.46 | 0.615 | 0.9988 | 0.251 | 0.252 | 0.135 | 0.307 | 0.236 | 1.079 |
-| x_ss_bcs_cold_high_iref_low | 6.83 | 0.626 | 0.9991 | 0.492 | 0.494 | 0.128 | 0.536 | 0.235 | 1.319 |
-| x_ss_bcs_cold_high_iref_high | 8.00 | 0.589 | 0.9990 | 0.487 | 0.490 | 0.135 | 0.513 | 0.248 | 1.319 |
-| x_ff_wcs_hot_low_iref_low | 6.84 | 0.493 | 0.9915 | 0.345 | 0.364 | 0.186 | 0.472 | 0.271 | 1.070 |
-| x_ff_wcs_hot_low_iref_high | 7.93 | 0.456 | 0.9902 | 0.333 | 0.356 | 0.195 | 0.449 | 0.286 | 1.069 |
-| x_ff_wcs_hot_high_iref_low | 8.07 | 0.476 | 0.9930 | 0.580 | 0.600 | 0.186 | 0.684 | 0.279 | 1.310 |
-| x_ff_wcs_hot_high_iref_high | 9.34 | 0.435 | 0.9920 | 0.567 | 0.592 | 0.195 | 0.660 | 0.294 | 1.307 |
-| x_ss_wcs_hot_low_iref_low | 5.83 | 0.500 | 0.9916 | 0.348 | 0.366 | 0.186 | 0.355 | 0.252 | 1.071 |
-| x_ss_wcs_hot_low_iref_high | 6.79 | 0.464 | 0.9904 | 0.336 | 0.358 | 0.195 | 0.332 | 0.265 | 1.069 |
-| x_ss_wcs_hot_high_iref_low | 7.04 | 0.483 | 0.9931 | 0.582 | 0.602 | 0.186 | 0.563 | 0.261 | 1.310 |
-| x_ss_wcs_hot_high_iref_high | 8.19 | 0.444 | 0.9922 | 0.570 | 0.594 | 0.195 | 0.537 | 0.275 | 1.308 |
-| x_ff_bcs_cold_low_iref_low | 6.49 | 0.641 | 0.9989 | 0.254 | 0.256 | 0.129 | 0.433 | 0.242 | 1.079 |
-| x_ff_bcs_cold_low_iref_high | 7.58 | 0.606 | 0.9988 | 0.249 | 0.251 | 0.135 | 0.412 | 0.256 | 1.079 |
-| x_ff_bcs_cold_high_iref_low | 7.85 | 0.618 | 0.9991 | 0.491 | 0.493 | 0.129 | 0.646 | 0.252 | 1.319 |
-| x_ff_bcs_cold_high_iref_high | 9.14 | 0.579 | 0.9990 | 0.486 | 0.489 | 0.135 | 0.624 | 0.267 | 1.319 |
-| x_ss_cold_iref_high | 6.44 | 0.595 | 0.9952 | 0.231 | 0.238 | 0.135 | 0.307 | 0.236 | 1.076 |
+| corner | idd (mA) | VCE max (V) | VCE CE (V) | VCE CB (V) | ICE/ICB | CE sink VDS (V) | CB sink VDS (V) | sink VDSAT (V) | inverter out (V) | inverter VDSAT (V) | base (V) | buffer copy excess (%) | feed copy excess (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.39 | 0.529 | 0.529 | 0.521 | 0.9966 | 0.425 | 0.433 | 0.162 | 0.488 | 0.259 | 1.196 | 59.0 | 11.8 |
+| ss_cold | 5.49 | 0.634 | 0.634 | 0.627 | 0.9958 | 0.237 | 0.243 | 0.128 | 0.327 | 0.224 | 1.077 | 43.4 | 2.7 |
+| ff_hot | 9.36 | 0.439 | 0.439 | 0.432 | 0.9981 | 0.613 | 0.619 | 0.195 | 0.660 | 0.294 | 1.317 | 72.4 | 18.3 |
+| ff_hot_low | 6.86 | 0.491 | 0.491 | 0.486 | 0.9979 | 0.384 | 0.389 | 0.186 | 0.472 | 0.271 | 1.078 | 64.9 | 13.3 |
+| sf | 7.39 | 0.532 | 0.532 | 0.523 | 0.9966 | 0.426 | 0.433 | 0.162 | 0.521 | 0.255 | 1.196 | 55.3 | 11.6 |
+| fs | 7.38 | 0.527 | 0.527 | 0.519 | 0.9966 | 0.425 | 0.432 | 0.162 | 0.454 | 0.261 | 1.196 | 61.8 | 11.9 |
+| x_ss_bcs_cold_low_iref_low | 5.50 | 0.649 | 0.649 | 0.647 | 0.9990 | 0.255 | 0.257 | 0.128 | 0.327 | 0.224 | 1.079 | 44.3 | 2.7 |
+| x_ss_bcs_cold_low_iref_high | 6.46 | 0.615 | 0.615 | 0.613 | 0.9988 | 0.251 | 0.252 | 0.135 | 0.307 | 0.236 | 1.079 | 39.7 | 1.0 |
+| x_ss_bcs_cold_high_iref_low | 6.83 | 0.626 | 0.626 | 0.624 | 0.9991 | 0.492 | 0.494 | 0.128 | 0.536 | 0.235 | 1.319 | 56.3 | 13.4 |
+| x_ss_bcs_cold_high_iref_high | 8.00 | 0.589 | 0.589 | 0.586 | 0.9990 | 0.487 | 0.490 | 0.135 | 0.513 | 0.248 | 1.319 | 50.7 | 11.1 |
+| x_ff_wcs_hot_low_iref_low | 6.84 | 0.493 | 0.493 | 0.472 | 0.9915 | 0.345 | 0.364 | 0.186 | 0.472 | 0.271 | 1.070 | 63.3 | 13.3 |
+| x_ff_wcs_hot_low_iref_high | 7.93 | 0.456 | 0.456 | 0.430 | 0.9902 | 0.333 | 0.356 | 0.195 | 0.449 | 0.286 | 1.069 | 56.5 | 10.7 |
+| x_ff_wcs_hot_high_iref_low | 8.07 | 0.476 | 0.476 | 0.453 | 0.9930 | 0.580 | 0.600 | 0.186 | 0.684 | 0.279 | 1.310 | 78.7 | 21.5 |
+| x_ff_wcs_hot_high_iref_high | 9.34 | 0.435 | 0.435 | 0.408 | 0.9920 | 0.567 | 0.592 | 0.195 | 0.660 | 0.294 | 1.307 | 70.6 | 18.3 |
+| x_ss_wcs_hot_low_iref_low | 5.83 | 0.500 | 0.500 | 0.480 | 0.9916 | 0.348 | 0.366 | 0.186 | 0.355 | 0.252 | 1.071 | 52.9 | 5.4 |
+| x_ss_wcs_hot_low_iref_high | 6.79 | 0.464 | 0.464 | 0.440 | 0.9904 | 0.336 | 0.358 | 0.195 | 0.332 | 0.265 | 1.069 | 47.1 | 3.4 |
+| x_ss_wcs_hot_high_iref_low | 7.04 | 0.483 | 0.483 | 0.461 | 0.9931 | 0.582 | 0.602 | 0.186 | 0.563 | 0.261 | 1.310 | 67.6 | 13.9 |
+| x_ss_wcs_hot_high_iref_high | 8.19 | 0.444 | 0.444 | 0.417 | 0.9922 | 0.570 | 0.594 | 0.195 | 0.537 | 0.275 | 1.308 | 60.5 | 11.3 |
+| x_ff_bcs_cold_low_iref_low | 6.49 | 0.641 | 0.641 | 0.639 | 0.9989 | 0.254 | 0.256 | 0.129 | 0.433 | 0.242 | 1.079 | 52.5 | 12.0 |
+| x_ff_bcs_cold_low_iref_high | 7.58 | 0.606 | 0.606 | 0.604 | 0.9988 | 0.249 | 0.251 | 0.135 | 0.412 | 0.256 | 1.079 | 47.0 | 9.7 |
+| x_ff_bcs_cold_high_iref_low | 7.85 | 0.618 | 0.618 | 0.616 | 0.9991 | 0.491 | 0.493 | 0.129 | 0.646 | 0.252 | 1.319 | 65.1 | 22.4 |
+| x_ff_bcs_cold_high_iref_high | 9.14 | 0.579 | 0.579 | 0.577 | 0.9990 | 0.486 | 0.489 | 0.135 | 0.624 | 0.267 | 1.319 | 58.7 | 19.4 |
+| x_ss_cold_iref_high | 6.44 | 0.595 | 0.595 | 0.586 | 0.9952 | 0.231 | 0.238 | 0.135 | 0.307 | 0.236 | 1.076 | 38.6 | 1.0 |

@@ -196,7 +196,6 @@ def main(argv=None):
         views = {"schematic": Path(args.block).read_text() + Path(args.core).read_text()}
         if args.extracted:
             views["extracted core"] = Path(args.block).read_text() + Path(args.extracted).read_text()
-        circuit()
         runs = [(name, view) for name in chosen for view in views]
         print(f"{'corner':<30}{'balun_core':<16}{'S11 dB':>8}{'gain dB':>9}{'imb dB':>8}{'phase deg':>11}"
               f"{'NF dB':>7}", flush=True)

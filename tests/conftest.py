@@ -41,5 +41,13 @@ def with_fields(tmp_path, changes, name="design.toml", source=DESIGN):
     return path
 
 
+def expected_counts(point):
+    """Devices of balun_core that the design point asks for, by the PCell's name"""
+    balun = point["balun"]
+    return {"npn13G2": balun["ce_units"] + balun["cb_units"] + balun["hbt_dummies"],
+            "rppd": 2 * balun["rc_units"] + balun["rc_dummies"],
+            "nmos": balun["ce_sink_units"] + balun["cb_sink_units"] + balun["sink_dummies"]}
+
+
 def have(tool):
     return shutil.which(tool) is not None

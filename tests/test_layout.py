@@ -6,7 +6,7 @@ import pytest
 
 from astavi import design, netlist
 from astavi.layout import GROUP_PROPERTY, LAYERS, METALS, LayoutError, build
-from conftest import DESIGN, run_astavi, with_fields
+from conftest import DESIGN, expected_counts, run_astavi, with_fields
 
 
 def read(path):
@@ -21,13 +21,6 @@ def device_counts(layout):
     for instance in layout.cell("balun_core").each_inst():
         counts[instance.cell.basic_name()] += instance.size()
     return counts
-
-
-def expected_counts(point):
-    balun = point["balun"]
-    return {"npn13G2": balun["ce_units"] + balun["cb_units"] + balun["hbt_dummies"],
-            "rppd": 2 * balun["rc_units"] + balun["rc_dummies"],
-            "nmos": balun["ce_sink_units"] + balun["cb_sink_units"] + balun["sink_dummies"]}
 
 
 @pytest.fixture(scope="module")

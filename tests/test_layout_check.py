@@ -9,7 +9,7 @@ import pytest
 from astavi import design as design_module
 from astavi.checks.layout import BESIDE, GROUPS, TOLERANCE_UM
 from astavi.layout import GROUP_PROPERTY, LAYERS, build
-from conftest import DESIGN, ROOT, with_fields
+from conftest import DESIGN, ROOT, expected_counts, with_fields
 
 
 def check(gds, design=DESIGN, *extra):
@@ -141,9 +141,7 @@ def dummied(gds, tmp_path_factory):
 
 
 def test_built_cell_passes(gds):
-    balun = design_module.load(DESIGN)["balun"]
-    devices = (balun["ce_units"] + balun["cb_units"] + balun["hbt_dummies"] + 2 * balun["rc_units"]
-               + balun["rc_dummies"] + balun["ce_sink_units"] + balun["cb_sink_units"] + balun["sink_dummies"])
+    devices = sum(expected_counts(design_module.load(DESIGN)).values())
     result = check(gds)
     assert result.returncode == 0
     assert f"guard ring: Activ with pSD closed around {devices} devices" in result.stdout

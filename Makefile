@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout check-layout signoff test venv op-corners op-table studies study-core study-table core-wiring clean
+.PHONY: all build netlist layout check-layout signoff test venv op-corners op-table spec-table studies study-core study-table core-wiring patched-runs clean
 
 all: build signoff
 
@@ -49,6 +49,10 @@ op-corners: netlist
 op-table: netlist
 	$(PYTHON) -m astavi.optable $(CONFIG) doc/op_corners.md
 
+# Write the spec table of every corner into the docs, after a signoff run
+spec-table:
+	$(PYTHON) -m astavi.spectable $(CONFIG) build/signoff/balun_lna/spec/values.csv doc/spec_corners.md
+
 # Run the study decks, one ngspice process each, with the kit's init file
 studies:
 	mkdir -p build/studies
@@ -72,6 +76,11 @@ core-wiring:
 study-table: netlist
 	$(PYTHON) -m astavi.study $(CONFIG) build/netlist/balun_lna.spice build/netlist/balun_core.spice \
 		--all --table doc/study_corners.md
+
+# Judge every row on patched copies: the fault draw's survivors and the half-area CB arm
+patched-runs: netlist
+	$(PYTHON) -m astavi.patched $(CONFIG) tests/draw/*.patch tests/misses/*.patch \
+		--show gain_imbalance/schematic --show phase_imbalance/schematic --table doc/patched_runs.md
 
 clean:
 	rm -rf build

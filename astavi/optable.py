@@ -31,13 +31,14 @@ class OpError(Exception):
     pass
 
 
-def parse(corner, text):
+def parse(corner, text, bench="op", required=None):
     """Figures of one corner from the output of signoff sim, or raise OpError"""
-    lines = [line for line in text.splitlines() if line.startswith(f"op {corner}:")]
+    required = [name for name, _, _ in COLUMNS] if required is None else required
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
     if not lines:
-        raise OpError(f"{corner}: signoff sim printed no op line")
+        raise OpError(f"{corner}: signoff sim printed no {bench} line")
     if len(lines) > 1:
-        raise OpError(f"{corner}: signoff sim printed {len(lines)} op lines")
+        raise OpError(f"{corner}: signoff sim printed {len(lines)} {bench} lines")
     line = lines[0]
     figures = {}
     for item in line.split(":", 1)[1].split(","):
@@ -45,13 +46,13 @@ def parse(corner, text):
         if not match:
             raise OpError(f"{corner}: unreadable figure {item.strip()!r}")
         if match[1] in figures:
-            raise OpError(f"{corner}: the op bench printed {match[1]} twice")
+            raise OpError(f"{corner}: the {bench} bench printed {match[1]} twice")
         figures[match[1]] = float(match[2])
         if not math.isfinite(figures[match[1]]):
             raise OpError(f"{corner}: {match[1]} is not finite ({match[2]})")
-    missing = [name for name, _, _ in COLUMNS if name not in figures]
+    missing = [name for name in required if name not in figures]
     if missing:
-        raise OpError(f"{corner}: the op bench printed no {', '.join(missing)}")
+        raise OpError(f"{corner}: the {bench} bench printed no {', '.join(missing)}")
     return figures
 
 

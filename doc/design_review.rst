@@ -27,19 +27,33 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - blocker
      - Each side has an NMOS common-source buffer, AC-coupled from its collector, with an rppd
        drain load. The netlister draws the buffers so (tests/test_netlist.py).
-     - Gain at every corner not yet, pending rows balun_lna:spec:gain_ac, gain_sp and gain_tran,
-       and astavi:sizing:first for the report with 30 fF on each collector.
+     - The ac and sp benches give the gain at all 23 corners in ``signoff run``, least 15.34 dB at
+       x_ss_wcs_hot_low_iref_low on the schematic (doc/spec_corners.md), and tests/test_benches.py
+       finds the .ac and .sp gains equal within 0.01 dB at 3 GHz at tt. The tran gain and the
+       report with 30 fF on each collector are not written yet, pending rows
+       balun_lna:spec:gain_tran and astavi:sizing:first.
    * - R3
      - The noise budget left out the balun's shot noise, RC and the load ports.
      - serious
      - The noise is taken per device from .noise, and the inverter carries most of the current.
-     - Not yet, pending rows balun_lna:spec:noise_figure and astavi:sizing:first.
+     - The noise bench (benches/noise.sp) runs at all 23 corners in ``signoff run`` and prints
+       the largest devices and arrays at 3 GHz by name (astavi/noise.py). On the schematic the
+       worst noise figure is 4.07 dB at x_ss_wcs_hot_low_iref_low (doc/spec_corners.md). At tt
+       the inverter PMOS (16.6 %), RF (14.7 %) and the inverter NMOS (10.4 %) are the largest
+       parts of the output noise power after the source (46.5 %), and the CE arm adds 4.6 %
+       (``signoff sim signoff/balun_lna.toml noise --corner tt --schematic``, post.log of its run).
+       tests/test_noise.py compares the method with a hand calculation of a 50 ohm source, a
+       50 ohm series resistor and a 50 ohm load (F = 6) at 27 C and 85 C within 0.02 dB. The per-device
+       budget of the first sizing is not written yet, pending row astavi:sizing:first.
    * - R4
      - S11 at 3 GHz is bounded by the inverter's gate capacitance, and ss_cold is tightest.
      - blocker
      - S11, gain, noise and current are solved together. The first point keeps the probe's
        inverter (Wn 80 um, Wp 160 um, RF 300 ohm).
-     - Not yet, pending row balun_lna:spec:s11.
+     - The sp bench (benches/sp.sp) measures S11 at all 23 corners in ``signoff run``. On the
+       schematic it misses at x_ss_cold_iref_high (-9.50 dB) and x_ss_wcs_hot_low_iref_high
+       (-9.96 dB), and ss_cold keeps 0.11 dB (doc/spec_corners.md). The design is mended in
+       the refinement, pending rows balun_lna:spec:s11/schematic and astavi:sizing:refine.
    * - R5
      - VBE-copied arm currents differ by about 13 % sigma, and the old CB reference had no
        headroom.
@@ -48,16 +62,26 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        reference diode. Every matched device is an array of repeated units.
      - The op bench prints the CE to CB current ratio at every corner (doc/op_corners.md, 0.990
        to 0.999), and tests/test_op.py checks it and the pick of the larger VCE against unequal
-       sinks (one arm at three quarters of the other's units, in both orders). The 40 mismatch
-       samples are not run yet, pending rows balun_lna:spec:gain_imbalance_mc and
-       phase_imbalance_mc.
+       sinks (one arm at three quarters of the other's units, in both orders). ``signoff run``
+       runs the sp bench over the 40 fixed-seed mismatch samples at tt. On the schematic the
+       worst gain imbalance is 0.440 dB (sample 7) and the worst phase imbalance 2.52 degrees
+       (sample 10), against 0.37 dB and 2.2 degrees in the probe with ideal bias sources
+       (doc/spec_corners.md, Table 2).
    * - R6
      - With forced currents, a CB arm at half its area moves the imbalance only 0.33 to 0.44 dB.
      - serious
      - The planted fault takes the CB arm to 2 of its 8 units. Every array size is its own
        field of the design point.
-     - tests/test_netlist.py changes cb_units alone. The fault is not written yet, pending row
-       astavi:fault:cb_emitter_area.
+     - tests/test_netlist.py changes cb_units alone. The fault cb_emitter_area
+       (tests/faults/cb_emitter_area.patch, 2 of 8 units) fails spec:gain_imbalance at all 23
+       corners in ``signoff run``, 0.79 to 1.58 dB (worst at x_ss_cold_iref_high). The half-area
+       case (tests/misses/cb_half_area.patch, 4 of 8 units) is a listed miss of the
+       gain-imbalance row. ``make patched-runs`` gives 0.26 to 0.49 dB over the 23 corners
+       (worst at x_ss_wcs_hot_low_iref_low), inside the 0.5 dB row (doc/patched_runs.md). The
+       same run shows that the phase-imbalance row catches it at 9 corners (worst 6.06 degrees at
+       x_ss_wcs_hot_low_iref_low) and that the mismatch rows catch it (0.67 dB and 5.49 degrees
+       in their worst samples). The design is not weakened to catch it.
+       tests/test_benches.py keeps the gain-imbalance case as a listed miss (strict xfail).
    * - R7
      - signoff runs each bench in its own folder, so the transient bench never sees the .ac and
        .sp gains.
@@ -69,8 +93,12 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - serious
      - The sp measurement applies the polarity rule first. The design point names the arm of
        each output in ``[ports]``, so a patch can swap them.
-     - tests/test_netlist.py swaps the ports in the netlist. The measurement and the fault are
-       not written yet, pending rows balun_lna:spec:phase_imbalance and astavi:fault:output_swap.
+     - tests/test_netlist.py swaps the ports in the netlist. astavi/rf.py reads the phase of
+       S21 - S31 at 0.5 GHz and reports 180 degrees when it is more than 90 degrees from zero.
+       tests/test_rf.py gives 180 degrees with S21 and S31 exchanged, and tests the rule at 89 and
+       91 degrees. tests/test_benches.py swaps the ports in the design point and reads 180 degrees
+       at tt. The fault output_swap (tests/faults/output_swap.patch) fails
+       spec:phase_imbalance at all 23 corners in ``signoff run``.
    * - R9
      - In a batch, a candidate that fails shifts the figures of the ones after it.
      - serious
@@ -114,9 +142,9 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        stays at or under 9.34 mA. ``make study-table`` runs the small-signal study on the schematic
        at all 23 corners (doc/study_corners.md). S11 misses at two crossings, -9.50 dB at
        x_ss_cold_iref_high and -9.96 dB at x_ss_wcs_hot_low_iref_high, and ss_cold keeps 0.11 dB
-       (-10.11 dB). The design is not mended yet, and the misses stand in the pending row
-       astavi:crossings. The sp and noise benches at the crossings are not run yet, pending rows
-       balun_lna:spec:s11 and noise_figure.
+       (-10.11 dB). ``signoff run`` now runs the sp, ac and noise benches at every crossing and
+       finds the same two S11 misses (doc/spec_corners.md). The design is not mended yet, and
+       the misses stand in the pending row balun_lna:spec:s11/schematic.
 
 Other findings
 --------------

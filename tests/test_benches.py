@@ -1,0 +1,148 @@
+"""Tests of the sp, ac and noise benches on the schematic of balun_lna"""
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from astavi import design, netlist, optable, rf
+from conftest import DESIGN, ROOT, have, with_fields
+
+pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
+                                reason="signoff and ngspice are needed")
+
+SP_FIGURES = list(rf.FIGURES) + ["polarity_deg", "gain_worst_ghz"]
+
+
+def project_copy(folder, design_path):
+    """Copy what the benches need, and build the netlists of a design point there"""
+    for name in ("signoff", "benches", "astavi"):
+        shutil.copytree(ROOT / name, folder / name)
+    os.symlink(ROOT / ".venv", folder / ".venv")
+    netlist.write(design.load(design_path), folder / "build" / "netlist")
+    return folder
+
+
+def simulate(folder, bench, required, corner="tt"):
+    """Run one bench at one corner on the schematic, without mismatch samples"""
+    command = ["signoff", "sim", "signoff/balun_lna.toml", bench, "--corner", corner, "--schematic",
+               "--samples", "0"]
+    print(f"running {' '.join(command)} in {folder}")
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    return optable.parse(corner, run.stdout, bench=bench, required=required)
+
+
+def run_folder(folder, bench, corner="tt"):
+    return folder / "build" / "signoff" / "balun_lna.sim.{}".format(bench) / "spec" / bench / corner
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    folder = project_copy(tmp_path_factory.mktemp("nominal"), DESIGN)
+    return folder, simulate(folder, "sp", SP_FIGURES), simulate(folder, "ac", ["gain_min_db", "gain_worst_ghz"])
+
+
+def test_ac_gain_equals_sp_gain(nominal):
+    _, sp, ac = nominal
+    print(f"least gain at tt: .sp {sp['gain_min_db']:.4f} dB at {sp['gain_worst_ghz']:g} GHz, "
+          f".ac {ac['gain_min_db']:.4f} dB at {ac['gain_worst_ghz']:g} GHz")
+
+    # Compare at one frequency, where both find their least gain
+    assert ac["gain_worst_ghz"] == pytest.approx(sp["gain_worst_ghz"], abs=1e-6)
+    assert ac["gain_min_db"] == pytest.approx(sp["gain_min_db"], abs=0.01)
+
+
+def test_sp_figures_come_from_the_written_data(nominal):
+    folder, sp, _ = nominal
+    band = rf.read_sdata(run_folder(folder, "sp") / "band.dat")
+    wide = rf.read_sdata(run_folder(folder, "sp") / "wide.dat")
+    again = rf.figures(band, wide)
+    print(f"figures at tt as printed: {sp}")
+    for name in rf.FIGURES:
+        assert sp[name] == pytest.approx(again[name], rel=1e-4, abs=1e-4), name
+
+    # Check the gain by hand from S21 and S31 at 3 GHz
+    frequency, s = band
+    hand = 20 * np.log10(abs(s[-1, 1, 0] - s[-1, 2, 0]))
+    print(f"gain at {frequency[-1] / 1e9:g} GHz by hand from S21 - S31: {hand:.4f} dB")
+    assert frequency[-1] == pytest.approx(rf.BAND_HZ[1])
+    assert again["gain_min_db"] <= hand + 1e-9
+    assert sp["gain_worst_ghz"] != pytest.approx(rf.BAND_HZ[1] / 1e9) or sp["gain_min_db"] == pytest.approx(hand, abs=0.01)
+
+
+def test_touchstone_file_is_written(nominal):
+    skrf = pytest.importorskip("skrf")
+    folder, _, _ = nominal
+    path = run_folder(folder, "sp") / "balun_lna.s3p"
+    print(f"reading {path} with scikit-rf")
+    network = skrf.Network(str(path))
+    frequency, s = rf.read_sdata(run_folder(folder, "sp") / "band.dat")
+    assert network.nports == 3
+    index = int(np.argmin(abs(network.f - frequency[10])))
+    assert network.f[index] == pytest.approx(frequency[10])
+    assert network.s[index] == pytest.approx(s[10], rel=1e-9, abs=1e-12)
+
+
+def test_outp_is_the_non_inverting_output(nominal):
+    _, sp, _ = nominal
+    point = design.load(DESIGN)
+    print(f"outp is the {point['ports']['outp']} side; phase of S21 - S31 at 0.5 GHz {sp['polarity_deg']:.1f} deg")
+    assert point["ports"]["outp"] == "cb"
+    assert abs(sp["polarity_deg"]) <= 90
+    assert sp["phase_imbalance_deg"] < 90
+
+
+def test_exchanged_outputs_read_180_degrees(tmp_path):
+    # Swap the pins in the design point, which the netlist follows
+    path = with_fields(tmp_path, {("ports", "outp"): '"ce"', ("ports", "outn"): '"cb"'})
+    folder = project_copy(tmp_path / "project", path)
+    swapped = simulate(folder, "sp", SP_FIGURES)
+    print(f"outputs exchanged: polarity {swapped['polarity_deg']:.1f} deg, "
+          f"phase imbalance {swapped['phase_imbalance_deg']:g} deg")
+    assert abs(swapped["polarity_deg"]) > 90
+    assert swapped["phase_imbalance_deg"] == 180
+
+
+def test_noise_bench_prints_the_largest_devices(tmp_path):
+    folder = project_copy(tmp_path / "project", DESIGN)
+    figures = simulate(folder, "noise", ["nf_max_db", "nf_worst_ghz"])
+    log = (run_folder(folder, "noise") / "post.log").read_text()
+    print(f"noise at tt: {figures}")
+    print(log)
+
+    # Check that the inverter is named among the five largest devices
+    listed = log.split("largest devices")[1].split("largest arrays")[0]
+    ranks = [line.split()[1] for line in listed.splitlines()[1:] if line.strip()]
+    assert len(ranks) == 5
+    assert "xdut.xmin" in ranks and "xdut.xmip" in ranks
+    assert 0 < figures["nf_max_db"] < 20
+
+
+def corner_rows(folder, bench):
+    """The row lines of signoff sim over every corner, as {row: (met, text)}"""
+    command = ["signoff", "sim", "signoff/balun_lna.toml", bench, "--schematic", "--samples", "0"]
+    print(f"running {' '.join(command)} in {folder}")
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    rows = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"row (\w+), (met|missed) on the schematic: (.*)", line)
+        if match:
+            rows[match[1]] = (match[2] == "met", match[3])
+    assert rows, run.stdout + run.stderr
+    return rows
+
+
+# Listed miss (R6 of the design review): with the emitter currents forced by the sinks, half the CB
+# area moves the gain imbalance too little for the corner row. The phase row catches it at some
+# crossings; doc/patched_runs.md gives the figures.
+@pytest.mark.xfail(reason="listed miss: the CB arm at 4 of its 8 units stays inside the gain-imbalance row "
+                          "at every corner", strict=True)
+def test_gain_imbalance_row_catches_half_the_cb_area(tmp_path):
+    units = design.load(DESIGN)["balun"]["cb_units"]
+    path = with_fields(tmp_path, {("balun", "cb_units"): str(units // 2)})
+    rows = corner_rows(project_copy(tmp_path / "project", path), "sp")
+    print(f"CB arm at {units // 2} of {units} units: gain imbalance {rows['gain_imbalance'][1]}")
+    print(f"phase imbalance {rows['phase_imbalance'][1]}")
+    assert not rows["gain_imbalance"][0]

@@ -39,20 +39,48 @@ devices is a count of repeated unit instances in its own field, and the netliste
 instance rather than give it a multiplier. The block has no ideal element. Its only external
 bias is the reference current at the port `iref`, which the benches supply from an ideal source.
 
-While you design, `signoff sim signoff/balun_lna.toml op --corner ss_cold --schematic` prints the
-operating point of one corner, and `make op-corners` prints all six. `make op-table` writes the
-operating point of every corner, the crossings of the ranges included, into doc/op_corners.md.
+## Benches
+
+signoff runs four benches at every corner of `signoff/balun_lna.toml`, the six locked corners and
+the 17 crossings of the ranges that the project adds. Each bench drives the block from a 50 ohm
+source through an ideal DC block and loads each output with 50 ohm through another.
+
+| Bench | Deck | Prints |
+|---|---|---|
+| op | benches/op.sp | supply current, the largest VCE, the arm and mirror levels |
+| sp | benches/sp.sp, benches/sp_post.py | s11_max_db, gain_min_db, gain_imbalance_db, phase_imbalance_deg, mu_min and the frequency of each |
+| ac | benches/ac.sp | gain_min_db, twice the differential output over the source EMF |
+| noise | benches/noise.sp, benches/noise_post.py | nf_max_db, and the five largest devices and arrays at 3 GHz in its post.log |
+
+The sp bench runs ngspice's .sp with three 50 ohm ports (1 in, 2 outp, 3 outn) over the band (0.5
+to 3 GHz in 50 MHz steps) and from 0.1 to 20 GHz in 100 MHz steps for stability. Its post script
+(astavi/rf.py) applies the polarity rule of the specification before the phase imbalance, takes mu
+from the mixed-mode two-port of the input and the differential output, and writes the three-port
+data of the run as balun_lna.s3p into the run folder, which any RF tool can open. The noise post
+script (astavi/noise.py) takes the noise figure as the total output noise over the part of the
+source resistor, both at the circuit temperature. The mismatch rows run the sp bench over 40
+fixed-seed samples at tt.
+
+While you design, `signoff sim signoff/balun_lna.toml sp --corner ss_cold --schematic` prints the
+figures of one bench at one corner, and `make op-corners` prints the op bench at all six locked
+corners. After a signoff run, `make spec-table` writes every row at every corner and the mismatch
+rows into doc/spec_corners.md. `make op-table` writes the operating point of every corner, the crossings of the ranges included, into doc/op_corners.md.
 `make study-table` runs a small-signal study (S11, gain, imbalance and NF at three frequencies) on
 the schematic at every corner and writes doc/study_corners.md. After a signoff run,
 `make study-core` compares the block with the schematic and with the extracted balun_core at four
 corners, and `make core-wiring` sums the extracted wiring capacitance on the collectors.
+`make patched-runs` applies each patch of tests/draw/ and tests/misses/ to a copy of the project,
+runs every row there, and writes which rows catch it into doc/patched_runs.md. Those runs gate
+nothing. The faults that gate are the `[[fault]]` entries of `signoff/balun_lna.toml`.
 
 The design point reader refuses a point that the kit can't draw, such as a fractional finger
 count, a MOS length under 0.13 um or a cap_cmim side outside 1.14 to 75 um, and names the field.
 
 ## Packages
 
-This release imports only `klayout` (from PyPI, to read GDS in the tests) and `pytest`. Setuptools
+This release imports `klayout` (from PyPI, to read GDS in the tests), `numpy` (for the sp and
+noise measurements) and, in the tests only, `pytest` and `scikit-rf`, which reads the written
+Touchstone files back and checks the mixed-mode transform. Setuptools
 finds every package under astavi/, so an install that is not editable holds them all
 (tests/test_packaging.py builds the package into a folder and imports every module from there). The
 layout is drawn with the kit's PCells in the KLayout program (`klayout -zz`), where the kit's
@@ -64,6 +92,10 @@ built.
 ## Documents
 
 - doc/op_corners.md holds the operating point at every corner, with the command that made it.
+- doc/spec_corners.md holds every row of the specification at every corner and the mismatch rows,
+  from a signoff run, with the command that made it.
+- doc/patched_runs.md holds the rows that catch each patched copy (the fault draw's survivors and
+  the half-area CB arm).
 - doc/study_corners.md holds the small-signal study at every corner, with the command that made it.
 - doc/balun_core.md describes the drawn cell, its checks and its figures after extraction.
 - doc/design_review.rst holds the findings of the design review and what covers each of them.

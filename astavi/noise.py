@@ -7,7 +7,9 @@ the part that the source resistor alone contributes, both at the circuit
 temperature.
 """
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -145,11 +147,8 @@ def arrays(shares):
     return sorted(summed.items(), key=lambda item: item[1], reverse=True)
 
 
-def main(argv=None):
+def main():
     """Post script of benches/noise.sp: read noise.raw of the run folder, print the figures"""
-    import os
-    import sys
-
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         result = figures(read_raw(folder / "noise.raw"))

@@ -6,6 +6,8 @@ port. Every figure but mu is taken over the band, 0.5 to 3 GHz; mu from 0.1 to
 20 GHz.
 """
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -180,11 +182,8 @@ def format_figures(values):
     return [f"{name} = {values[name]:.6g}" for name in values]
 
 
-def main(argv=None):
+def main():
     """Post script of benches/sp.sp: read band.dat and wide.dat of the run folder, print the figures"""
-    import os
-    import sys
-
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         band = read_sdata(folder / "band.dat")

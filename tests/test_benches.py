@@ -63,10 +63,10 @@ def test_sp_figures_come_from_the_written_data(nominal):
     for name in rf.FIGURES:
         assert sp[name] == pytest.approx(again[name], rel=1e-4, abs=1e-4), name
 
-    # Check the gain by hand from S21 and S31 at 3 GHz
+    # Take the gain from S21 and S31 at 3 GHz directly
     frequency, s = band
     hand = 20 * np.log10(abs(s[-1, 1, 0] - s[-1, 2, 0]))
-    print(f"gain at {frequency[-1] / 1e9:g} GHz by hand from S21 - S31: {hand:.4f} dB")
+    print(f"gain at {frequency[-1] / 1e9:g} GHz from S21 - S31 directly: {hand:.4f} dB")
     assert frequency[-1] == pytest.approx(rf.BAND_HZ[1])
     assert again["gain_min_db"] <= hand + 1e-9
     assert sp["gain_worst_ghz"] != pytest.approx(rf.BAND_HZ[1] / 1e9) or sp["gain_min_db"] == pytest.approx(hand, abs=0.01)

@@ -139,7 +139,7 @@ def test_series_resistor_matches_hand(tmp_path, celsius, monkeypatch, capsys):
     source_resistor, series, load = (number(parts[name][1][0]) for name in (noise.SOURCE, "rser", "rload"))
     assert not re.search(r"^\.temp", text, re.M | re.I), "the temperature is set by the test"
 
-    # Work out the noise factor by hand
+    # Work out the noise factor from the resistor values
     factor = 1 + series / source_resistor + (source_resistor + series) ** 2 / (source_resistor * load)
     hand_db = 10 * math.log10(factor)
     kelvin = celsius + KELVIN

@@ -500,7 +500,7 @@ def elements(path):
 
 
 def star(parts):
-    """S of three 50 ohm ports joined through one resistor each at one node a, by hand
+    """S of three 50 ohm ports joined through one resistor each at one node a, from circuit analysis
 
     Driving port i with an EMF E behind 50 ohm and terminating the others in 50 ohm, each arm k is Rk + 50 to
     ground and a sits at E Gi / (G1 + G2 + G3), Gk = 1/(Rk + 50). Port i is at E - 50 (E - a) Gi, and
@@ -525,7 +525,7 @@ def star(parts):
 
 
 def balun(parts):
-    """S of the ideal balun deck, by hand
+    """S of the ideal balun deck, from circuit analysis
 
     The input is rin to ground, so S11 = (rin - 50)/(rin + 50) and p1 sits at rin/(rin + 50) of the EMF. Each
     output is a source of e times v(p1) behind r: the port sees e v(p1) 50/(r + 50), twice which over the EMF is
@@ -556,7 +556,7 @@ def test_ngspice_run_gives_the_hand_figures(tmp_path, monkeypatch, name):
     assert [line for line in deck.read_text().splitlines() if line.startswith("vp")] == [
         f"vp{port} p{port} 0 dc 0 ac {1 if port == 1 else 0} portnum {port} z0 {rf.Z0:g}" for port in (1, 2, 3)]
     s = DECKS[name](elements(deck))
-    print(f"S by hand:\n{s}")
+    print(f"S from circuit analysis:\n{s}")
     if name == "sp_resistive_three_port.sp":
         assert s[0, 0] == pytest.approx(0.2, abs=1e-15)
 
@@ -573,7 +573,7 @@ def test_ngspice_run_gives_the_hand_figures(tmp_path, monkeypatch, name):
     code, printed, _, err = run_main(tmp_path, monkeypatch)
     assert code == 0, err
     expected = by_hand(s)
-    print(f"by hand: {expected}")
+    print(f"from circuit analysis: {expected}")
     for figure, value in expected.items():
         assert printed[figure] == pytest.approx(value, rel=1e-5, abs=1e-9), figure
 

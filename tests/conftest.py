@@ -1,9 +1,12 @@
 """Shared fixtures of the tests"""
+import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from astavi import design, netlist, optable
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,3 +54,23 @@ def expected_counts(point):
 
 def have(tool):
     return shutil.which(tool) is not None
+
+
+def project_copy(folder, design_path):
+    """Copy what the benches need, and build the netlists of a design point there"""
+    for name in ("signoff", "benches", "astavi"):
+        shutil.copytree(ROOT / name, folder / name)
+
+    # Share the virtual environment, which the post scripts of the benches run in
+    os.symlink(ROOT / ".venv", folder / ".venv")
+    netlist.write(design.load(design_path), folder / "build" / "netlist")
+    return folder
+
+
+def simulate(folder, bench="op", corner="tt", required=None):
+    """Run one bench at one corner on the schematic of a copy, without mismatch samples"""
+    command = ["signoff", "sim", "signoff/balun_lna.toml", bench, "--corner", corner, "--schematic",
+               "--samples", "0"]
+    print(f"running {' '.join(command)} in {folder}")
+    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    return optable.parse(corner, run.stdout, bench=bench, required=required)

@@ -1,37 +1,17 @@
 """Tests of the sp, ac and noise benches on the schematic of balun_lna"""
-import os
 import re
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from astavi import design, netlist, optable, rf
-from conftest import DESIGN, ROOT, have, with_fields
+from astavi import design, rf
+from conftest import DESIGN, have, project_copy, simulate, with_fields
 
 pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
                                 reason="signoff and ngspice are needed")
 
 SP_FIGURES = list(rf.FIGURES) + ["polarity_deg", "gain_worst_ghz"]
-
-
-def project_copy(folder, design_path):
-    """Copy what the benches need, and build the netlists of a design point there"""
-    for name in ("signoff", "benches", "astavi"):
-        shutil.copytree(ROOT / name, folder / name)
-    os.symlink(ROOT / ".venv", folder / ".venv")
-    netlist.write(design.load(design_path), folder / "build" / "netlist")
-    return folder
-
-
-def simulate(folder, bench, required, corner="tt"):
-    """Run one bench at one corner on the schematic, without mismatch samples"""
-    command = ["signoff", "sim", "signoff/balun_lna.toml", bench, "--corner", corner, "--schematic",
-               "--samples", "0"]
-    print(f"running {' '.join(command)} in {folder}")
-    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
-    return optable.parse(corner, run.stdout, bench=bench, required=required)
 
 
 def run_folder(folder, bench, corner="tt"):
@@ -41,7 +21,7 @@ def run_folder(folder, bench, corner="tt"):
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
     folder = project_copy(tmp_path_factory.mktemp("nominal"), DESIGN)
-    return folder, simulate(folder, "sp", SP_FIGURES), simulate(folder, "ac", ["gain_min_db", "gain_worst_ghz"])
+    return folder, simulate(folder, "sp", required=SP_FIGURES), simulate(folder, "ac", required=["gain_min_db", "gain_worst_ghz"])
 
 
 def test_ac_gain_equals_sp_gain(nominal):
@@ -98,7 +78,7 @@ def test_exchanged_outputs_read_180_degrees(tmp_path):
     # Swap the pins in the design point, which the netlist follows
     path = with_fields(tmp_path, {("ports", "outp"): '"ce"', ("ports", "outn"): '"cb"'})
     folder = project_copy(tmp_path / "project", path)
-    swapped = simulate(folder, "sp", SP_FIGURES)
+    swapped = simulate(folder, "sp", required=SP_FIGURES)
     print(f"outputs exchanged: polarity {swapped['polarity_deg']:.1f} deg, "
           f"phase imbalance {swapped['phase_imbalance_deg']:g} deg")
     assert abs(swapped["polarity_deg"]) > 90
@@ -107,7 +87,7 @@ def test_exchanged_outputs_read_180_degrees(tmp_path):
 
 def test_noise_bench_prints_the_largest_devices(tmp_path):
     folder = project_copy(tmp_path / "project", DESIGN)
-    figures = simulate(folder, "noise", ["nf_max_db", "nf_worst_ghz"])
+    figures = simulate(folder, "noise", required=["nf_max_db", "nf_worst_ghz"])
     log = (run_folder(folder, "noise") / "post.log").read_text()
     print(f"noise at tt: {figures}")
     print(log)

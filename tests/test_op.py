@@ -1,39 +1,18 @@
 """Tests of the op bench against hand calculations and device currents"""
 import math
-import re
-import shutil
-import subprocess
 
 import pytest
 
-from astavi import bias, design, netlist, optable
-from conftest import DESIGN, ROOT, have, with_fields
+from astavi import bias, design
+from conftest import DESIGN, have, project_copy, simulate, with_fields
 
 pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
                                 reason="signoff and ngspice are needed")
 
 
-def simulate(folder, corner="tt"):
-    """Run the op bench on the schematic in a copy of the project and return its figures"""
-    command = ["signoff", "sim", "signoff/balun_lna.toml", "op", "--corner", corner, "--schematic"]
-    print(f"running {' '.join(command)} in {folder}")
-    run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
-    return optable.parse(corner, run.stdout)
-
-
-def project_copy(tmp_path, design_path):
-    """Copy the configuration and benches, and build the netlists of a design point there"""
-    folder = tmp_path / "project"
-    for name in ("signoff", "benches"):
-        shutil.copytree(ROOT / name, folder / name)
-    point = design.load(design_path)
-    netlist.write(point, folder / "build" / "netlist")
-    return folder
-
-
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
-    return simulate(project_copy(tmp_path_factory.mktemp("nominal"), DESIGN))
+    return simulate(project_copy(tmp_path_factory.mktemp("nominal") / "project", DESIGN))
 
 
 # Listed miss: the op bench gives 7.39 mA at tt against 6.11 mA from the drawn ratios (+21 %).
@@ -56,7 +35,7 @@ def test_supply_current_sense(tmp_path, nominal):
     units = design.load(DESIGN)["bias"]["ref_units"]
     path = with_fields(tmp_path, {("bias", "ref_units"): str(max(1, units // 2))})
     ratio = units / max(1, units // 2)
-    doubled = simulate(project_copy(tmp_path, path))
+    doubled = simulate(project_copy(tmp_path / "project", path))
     print(f"idd at tt: nominal {nominal['idd_ma']:.3f} mA, reference diode of {max(1, units // 2)} units "
           f"{doubled['idd_ma']:.3f} mA")
     assert 0.8 * ratio < doubled["idd_ma"] / nominal["idd_ma"] < 1.1 * ratio
@@ -71,7 +50,7 @@ def one_arm_lighter(request, tmp_path_factory):
     tmp_path = tmp_path_factory.mktemp(f"lighter_{request.param}")
     path = with_fields(tmp_path, {("balun", "ce_sink_units"): str(sinks["ce"]),
                                   ("balun", "cb_sink_units"): str(sinks["cb"])})
-    return request.param, sinks, simulate(project_copy(tmp_path, path))
+    return request.param, sinks, simulate(project_copy(tmp_path / "project", path))
 
 
 def test_arm_ratio_against_the_sink_ratio(one_arm_lighter):
@@ -92,7 +71,7 @@ def test_vce_max_is_the_larger_arm(one_arm_lighter):
 
 
 def test_sinks_saturated_at_ss_cold(tmp_path):
-    figures = simulate(project_copy(tmp_path, DESIGN), "ss_cold")
+    figures = simulate(project_copy(tmp_path / "project", DESIGN), corner="ss_cold")
     for arm in ("ce", "cb"):
         vds, vdsat = figures[f"vds_sink_{arm}_v"], figures[f"vdsat_sink_{arm}_v"]
         print(f"{arm} sink at ss_cold: VDS {vds:.3f} V, VDSAT {vdsat:.3f} V")

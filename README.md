@@ -64,9 +64,12 @@ fixed-seed samples at tt.
 While you design, `signoff sim signoff/balun_lna.toml sp --corner ss_cold --schematic` prints the
 figures of one bench at one corner, and `make op-corners` prints the op bench at all six locked
 corners. After a signoff run, `make spec-table` writes every row at every corner and the mismatch
-rows into doc/spec_corners.md. `make op-table` writes the operating point of every corner, the crossings of the ranges included, into doc/op_corners.md.
-`make study-table` runs a small-signal study (S11, gain, imbalance and NF at three frequencies) on
-the schematic at every corner and writes doc/study_corners.md. After a signoff run,
+rows into doc/spec_corners.md. `make op-table` writes the operating point of every corner, the
+crossings of the ranges included, into doc/op_corners.md. `make study-table` runs a small-signal
+study (S11, gain, imbalance and NF at three frequencies, from .ac and .noise with its own method)
+on the schematic at every corner and writes doc/study_corners.md. The sign-off figures are those
+of the benches in doc/spec_corners.md, and the study stays as a second simulation to compare them
+with and for the extracted balun_core, which signoff does not put into balun_lna. After a signoff run,
 `make study-core` compares the block with the schematic and with the extracted balun_core at four
 corners, and `make core-wiring` sums the extracted wiring capacitance on the collectors.
 `make patched-runs` applies each patch of tests/draw/ and tests/misses/ to a copy of the project,

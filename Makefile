@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout check-layout signoff test venv op-corners op-table spec-table studies study-core study-table core-wiring patched-runs clean
+.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc op-corners op-table spec-table studies study-core study-table core-wiring patched-runs clean
 
 all: build signoff
 
@@ -32,6 +32,18 @@ check-layout: layout
 
 build: venv
 	$(MAKE) netlist layout PYTHON=$(VENV)/bin/python
+
+# Sweep the kit's models into the gm/ID and gm/IC tables
+tables: venv
+	$(VENV)/bin/python -m astavi.cli tables --out build/tables
+
+# Size balun_lna from its specification and simulate the first point
+first: tables
+	$(VENV)/bin/python -m astavi.cli size specs/balun_lna.toml --tables build/tables --out build/balun_lna
+
+# Copy the budget report of the first sizing into the docs
+first-doc: first
+	cp build/balun_lna/first.md doc/first_sizing.md
 
 # Run every check of signoff on what was built
 signoff: build

@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from . import design as design_module
-from . import netlist
+from . import netlist, sizing, tables
+from . import spec as spec_module
 from .layout import LayoutError, build
 
 
@@ -21,6 +22,18 @@ def command_layout(args):
         print(f"astavi layout: wrote {path}")
 
 
+def command_tables(args):
+    for path in tables.build(args.config, args.corners, args.out, args.kit):
+        print(f"astavi tables: wrote {path}")
+
+
+def command_size(args):
+    misses = sizing.run(args.spec, args.tables, args.out, args.config, args.jobs)
+    if misses:
+        names = ", ".join(row["name"] for row, _ in misses)
+        raise sizing.SizingError(f"the first point misses {names} at its first corner, see {Path(args.out) / 'first.md'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="astavi", description="Sizing and sign-off of RF blocks on IHP SG13G2")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -32,12 +45,31 @@ def main(argv=None):
     step.add_argument("design")
     step.add_argument("--out", default="build/gds")
     step.set_defaults(run=command_layout)
+    step = steps.add_parser("tables", help="sweep the kit's models and write gm/ID and gm/IC tables")
+    step.add_argument("--config", default="signoff/balun_lna.toml")
+    step.add_argument("--corners", nargs="+", default=list(tables.DEFAULT_CORNERS))
+    step.add_argument("--out", default="build/tables")
+    step.add_argument("--kit", default=tables.KIT)
+    step.set_defaults(run=command_tables)
+    step = steps.add_parser("size", help="size a block from its specification and simulate the first point")
+    step.add_argument("spec")
+    step.add_argument("--tables", default="build/tables")
+    step.add_argument("--out", default="build/balun_lna")
+    step.add_argument("--config", default="signoff/balun_lna.toml")
+    step.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
+    step.set_defaults(run=command_size)
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except design_module.DesignError as error:
         print(f"astavi {args.step}: {error}", file=sys.stderr)
         return 2
+    except (tables.TablesError, spec_module.SpecError) as error:
+        print(f"astavi {args.step}: {error}", file=sys.stderr)
+        return 2
+    except sizing.SizingError as error:
+        print(f"astavi {args.step}: {error}", file=sys.stderr)
+        return 1
     except LayoutError as error:
         print(f"astavi {args.step}: {error}", file=sys.stderr)
         return 1

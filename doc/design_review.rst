@@ -21,7 +21,13 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - serious
      - RF follows from the match, and the gain is taken with ro and every load on the inverter
        output.
-     - Not yet, pending row astavi:equations:paper.
+     - tests/test_equations.py compares the feedback inverter's input resistance, gain,
+       matched RF and matched gain (astavi/equations.py) with a hand calculation each and with
+       ngspice runs of the same circuit with 206 ohm and 100 ohm loads, within 0.5 % with ideal
+       elements, and with sg13_lv_nmos and sg13_lv_pmos at tt within 1 % at 100 MHz and 0.3 dB
+       of S11 at 3 GHz. ``astavi size specs/balun_lna.toml`` takes RF from the match with ro and
+       both arms' input admittances (225 ohm), and its inverter gain at tt is 3.11 at 3 GHz in
+       the model and in ngspice (doc/first_sizing.md, ``make first-doc``).
    * - R2
      - Source followers strong enough for the gain break the 10 mA row.
      - blocker
@@ -29,9 +35,11 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        drain load. The netlister draws the buffers so (tests/test_netlist.py).
      - The ac and sp benches give the gain at all 23 corners in ``signoff run``, least 15.34 dB at
        x_ss_wcs_hot_low_iref_low on the schematic (doc/spec_corners.md), and tests/test_benches.py
-       finds the .ac and .sp gains equal within 0.01 dB at 3 GHz at tt. The tran gain and the
-       report with 30 fF on each collector are not written yet, pending rows
-       balun_lna:spec:gain_tran and astavi:sizing:first.
+       finds the .ac and .sp gains equal within 0.01 dB at 3 GHz at tt. The first sizing's report
+       gives the gain at tt, ss_cold and ff_hot_low with 30 fF on each collector and each buffer
+       gate (least 15.67 dB at ff_hot_low) beside the model and ngspice on the schematic (18.91
+       and 18.09 dB there, doc/first_sizing.md). The tran gain is not written yet, pending row
+       balun_lna:spec:gain_tran.
    * - R3
      - The noise budget left out the balun's shot noise, RC and the load ports.
      - serious
@@ -43,8 +51,11 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        parts of the output noise power after the source (46.5 %), and the CE arm adds 4.6 %
        (``signoff sim signoff/balun_lna.toml noise --corner tt --schematic``, post.log of its run).
        tests/test_noise.py compares the method with a hand calculation of a 50 ohm source, a
-       50 ohm series resistor and a 50 ohm load (F = 6) at 27 C and 85 C within 0.02 dB. The per-device
-       budget of the first sizing is not written yet, pending row astavi:sizing:first.
+       50 ohm series resistor and a 50 ohm load (F = 6) at 27 C and 85 C within 0.02 dB. The first sizing's
+       report puts the shares of its noise network beside those of the noise bench at tt,
+       ss_cold and ff_hot_low (at tt RF 18.4 and 17.8 %, the inverter PMOS 16.6 and 16.1 %, the CE
+       arm 4.0 and 5.7 %, model and ngspice, doc/first_sizing.md), and tests/test_equations.py
+       compares the network and the inverter's closed-form noise factor with ngspice .noise.
    * - R4
      - S11 at 3 GHz is bounded by the inverter's gate capacitance, and ss_cold is tightest.
      - blocker
@@ -54,6 +65,11 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        schematic it misses at x_ss_cold_iref_high (-9.50 dB) and x_ss_wcs_hot_low_iref_high
        (-9.96 dB), and ss_cold keeps 0.11 dB (doc/spec_corners.md). The design is mended in
        the refinement, pending rows balun_lna:spec:s11/schematic and astavi:sizing:refine.
+       ``astavi size`` scores S11 with 20 fF on the input together with gain, NF and the supply
+       current at its worst corner. Its first point gives S11 of -11.15 dB at ss_cold in ngspice
+       and -9.89 dB in the model with the wiring (doc/first_sizing.md), so the first sizing does
+       not leave the margin that the refinement must find. tests/test_equations.py compares the
+       S11 of the loaded inverter at 3 GHz with ngspice within 0.3 dB.
    * - R5
      - VBE-copied arm currents differ by about 13 % sigma, and the old CB reference had no
        headroom.

@@ -4,7 +4,10 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
+
+import pytest
 
 from astavi import design, netlist, optable
 
@@ -74,3 +77,15 @@ def simulate(folder, bench="op", corner="tt", required=None):
     print(f"running {' '.join(command)} in {folder}")
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
     return optable.parse(corner, run.stdout, bench=bench, required=required)
+
+
+@pytest.fixture(scope="session")
+def tables_folder(tmp_path_factory):
+    """The kit's tables at the sizing corners, built once for the test session"""
+    out = tmp_path_factory.mktemp("tables")
+    start = time.monotonic()
+    result = run_astavi("tables", "--out", out)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    print(f"astavi tables took {time.monotonic() - start:.1f} s")
+    assert result.returncode == 0, result.stderr
+    return out

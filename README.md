@@ -30,9 +30,32 @@ list of figures not yet met and parts of the specification not yet built.
 
 | Step | Command | Writes |
 |---|---|---|
+| Tables | `astavi tables` (`make tables`) | build/tables/sg13_lv_nmos.csv, sg13_lv_pmos.csv and npn13G2.csv |
+| First sizing | `astavi size specs/balun_lna.toml` (`make first`) | build/balun_lna/first.toml and the budget report build/balun_lna/first.md |
 | Netlist | `astavi netlist designs/balun_lna.toml` | build/netlist/balun_lna.spice and build/netlist/balun_core.spice |
 | Layout | `astavi layout designs/balun_lna.toml` | build/gds/balun_core.gds |
 | Layout check | `make check-layout` | guard ring, centroids and dummies of balun_core, printed |
+
+The specification `specs/balun_lna.toml` repeats the rows and corners of the locked limits (a
+test keeps the two equal) and adds the choices that the sizing starts from in `[sizing]`: the
+current margin under the supply-current limit, the arm current, the unit counts that mismatch
+sets, the headroom bounds and the wiring that extraction will add (30 fF on each collector and
+buffer gate, 20 fF on the input).
+
+`astavi tables` sweeps sg13_lv_nmos and sg13_lv_pmos (ten 4 um fingers, L from 0.13 to 2 um, VDS
+from 0.1 to 1.3 V, VGS from 0.2 to 1.2 V) and one npn13G2 (VBE from 0.6 to 1.0 V) at tt, ss_cold
+and ff_hot_low, one ngspice process per corner, and writes gm/ID, gm/gds, ft, the capacitances
+and the channel-noise factor gamma for the MOS devices and gm/IC, beta, ft, VBE and the
+capacitances for the npn. `astavi size` scans the inverter's and buffers' gm/ID and the buffer
+current with the equations of astavi/equations.py (the push-pull inverter, its match and gain,
+the CE and CB arms and the buffers, after the reference paper "A Wideband Single-to-Differential
+Low-Noise Amplifier", Section II, extended with the real loads and a per-device noise network).
+It keeps the choice with the largest least margin over S11, gain, NF and supply current, takes RF
+from the match, writes the point, and then runs the op, ac, sp and noise benches on it at
+tt, ss_cold and ff_hot_low and the op bench at every locked corner. The report puts the model's
+branch currents, stage gains, figures and per-device noise shares beside those of ngspice. The
+command exits non-zero when a row that these benches measure is missed at tt. `make first-doc`
+copies the report to doc/first_sizing.md.
 
 The design point `designs/balun_lna.toml` holds every size of the block. Each array of matched
 devices is a count of repeated unit instances in its own field, and the netlister repeats the
@@ -94,6 +117,8 @@ built.
 
 ## Documents
 
+- doc/first_sizing.md holds the budget report of the first sizing, which `make first-doc` copies
+  from the run of `astavi size specs/balun_lna.toml`.
 - doc/op_corners.md holds the operating point at every corner, with the command that made it.
 - doc/spec_corners.md holds every row of the specification at every corner and the mismatch rows,
   from a signoff run, with the command that made it.

@@ -28,21 +28,20 @@ def real(name, value):
 
 def positive(name, value, infinite=False):
     """A real number above zero (math.inf too when infinite is set), or raise EquationError"""
-    if infinite and isinstance(value, numbers.Real) and not isinstance(value, bool) and value == math.inf:
-        return math.inf
-    value = real(name, value)
-    if value <= 0:
-        raise EquationError(f"{name} must be above zero, not {value}")
-    return value
+    return bounded(name, value, infinite, zero=False)
 
 
 def nonnegative(name, value, infinite=False):
     """A real number of zero or above (math.inf too when infinite is set), or raise EquationError"""
+    return bounded(name, value, infinite, zero=True)
+
+
+def bounded(name, value, infinite, zero):
     if infinite and isinstance(value, numbers.Real) and not isinstance(value, bool) and value == math.inf:
         return math.inf
     value = real(name, value)
-    if value < 0:
-        raise EquationError(f"{name} must not be negative, not {value}")
+    if value < 0 or (value == 0 and not zero):
+        raise EquationError(f"{name} {'must not be negative' if zero else 'must be above zero'}, not {value}")
     return value
 
 

@@ -114,33 +114,23 @@ def test_resistor_factor_by_hand():
 
 
 # Run astavi size as a user would
-def test_missing_specification_writes_nothing(tmp_path):
-    out = tmp_path / "out"
-    result = run_astavi("size", tmp_path / "absent.toml", "--out", out)
-    print(result.stderr)
-    assert result.returncode == 2
-    assert "no such specification" in result.stderr
-    assert not out.exists()
-
-
-def test_garbled_specification_writes_nothing(tmp_path):
+def garbled(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_text(SPEC.read_text()[:300] + "\n= broken\n")
-    out = tmp_path / "out"
-    result = run_astavi("size", path, "--out", out)
-    print(result.stderr)
-    assert result.returncode == 2
-    assert "not a readable TOML" in result.stderr
-    assert not out.exists()
+    return path
 
 
-def test_kit_nokit_writes_nothing(tmp_path):
-    path = spec_copy(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
+@pytest.mark.parametrize("make, message", [
+    (lambda tmp_path: tmp_path / "absent.toml", "no such specification"),
+    (garbled, "not a readable TOML"),
+    (lambda tmp_path: spec_copy(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"'), "nokit"),
+])
+def test_bad_specification_writes_nothing(tmp_path, make, message):
     out = tmp_path / "out"
-    result = run_astavi("size", path, "--out", out)
+    result = run_astavi("size", make(tmp_path), "--out", out)
     print(result.stderr)
     assert result.returncode == 2
-    assert "nokit" in result.stderr
+    assert message in result.stderr
     assert not out.exists()
 
 

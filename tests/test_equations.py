@@ -111,7 +111,7 @@ def test_push_pull_hand():
     kn, wn, kp, wp = 400e-6, 80e-6, 100e-6, 160e-6
     expected = 1 + math.sqrt((kp * wp) / (kn * wn))
     found = equations.efficiency(kn, wn, kp, wp)
-    print(f"efficiency {found:.5f}, by hand {expected:.5f}")
+    print(f"efficiency {found:.5f}, from the square law {expected:.5f}")
     assert found == pytest.approx(expected, rel=1e-15)
     assert 1.70710 < found < 1.70712
 

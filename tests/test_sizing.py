@@ -104,7 +104,7 @@ def test_bench_without_control_fails(tmp_path):
         sizing.bench_deck(bench, corner, sizing.kit_models(), "")
 
 
-def test_resistor_factor_by_hand():
+def test_resistor_factor_against_a_hand_calculation():
     # rppd sheet resistance of the kit: 260 ohm typical, 286 ohm at wcs; tc1 170e-6 and tc2 0.4e-6 per K
     models = sizing.kit_models()
     assert sizing.resistor_factor({"temp": 27}, models) == pytest.approx(1.0, abs=1e-12)

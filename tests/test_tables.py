@@ -156,7 +156,7 @@ def test_npn_point_matches_an_op_run(built, corners, tmp_path, corner_name):
     assert row["ic_a"] == pytest.approx(values["ic"], rel=0.02)
 
 
-# Check the derived columns by hand
+# Check the derived columns against their definitions
 
 def test_derived_columns(built):
     for device in ("sg13_lv_nmos", "sg13_lv_pmos"):

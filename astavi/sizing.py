@@ -1,20 +1,16 @@
 """First sizing of balun_lna from its specification"""
 import functools
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import equations, rf
+from . import equations, kit, rf
 from . import noise as noise_module
 from . import spec as spec_module
 from . import tables as tables_module
-from .study import LIBS
 
 # Bias units of the drawn mirrors; balun_core's layout is built around the NMOS unit
 MIRROR_UNIT = {"w": 8.0, "l": 1.0, "ng": 2}
@@ -87,9 +83,9 @@ class Point:
 
 
 # Read the rppd sheet resistance of a corner and its temperature coefficients from the kit
-def resistor_factor(corner, kit_models):
+def resistor_factor(corner):
     """rppd resistance at a corner over its typical value at 27 C"""
-    return _resistor_factor(corner.get("res", "typ"), float(corner["temp"]), kit_models)
+    return _resistor_factor(corner.get("res", "typ"), float(corner["temp"]), kit_models())
 
 
 @functools.lru_cache(maxsize=None)
@@ -113,93 +109,15 @@ def _resistor_factor(res, temp, kit_models):
 
 
 def kit_models():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-
-
-# Look up MOS devices between the tables' VDS and VGS values
-class Curves:
-    """The tables with every MOS column as a VDS by VGS array, for fast lookups"""
-
-    COLUMNS = ("id_per_um", "gm_per_um", "gds_per_um", "cgg_per_um", "cgd_per_um", "cdd_per_um", "gamma")
-
-    def __init__(self, tables):
-        self.tables = tables
-        self.corners = tables.corners
-        self.arrays = {}
-        self.gates = np.array(tables_module.GATES)
-        self.drains = np.array(tables_module.DRAINS)
-
-    def npn(self, corner, vce, ic):
-        return self.tables.npn(corner, vce, ic)
-
-    def mos(self, device, corner, length, vds, gm_id):
-        return self.tables.mos(device, corner, length, vds, gm_id)
-
-    def grid(self, device, corner, length):
-        key = (device, corner, length)
-        if key not in self.arrays:
-            table = {name: np.zeros((len(self.drains), len(self.gates))) for name in self.COLUMNS}
-            for row_index, vds in enumerate(tables_module.DRAINS):
-                rows = sorted(self.tables.mos_rows(device, corner, length, vds), key=lambda row: row["vgs_v"])
-                if len(rows) != len(self.gates):
-                    raise SizingError(f"{device} at {corner}, l = {length}, vds = {vds}: {len(rows)} rows, "
-                                      f"not {len(self.gates)}")
-                for name in self.COLUMNS:
-                    table[name][row_index] = [row[name] for row in rows]
-            self.arrays[key] = table
-        return self.arrays[key]
-
-    def along(self, device, corner, length, vds, name="id_per_um"):
-        """One column over the VGS grid at one VDS (an array of VDS for a diode), linear in VDS"""
-        values = self.grid(device, corner, length)[name]
-        vds = np.clip(np.broadcast_to(np.asarray(vds, dtype=float), self.gates.shape), self.drains[0], self.drains[-1])
-        upper = np.clip(np.searchsorted(self.drains, vds), 1, len(self.drains) - 1)
-        weight = (vds - self.drains[upper - 1]) / (self.drains[upper] - self.drains[upper - 1])
-        columns = np.arange(len(self.gates))
-        return (1 - weight) * values[upper - 1, columns] + weight * values[upper, columns]
-
-    def at(self, device, corner, length, vds, vgs):
-        """Every column at one VGS and VDS, bilinear between the table's points"""
-        if not self.gates[0] - 1e-9 <= vgs <= self.gates[-1] + 1e-9:
-            raise SizingError(f"{device} at {corner}: vgs = {vgs:.4g} V lies outside the table's "
-                              f"{self.gates[0]:g} to {self.gates[-1]:g} V")
-        table = self.grid(device, corner, length)
-        vds = min(max(vds, self.drains[0]), self.drains[-1])
-        row = min(max(int(np.searchsorted(self.drains, vds)), 1), len(self.drains) - 1)
-        column = min(max(int(np.searchsorted(self.gates, vgs)), 1), len(self.gates) - 1)
-        across = (vds - self.drains[row - 1]) / (self.drains[row] - self.drains[row - 1])
-        along = (vgs - self.gates[column - 1]) / (self.gates[column] - self.gates[column - 1])
-        out = {}
-        for name, values in table.items():
-            low = values[row - 1, column - 1] + along * (values[row - 1, column] - values[row - 1, column - 1])
-            high = values[row, column - 1] + along * (values[row, column] - values[row, column - 1])
-            out[name] = float(low + across * (high - low))
-        return out
-
-    def vgs(self, device, corner, length, density, vds=None, diode=False):
-        """VGS at which the device carries density A/um, at vds or with VDS = VGS, interpolated in log(id)"""
-        current = self.along(device, corner, length, self.gates if diode else vds)
-        if not np.all(np.diff(current) > 0):
-            raise SizingError(f"{device} at {corner}: the drain current does not rise with VGS")
-        if not current[0] <= density <= current[-1]:
-            raise SizingError(f"{device} at {corner}: {density * 1e6:.3g} uA/um lies outside the table's "
-                              f"{current[0] * 1e6:.3g} to {current[-1] * 1e6:.3g} uA/um")
-        return float(np.interp(math.log(density), np.log(current), self.gates))
-
-
-def mos_at(tables, device, corner, length, vds, vgs):
-    """Every column at a VGS and VDS, linear in both between the table's values"""
-    return tables.at(device, corner, length, vds, vgs)
-
-
-def solve_vgs(tables, device, corner, length, density, vds=None, diode=False):
-    """VGS at which the device carries density A/um, at vds or with VDS = VGS"""
-    return tables.vgs(device, corner, length, density, vds, diode)
+    try:
+        return kit.ngspice_folder() / "models"
+    except kit.KitError as error:
+        raise SizingError(str(error)) from None
 
 
 def at_current(tables, device, corner, length, density, vds=None, diode=False):
-    vgs = solve_vgs(tables, device, corner, length, density, vds, diode)
-    values = mos_at(tables, device, corner, length, vgs if diode else vds, vgs)
+    vgs = tables.vgs(device, corner, length, density, vds, diode)
+    values = tables.at(device, corner, length, vgs if diode else vds, vgs)
     values["vgs_v"] = vgs
     return values
 
@@ -309,7 +227,7 @@ def table_corner(spec, corner, tables):
 
 
 def density(tables, device, corner, length, vgs, vds):
-    return mos_at(tables, device, corner, length, vds, vgs)["id_per_um"]
+    return tables.at(device, corner, length, vds, vgs)["id_per_um"]
 
 
 def settle(update, start, what, count=60):
@@ -328,30 +246,30 @@ def bias(spec, tables, point, corner):
     sizing = spec["sizing"]
     name = table_corner(spec, corner, tables)
     vdd = corner["vdd"]
-    factor = resistor_factor(corner, kit_models())
+    factor = resistor_factor(corner)
     iref = spec["block"]["iref_ua"] * 1e-6 * corner["params"]["iref_scale"]
     mirror_l, unit_w = MIRROR_UNIT["l"], MIRROR_UNIT["w"]
     pmos_l, pmos_w = PMOS_UNIT["l"], PMOS_UNIT["w"]
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
-    out = {"iref": iref}
+    out = {"iref": iref, "resistor_factor": factor}
 
     # Reference diode, the feed and the PMOS diode
-    vgs_ref = solve_vgs(tables, nmos, name, mirror_l, iref / (REF_UNITS * unit_w), diode=True)
+    vgs_ref = tables.vgs(nmos, name, mirror_l, iref / (REF_UNITS * unit_w), diode=True)
 
     def feed_update(feed):
-        vsg = solve_vgs(tables, pmos, name, pmos_l, feed / (PMOS_DIODE_UNITS * pmos_w), diode=True)
+        vsg = tables.vgs(pmos, name, pmos_l, feed / (PMOS_DIODE_UNITS * pmos_w), diode=True)
         return density(tables, nmos, name, mirror_l, vgs_ref, vdd - vsg) * FEED_UNITS * unit_w
 
     out["feed"] = settle(feed_update, iref * FEED_UNITS / REF_UNITS, "the feed current")
-    vsg_pmos = solve_vgs(tables, pmos, name, pmos_l, out["feed"] / (PMOS_DIODE_UNITS * pmos_w), diode=True)
+    vsg_pmos = tables.vgs(pmos, name, pmos_l, out["feed"] / (PMOS_DIODE_UNITS * pmos_w), diode=True)
 
     # PMOS copies into the NMOS diodes of the inverter and buffer mirrors
     def copy(units, diode_w, length, what):
         def update(current):
-            vgs = solve_vgs(tables, nmos, name, length, current / (diode_w * 1e6), diode=True)
+            vgs = tables.vgs(nmos, name, length, current / (diode_w * 1e6), diode=True)
             return density(tables, pmos, name, pmos_l, vsg_pmos, vdd - vgs) * units * pmos_w
         current = settle(update, out["feed"] * units / PMOS_DIODE_UNITS, what)
-        return current, solve_vgs(tables, nmos, name, length, current / (diode_w * 1e6), diode=True)
+        return current, tables.vgs(nmos, name, length, current / (diode_w * 1e6), diode=True)
 
     out["inverter_diode"], vgs_inverter = copy(point.pmos_inverter_units, point.inverter_diode_w,
                                                sizing["inverter_l"], "the inverter diode current")
@@ -365,7 +283,8 @@ def bias(spec, tables, point, corner):
         return (density(tables, nmos, name, length, vgs_inverter, level) * point.wn
                 - density(tables, pmos, name, length, vdd - level, vdd - level) * point.wp) * 1e6
 
-    low, high = max(0.05, vdd - tables_module.GATES[-1] + 1e-9), vdd - tables_module.GATES[0] - 1e-9
+    low = max(tables_module.DRAINS[0], vdd - tables_module.GATES[-1]) + 1e-9
+    high = vdd - tables_module.GATES[0] - 1e-9
     if not excess(low) < 0 < excess(high):
         raise SizingError(f"the inverter has no output level between {low} and {high} V at {corner['name']}")
     for _ in range(40):
@@ -410,7 +329,7 @@ def small_signal(spec, tables, point, corner):
     # Take the inverter at its output level
     current = currents["inverter"]
     v_out = currents["v_out"]
-    pmos = mos_at(tables, "sg13_lv_pmos", name, sizing["inverter_l"], vdd - v_out, vdd - v_out)
+    pmos = tables.at("sg13_lv_pmos", name, sizing["inverter_l"], vdd - v_out, vdd - v_out)
     nmos = at_current(tables, "sg13_lv_nmos", name, sizing["inverter_l"], current / (point.wn * 1e6), vds=v_out)
     out["v_out"] = v_out
     out["gm_n"] = nmos["gm_per_um"] * point.wn * 1e6
@@ -451,7 +370,7 @@ def small_signal(spec, tables, point, corner):
     out["cgd_buffer"] = buffer["cgd_per_um"] * width
     out["c_buffer_out"] = (buffer["cdd_per_um"] - buffer["cgd_per_um"]) * width
     out["v_buffer_drain"] = vd
-    out["resistor_factor"] = resistor_factor(corner, kit_models())
+    out["resistor_factor"] = currents["resistor_factor"]
     return out
 
 
@@ -746,15 +665,7 @@ STAGE_FIGURES = ("idd_ma", "vce_max_v", "inverter_ua", "arm_ce_unit_ua", "arm_cb
 PRINTED = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-def library_lines(corner, models):
-    lines = []
-    for kind, (library, sections) in LIBS.items():
-        key = corner["process"] if kind == "mos" else corner.get(kind, "typ")
-        lines.append(f".lib {models / library} {sections[key]}")
-    return lines
-
-
-def bench_deck(bench, corner, models, options, extra=""):
+def bench_deck(bench, corner, options, extra=""):
     """A bench of the sign-off at one corner, with extra control lines before its .endc"""
     lines = Path(bench).read_text().splitlines()
     if not lines or ".control" not in lines or ".endc" not in lines:
@@ -762,7 +673,10 @@ def bench_deck(bench, corner, models, options, extra=""):
     body = lines[1:]
     end = body.index(".endc")
     body = body[:end] + extra.strip("\n").splitlines() + body[end:]
-    head = [f"* astavi size: {Path(bench).stem} at {corner['name']}"] + library_lines(corner, models)
+    try:
+        head = [f"* astavi size: {Path(bench).stem} at {corner['name']}"] + kit.library_lines(corner)
+    except kit.KitError as error:
+        raise SizingError(str(error)) from None
     head += [f".option {options}" if options else "", f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}", f".param iref_scale={corner['params']['iref_scale']}",
              ".include cells.spice"]
@@ -788,19 +702,14 @@ def printed(text, names, where):
 
 
 def run_ngspice(folder, deck, cells, timeout=600):
-    """Run one deck in its own folder with the kit's init file and one thread, return its output"""
+    """Run one deck in its own folder, return its output"""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_models().parent / ".spiceinit", folder / ".spiceinit")
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    environment.setdefault("PDK_ROOT", str(kit_models().parents[3]))
     try:
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                             text=True, timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SizingError(f"{folder}: ngspice did not run ({error})") from None
-    (folder / "run.log").write_text(run.stdout + run.stderr)
+        run = kit.run_ngspice(folder, "run.sp", "run.log", timeout)
+    except kit.KitError as error:
+        raise SizingError(str(error)) from None
     if run.returncode != 0:
         raise SizingError(f"{folder}: ngspice exited {run.returncode}, see {folder / 'run.log'}")
     return run.stdout
@@ -808,21 +717,19 @@ def run_ngspice(folder, deck, cells, timeout=600):
 
 def simulate(corner, cells, folder, benches, options):
     """op with the stage gains, ac, sp and noise of the first point at one corner"""
-    models = kit_models()
     name = corner["name"]
     out = {}
-    text = run_ngspice(folder / "op", bench_deck(benches / "op.sp", corner, models, options, STAGES), cells)
-    out["op"] = printed(text, STAGE_FIGURES, f"op at {name}")
-    text = run_ngspice(folder / "ac", bench_deck(benches / "ac.sp", corner, models, options), cells)
+    out["op"] = operating_point(corner, cells, folder, benches, options)
+    text = run_ngspice(folder / "ac", bench_deck(benches / "ac.sp", corner, options), cells)
     out["ac"] = printed(text, ("gain_min_db",), f"ac at {name}")
-    run_ngspice(folder / "sp", bench_deck(benches / "sp.sp", corner, models, options), cells)
+    run_ngspice(folder / "sp", bench_deck(benches / "sp.sp", corner, options), cells)
     try:
         band_data = rf.read_sdata(folder / "sp" / "band.dat")
         out["sp"] = rf.figures(band_data, rf.read_sdata(folder / "sp" / "wide.dat"))
         out["sp"]["s11_top_db"] = float(rf.db(band_data[1][-1, 0, 0]))
     except rf.RfError as error:
         raise SizingError(f"sp at {name}: {error}") from None
-    run_ngspice(folder / "noise", bench_deck(benches / "noise.sp", corner, models, options), cells)
+    run_ngspice(folder / "noise", bench_deck(benches / "noise.sp", corner, options), cells)
     try:
         result = noise_module.figures(noise_module.read_raw(folder / "noise" / "noise.raw"))
     except noise_module.NoiseError as error:
@@ -834,7 +741,7 @@ def simulate(corner, cells, folder, benches, options):
 
 def operating_point(corner, cells, folder, benches, options):
     """The op bench alone at one corner"""
-    text = run_ngspice(folder / "op", bench_deck(benches / "op.sp", corner, kit_models(), options, STAGES), cells)
+    text = run_ngspice(folder / "op", bench_deck(benches / "op.sp", corner, options, STAGES), cells)
     return printed(text, STAGE_FIGURES, f"op at {corner['name']}")
 
 
@@ -1025,7 +932,7 @@ def run(spec_path, tables_folder, out, config, jobs=3, log=print):
 
     spec = spec_module.load(spec_path)
     options = spice_options(config)
-    tables = Curves(tables_module.load(tables_folder))
+    tables = tables_module.load(tables_folder)
     log(f"astavi size: scanning the design choices of {spec_path}")
     choice, search_score, evaluations = search(spec, tables, log)
     point = choose(spec, tables, *choice)

@@ -1,24 +1,15 @@
 """Small-signal study of balun_lna with the schematic or the extracted balun_core"""
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import config as config_module
+from . import kit
 
-# Read the kit's corner libraries of a corner
-LIBS = {
-    "mos": ("cornerMOSlv.lib", {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}),
-    "res": ("cornerRES.lib", {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}),
-    "cap": ("cornerCAP.lib", {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}),
-    "hbt": ("cornerHBT.lib", {"typ": "hbt_typ", "bcs": "hbt_bcs", "wcs": "hbt_wcs"}),
-}
 FREQUENCIES = (0.5e9, 1.75e9, 3e9)
 DEFAULT_CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low")
 
@@ -73,11 +64,10 @@ def circuit(bench=BENCH):
 
 
 def deck(corner, bench=BENCH):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    libs = []
-    for kind, (library, sections) in LIBS.items():
-        key = corner["process"] if kind == "mos" else corner[kind]
-        libs.append(f".lib {kit / library} {sections[key]}")
+    try:
+        libs = kit.library_lines(corner)
+    except kit.KitError as error:
+        raise StudyError(str(error)) from None
     head = HEAD.format(name=corner["name"], libs="\n".join(libs), temp=corner["temp"], vdd=corner["vdd"],
                        iref_scale=corner["params"]["iref_scale"])
     return head + circuit(bench) + CONTROL
@@ -107,15 +97,14 @@ def parse(text):
 
 def simulate(corner, cells, bench=BENCH):
     """Run one corner in a scratch folder with the kit's init file, one thread"""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     text = deck(corner, bench)
     with tempfile.TemporaryDirectory() as folder:
-        shutil.copy(kit, folder)
         Path(folder, "cells.spice").write_text(cells)
         Path(folder, "deck.sp").write_text(text)
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                             timeout=300)
+        try:
+            run = kit.run_ngspice(folder, timeout=300)
+        except kit.KitError as error:
+            raise StudyError(str(error)) from None
     if run.returncode != 0:
         raise StudyError(f"{corner['name']}: ngspice exited {run.returncode}\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
     try:
@@ -209,7 +198,7 @@ def main(argv=None):
                 print(f"{name:<30}{view:<16}{result['s11_max_db']:8.2f}{result['gain_min_db']:9.2f}"
                       f"{result['imbalance_max_db']:8.3f}{result['phase_max_deg']:11.2f}{result['nf_max_db']:7.2f}"
                       f"{'  miss: ' + ', '.join(outside) if outside else ''}", flush=True)
-    except (StudyError, config_module.ConfigError, OSError, subprocess.TimeoutExpired) as error:
+    except (StudyError, config_module.ConfigError, OSError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     print(f"study: {len(missed)} figures outside the specification's limits" + "".join(f"\n  {miss}" for miss in missed))

@@ -4,17 +4,19 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import config as config_module
+import numpy as np
 
-KIT = "ihp-sg13g2"
+from . import config as config_module
+from . import kit as kit_module
+
+KIT = kit_module.KIT
 DEFAULT_CORNERS = ("tt", "ss_cold", "ff_hot_low")
-MOS_LIBRARIES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-HBT_LIBRARIES = {"typ": "hbt_typ", "wcs": "hbt_wcs", "bcs": "hbt_bcs"}
+MOS_LIBRARIES = kit_module.LIBS["mos"][1]
+HBT_LIBRARIES = kit_module.LIBS["hbt"][1]
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
@@ -68,12 +70,10 @@ def kit_folder(kit=KIT):
     """The ngspice folder of the kit under PDK_ROOT, or raise TablesError"""
     if kit != KIT:
         raise TablesError(f"kit {kit!r} is not on this machine; the only kit is {KIT}")
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech" / "ngspice"
-    if not (folder / "models").is_dir():
-        raise TablesError(f"{folder / 'models'}: the kit {kit} has no ngspice models folder")
-    if not (folder / ".spiceinit").is_file():
-        raise TablesError(f"{folder / '.spiceinit'}: the kit {kit} has no ngspice init file")
-    return folder
+    try:
+        return kit_module.ngspice_folder()
+    except kit_module.KitError as error:
+        raise TablesError(str(error)) from None
 
 
 def corners_of(config, names):
@@ -376,18 +376,12 @@ def simulate(corner, folder, kit):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(kit / ".spiceinit", folder)
     (folder / "deck.sp").write_text(deck(corner, kit / "models"))
-    environment = dict(os.environ, PDK_ROOT=str(kit.parents[2]), PDK=KIT, OMP_NUM_THREADS="1")
     start = time.monotonic()
     try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                             text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise TablesError(f"corner {corner['name']}: ngspice did not finish in 600 s") from None
-
-    # Keep the two streams apart in the log, since notes on stderr would split the lines of stdout
-    (folder / LOG).write_text(run.stdout.rstrip("\n") + "\n" + run.stderr)
+        run = kit_module.run_ngspice(folder, "deck.sp", LOG, timeout=600)
+    except kit_module.KitError as error:
+        raise TablesError(f"corner {corner['name']}: {error}") from None
     if run.returncode != 0:
         raise TablesError(f"corner {corner['name']}: ngspice exited {run.returncode}, see {folder / LOG}")
     rows = parse(corner, folder)
@@ -522,10 +516,16 @@ def strong_branch(rows):
 class Tables:
     """The three tables of one folder, read back and checked"""
 
+    # Columns of the MOS arrays that at() and vgs() interpolate over VDS and VGS
+    ARRAYS = ("id_per_um", "gm_per_um", "gds_per_um", "cgg_per_um", "cgd_per_um", "cdd_per_um", "gamma")
+
     def __init__(self, mos, npn, corners):
         self.groups = mos
         self.npn_groups = npn
         self.corners = corners
+        self.arrays = {}
+        self.gates = np.array(GATES)
+        self.drains = np.array(DRAINS)
 
     def check_corner(self, corner):
         if corner not in self.corners:
@@ -552,6 +552,62 @@ class Tables:
         rows = self.mos_rows(device, corner, l_um, vds_v)
         where = f"{device} at {corner}, l = {l_um} um, vds = {vds_v} V"
         return interpolate(rows, lambda row: row["vgs_v"], vgs_v, f"vgs = {vgs_v!r} V of {where}")
+
+    def grid(self, device, corner, l_um):
+        """Every interpolated column as a VDS by VGS array, built once"""
+        key = (device, corner, l_um)
+        if key not in self.arrays:
+            table = {name: np.zeros((len(DRAINS), len(GATES))) for name in self.ARRAYS}
+            for index, vds in enumerate(DRAINS):
+                rows = self.mos_rows(device, corner, l_um, vds)
+                for name in self.ARRAYS:
+                    table[name][index] = [row[name] for row in rows]
+            self.arrays[key] = table
+        return self.arrays[key]
+
+    def check_drain(self, device, corner, vds):
+        vds = np.asarray(vds, dtype=float)
+        if np.any(vds < DRAINS[0] - GRID_TOLERANCE) or np.any(vds > DRAINS[-1] + GRID_TOLERANCE):
+            raise TablesError(f"{device} at {corner}: vds = {np.min(vds):.4g} to {np.max(vds):.4g} V lies outside "
+                              f"the table's {DRAINS[0]:g} to {DRAINS[-1]:g} V")
+        return np.clip(vds, DRAINS[0], DRAINS[-1])
+
+    def along(self, device, corner, l_um, vds, name="id_per_um"):
+        """One column over the VGS grid at one VDS, or at an array of VDS (one for each VGS), linear in VDS"""
+        values = self.grid(device, corner, l_um)[name]
+        vds = self.check_drain(device, corner, np.broadcast_to(np.asarray(vds, dtype=float), self.gates.shape))
+        upper = np.clip(np.searchsorted(self.drains, vds), 1, len(DRAINS) - 1)
+        weight = (vds - self.drains[upper - 1]) / (self.drains[upper] - self.drains[upper - 1])
+        columns = np.arange(len(GATES))
+        return (1 - weight) * values[upper - 1, columns] + weight * values[upper, columns]
+
+    def at(self, device, corner, l_um, vds_v, vgs_v):
+        """Every interpolated column at a VDS and VGS off the grid, bilinear between the table's points"""
+        if not GATES[0] - GRID_TOLERANCE <= vgs_v <= GATES[-1] + GRID_TOLERANCE:
+            raise TablesError(f"{device} at {corner}: vgs = {vgs_v:.4g} V lies outside the table's "
+                              f"{GATES[0]:g} to {GATES[-1]:g} V")
+        table = self.grid(device, corner, l_um)
+        vds = float(self.check_drain(device, corner, vds_v))
+        row = min(max(int(np.searchsorted(self.drains, vds)), 1), len(DRAINS) - 1)
+        column = min(max(int(np.searchsorted(self.gates, vgs_v)), 1), len(GATES) - 1)
+        across = (vds - DRAINS[row - 1]) / (DRAINS[row] - DRAINS[row - 1])
+        along = (vgs_v - GATES[column - 1]) / (GATES[column] - GATES[column - 1])
+        out = {}
+        for name, values in table.items():
+            low = values[row - 1, column - 1] + along * (values[row - 1, column] - values[row - 1, column - 1])
+            high = values[row, column - 1] + along * (values[row, column] - values[row, column - 1])
+            out[name] = float(low + across * (high - low))
+        return out
+
+    def vgs(self, device, corner, l_um, density, vds_v=None, diode=False):
+        """VGS at which the device carries density A/um, at vds_v or with VDS = VGS, interpolated in log(id)"""
+        current = self.along(device, corner, l_um, self.gates if diode else vds_v)
+        if not np.all(np.diff(current) > 0):
+            raise TablesError(f"{device} at {corner}: the drain current does not rise with VGS")
+        if not current[0] <= density <= current[-1]:
+            raise TablesError(f"{device} at {corner}: {density * 1e6:.4g} uA/um lies outside the table's "
+                              f"{current[0] * 1e6:.4g} to {current[-1] * 1e6:.4g} uA/um")
+        return float(np.interp(math.log(density), np.log(current), self.gates))
 
     def npn(self, corner, vce_v, ic_a):
         """Every column of the npn at a collector current, interpolated in log(ic)"""

@@ -101,16 +101,15 @@ def test_bench_without_control_fails(tmp_path):
     bench.write_text("* title\nr1 a 0 50\n.end\n")
     corner = spec.load(SPEC)["corner"][0]
     with pytest.raises(sizing.SizingError, match="no .control"):
-        sizing.bench_deck(bench, corner, sizing.kit_models(), "")
+        sizing.bench_deck(bench, corner, "")
 
 
 def test_resistor_factor_against_a_hand_calculation():
     # rppd sheet resistance of the kit: 260 ohm typical, 286 ohm at wcs; tc1 170e-6 and tc2 0.4e-6 per K
-    models = sizing.kit_models()
-    assert sizing.resistor_factor({"temp": 27}, models) == pytest.approx(1.0, abs=1e-12)
-    assert sizing.resistor_factor({"res": "wcs", "temp": 27}, models) == pytest.approx(286 / 260, rel=1e-9)
+    assert sizing.resistor_factor({"temp": 27}) == pytest.approx(1.0, abs=1e-12)
+    assert sizing.resistor_factor({"res": "wcs", "temp": 27}) == pytest.approx(286 / 260, rel=1e-9)
     hand = 286 / 260 * (1 + 170e-6 * (-67) + 0.4e-6 * 67 ** 2)
-    assert sizing.resistor_factor({"res": "wcs", "temp": -40}, models) == pytest.approx(hand, rel=1e-9)
+    assert sizing.resistor_factor({"res": "wcs", "temp": -40}) == pytest.approx(hand, rel=1e-9)
 
 
 # Run astavi size as a user would

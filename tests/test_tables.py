@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 import pytest
@@ -29,15 +28,9 @@ def corners():
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """The tables of the default corners, built once through the command line"""
-    out = tmp_path_factory.mktemp("tables")
-    start = time.monotonic()
-    run = run_astavi("tables", "--out", out)
-    print(run.stdout + run.stderr)
-    print(f"astavi tables took {time.monotonic() - start:.1f} s")
-    assert run.returncode == 0
-    return out
+def built(tables_folder):
+    """The tables of the default corners, built once for the session through the command line"""
+    return tables_folder
 
 
 @pytest.fixture(scope="module")
@@ -127,20 +120,59 @@ def test_mos_point_matches_an_op_run(built, corners, tmp_path, device, corner_na
 @pytest.mark.parametrize("device, corner_name, length, vds, vgs", [
     ("sg13_lv_nmos", "ss_cold", 0.24, 0.6, 0.7375),
     ("sg13_lv_pmos", "tt", 0.36, 0.9, 0.8125),
+    ("sg13_lv_nmos", "tt", 0.13, 0.45, 0.6125),
+    ("sg13_lv_pmos", "ss_cold", 0.5, 1.05, 0.7375),
     pytest.param("sg13_lv_nmos", "tt", 0.13, 0.6, 0.3125, marks=pytest.mark.xfail(
         strict=True, reason="in weak inversion the current grows about twofold per 25 mV step, so linear "
                             "interpolation in vgs reads id and gm about 5 % high midway between grid points")),
 ])
-def test_mos_off_the_vgs_grid_matches_an_op_run(loaded, corners, tmp_path, device, corner_name, length, vds, vgs):
-    point = loaded.mos_at_vgs(device, corner_name, length, vds, vgs)
+def test_mos_off_the_grid_matches_an_op_run(loaded, corners, tmp_path, device, corner_name, length, vds, vgs):
+    # Take a point off the vgs grid through mos_at_vgs where vds is on its grid, and through at() where it is not
+    if any(abs(vds - value) < 1e-9 for value in (0.6, 0.9)):
+        point = loaded.mos_at_vgs(device, corner_name, length, vds, vgs)
+        assert point["vgs_v"] == pytest.approx(vgs)
+    else:
+        point = loaded.at(device, corner_name, length, vds, vgs)
     control = (f".control\nop\nlet gm = @{instance(device)}[gm]\nlet ids = @{instance(device)}[ids]\n"
                "print gm ids\n.endc\n.end\n")
     values = spice(tmp_path, one_mos(device, corners[corner_name], length, vds, vgs, control=control), ["gm", "ids"])
-    print(f"{device} at vgs = {vgs} between grid points: gm {point['gm_per_um'] * tables.WIDTH_UM:.5g} against {values['gm']:.5g}, "
-          f"id {point['id_per_um'] * tables.WIDTH_UM:.5g} against {values['ids']:.5g}")
-    assert point["vgs_v"] == pytest.approx(vgs)
+    print(f"{device} at vds = {vds}, vgs = {vgs} off the grid: gm {point['gm_per_um'] * tables.WIDTH_UM:.5g} against "
+          f"{values['gm']:.5g}, id {point['id_per_um'] * tables.WIDTH_UM:.5g} against {values['ids']:.5g}")
     assert point["gm_per_um"] * tables.WIDTH_UM == pytest.approx(values["gm"], rel=0.02)
     assert point["id_per_um"] * tables.WIDTH_UM == pytest.approx(values["ids"], rel=0.02)
+
+
+def test_bilinear_lookup_on_the_grid_returns_the_row(built, loaded):
+    row = row_at(built, "sg13_lv_nmos", corner="tt", l_um=0.13, vds_v=0.6, vgs_v=0.7)
+    point = loaded.at("sg13_lv_nmos", "tt", 0.13, 0.6, 0.7)
+    for name in tables.Tables.ARRAYS:
+        assert point[name] == pytest.approx(row[name], rel=1e-9)
+
+
+@pytest.mark.parametrize("diode", [False, True])
+def test_vgs_inverts_the_current(loaded, diode):
+    for device, vgs in (("sg13_lv_nmos", 0.55), ("sg13_lv_pmos", 0.8125)):
+        vds = vgs if diode else 0.75
+        density = loaded.at(device, "tt", 0.13, vds, vgs)["id_per_um"]
+        found = loaded.vgs(device, "tt", 0.13, density, None if diode else vds, diode=diode)
+        print(f"{device}: {density * 1e6:.4g} uA/um at vgs {vgs} (diode {diode}) gives back vgs {found:.5f}")
+        assert found == pytest.approx(vgs, abs=2e-3)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda t: t.at("sg13_lv_nmos", "tt", 0.13, tables.DRAINS[0] - 0.001, 0.6), "outside the table"),
+    (lambda t: t.at("sg13_lv_nmos", "tt", 0.13, tables.DRAINS[-1] + 0.001, 0.6), "outside the table"),
+    (lambda t: t.at("sg13_lv_nmos", "tt", 0.13, 0.6, tables.GATES[0] - 0.001), "outside the table"),
+    (lambda t: t.at("sg13_lv_nmos", "tt", 0.13, 0.6, tables.GATES[-1] + 0.001), "outside the table"),
+    (lambda t: t.vgs("sg13_lv_nmos", "tt", 0.13, 1e-15, 0.6), "outside the table"),
+    (lambda t: t.vgs("sg13_lv_nmos", "tt", 0.13, 1.0, 0.6), "outside the table"),
+    (lambda t: t.at("sg13_lv_nmos", "tt", 0.14, 0.6, 0.6), "not a grid value"),
+    (lambda t: t.at("sg13_lv_nmos", "nocorner", 0.13, 0.6, 0.6), "no corner"),
+])
+def test_off_grid_lookups_just_past_each_end_fail(loaded, call, message):
+    with pytest.raises(tables.TablesError, match=message) as error:
+        call(loaded)
+    print(error.value)
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_cold"])

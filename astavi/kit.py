@@ -1,0 +1,64 @@
+"""The kit's ngspice set-up and one ngspice run"""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+# Corner libraries of the kit, by kind, with the section of each corner
+LIBS = {
+    "mos": ("cornerMOSlv.lib", {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}),
+    "res": ("cornerRES.lib", {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}),
+    "cap": ("cornerCAP.lib", {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}),
+    "hbt": ("cornerHBT.lib", {"typ": "hbt_typ", "bcs": "hbt_bcs", "wcs": "hbt_wcs"}),
+}
+
+
+class KitError(Exception):
+    pass
+
+
+def root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def ngspice_folder():
+    """The kit's ngspice folder under $PDK_ROOT, with its models and init file, or raise KitError"""
+    folder = root() / KIT / "libs.tech" / "ngspice"
+    if not (folder / "models").is_dir():
+        raise KitError(f"{folder / 'models'}: the kit {KIT} has no ngspice models folder")
+    if not (folder / ".spiceinit").is_file():
+        raise KitError(f"{folder / '.spiceinit'}: the kit {KIT} has no ngspice init file")
+    return folder
+
+
+def library_lines(corner, kinds=tuple(LIBS)):
+    """The .lib lines of a corner's process and passive corners"""
+    models = ngspice_folder() / "models"
+    lines = []
+    for kind in kinds:
+        library, sections = LIBS[kind]
+        key = corner["process"] if kind == "mos" else corner.get(kind, "typ")
+        if key not in sections:
+            raise KitError(f"corner {corner['name']}: no {kind} library for {key!r}")
+        lines.append(f".lib {models / library} {sections[key]}")
+    return lines
+
+
+def run_ngspice(folder, deck="deck.sp", log="run.log", timeout=600):
+    """Run a deck in its folder with the kit's init file and one thread, keep stdout then stderr in log"""
+    folder = Path(folder)
+    shutil.copy(ngspice_folder() / ".spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, PDK_ROOT=str(root()), PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True,
+                             timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise KitError(f"{folder}: ngspice did not finish in {timeout} s") from None
+    except OSError as error:
+        raise KitError(f"{folder}: ngspice did not run ({error})") from None
+
+    # Keep the two streams apart, since notes on stderr would split the lines of stdout
+    (folder / log).write_text(run.stdout.rstrip("\n") + "\n" + run.stderr)
+    return run

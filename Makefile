@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc op-corners op-table spec-table studies study-core study-table core-wiring patched-runs clean
+.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc refine refine-doc bench-simulate study-spread op-corners op-table spec-table studies study-core study-table core-wiring patched-runs clean
 
 all: build signoff
 
@@ -44,6 +44,22 @@ first: tables
 # Copy the budget report of the first sizing into the docs
 first-doc: first
 	cp build/balun_lna/first.md doc/first_sizing.md
+
+# Refine the first sizing over every corner of the sign-off into the design point
+refine: first
+	$(VENV)/bin/python -m astavi.cli refine specs/balun_lna.toml --first build/balun_lna/first.toml --out build/balun_lna --design $(DESIGN)
+
+# Copy the refinement report into the docs
+refine-doc:
+	cp build/balun_lna/refine.md doc/refine.md
+
+# Study the supply-current spread of the design point over the corners into the docs
+study-spread: venv
+	$(VENV)/bin/python studies/current_spread.py $(DESIGN) doc/current_spread.md
+
+# Time batch runs against one ngspice process a candidate, a benchmark and not a test
+bench-simulate: venv
+	$(VENV)/bin/python benches/bench_simulate.py
 
 # Run every check of signoff on what was built
 signoff: build

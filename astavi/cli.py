@@ -4,8 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import config as config_module
 from . import design as design_module
-from . import netlist, sizing, tables
+from . import kit, netlist, refine, simulate, sizing, tables
 from . import spec as spec_module
 from .layout import LayoutError, build
 
@@ -34,6 +35,12 @@ def command_size(args):
         raise sizing.SizingError(f"the first point misses {names} at its first corner, see {Path(args.out) / 'first.md'}")
 
 
+def simulating(step, jobs):
+    """Options of a step that runs the benches: the sign-off configuration and the ngspice processes at once"""
+    step.add_argument("--config", default="signoff/balun_lna.toml")
+    step.add_argument("--jobs", type=int, default=jobs, help="ngspice processes at once, one thread each")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="astavi", description="Sizing and sign-off of RF blocks on IHP SG13G2")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -51,22 +58,40 @@ def main(argv=None):
     step.add_argument("--out", default="build/tables")
     step.add_argument("--kit", default=tables.KIT)
     step.set_defaults(run=command_tables)
+    step = steps.add_parser("simulate", help="run design points at corners, one ngspice batch for each corner")
+    step.add_argument("designs", nargs="+")
+    step.add_argument("--corners", nargs="+", default=["tt"])
+    step.add_argument("--out", default="build/simulate")
+    simulating(step, 4)
+    step.set_defaults(run=simulate.command)
+    step = steps.add_parser("refine", help="refine the first sizing over every corner of the sign-off")
+    step.add_argument("spec")
+    step.add_argument("--first", default="build/balun_lna/first.toml")
+    step.add_argument("--out", default="build/balun_lna")
+    step.add_argument("--design", default="designs/balun_lna.toml")
+    step.add_argument("--budget", type=int, help="candidate evaluations, the specification's [refine] budget if not given")
+    step.add_argument("--population", type=int, help="candidates a generation, the specification's if not given")
+    step.add_argument("--corners", nargs="+", help="corners of the configuration to refine over, all if not given")
+    simulating(step, 6)
+    step.set_defaults(run=refine.main)
     step = steps.add_parser("size", help="size a block from its specification and simulate the first point")
     step.add_argument("spec")
     step.add_argument("--tables", default="build/tables")
     step.add_argument("--out", default="build/balun_lna")
-    step.add_argument("--config", default="signoff/balun_lna.toml")
-    step.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
+    simulating(step, 3)
     step.set_defaults(run=command_size)
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        code = args.run(args)
     except design_module.DesignError as error:
         print(f"astavi {args.step}: {error}", file=sys.stderr)
         return 2
-    except (tables.TablesError, spec_module.SpecError) as error:
+    except (tables.TablesError, spec_module.SpecError, config_module.ConfigError) as error:
         print(f"astavi {args.step}: {error}", file=sys.stderr)
         return 2
+    except (refine.RefineError, simulate.SimulateError, kit.KitError) as error:
+        print(f"astavi {args.step}: {error}", file=sys.stderr)
+        return 1
     except sizing.SizingError as error:
         print(f"astavi {args.step}: {error}", file=sys.stderr)
         return 1
@@ -76,7 +101,7 @@ def main(argv=None):
     except subprocess.CalledProcessError as error:
         print(f"astavi {args.step}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return code or 0
 
 
 if __name__ == "__main__":

@@ -25,6 +25,40 @@ REQUIRED = {
     "resistor": ("w_bias", "w_signal"),
 }
 
+# Notes that a written design point carries beside its fields
+NOTES = {
+    ("bias", "ref_units"): "reference diode at the iref port",
+    ("bias", "feed_units"): "NMOS copy that feeds the PMOS diode",
+    ("bias", "inverter_diode_w"): "NMOS diode of the inverter mirror, ratio wn / inverter_diode_w",
+    ("bias", "buffer_diode_w"): "NMOS diode of the buffer mirror",
+    ("bias", "r_base_supply"): "rppd from vdd to the decoupled base node",
+    ("bias", "c_base_units"): "cap_cmim units on the base node",
+    ("inverter", "c_gate_units"): "cap_cmim units from in to the NMOS gate",
+    ("balun", "ce_units"): "npn13G2 units of the common-emitter arm",
+    ("balun", "cb_units"): "npn13G2 units of the common-base arm",
+    ("balun", "ce_sink_units"): "mirror units of the CE emitter sink",
+    ("balun", "cb_sink_units"): "mirror units of the CB emitter sink",
+    ("balun", "rc"): "collector load of each arm",
+    ("balun", "rc_units"): "series rppd units of each collector load",
+    ("balun", "c_couple_units"): "Cc, cap_cmim units from the inverter output to the CB emitter",
+    ("balun", "c_bypass_units"): "Cb, cap_cmim units from the CE emitter to vss",
+    ("balun", "c_base_ce_units"): "cap_cmim units from the inverter output to the CE base",
+    ("balun", "hbt_dummies"): "npn13G2 dummies of the arm array, all terminals on vss",
+    ("balun", "rc_dummies"): "rppd dummies beside the collector loads",
+    ("balun", "sink_dummies"): "mirror-unit dummies beside the emitter sinks",
+    ("buffer", "ce_units"): "NMOS units of the buffer on the CE side",
+    ("buffer", "cb_units"): "NMOS units of the buffer on the CB side",
+    ("buffer", "c_couple_units"): "cap_cmim units from each collector to its buffer gate",
+    ("capacitor", "unit_pf"): "value of one cap_cmim unit where a field gives only units",
+    ("resistor", "w_bias"): "width of the large bias resistors",
+    ("resistor", "w_signal"): "width of RF",
+    ("ports", "outp"): "the non-inverting output is the CB side in the drawn block",
+}
+SECTION_NOTES = {
+    "mirror_unit": "NMOS unit of the reference diode, the emitter sinks and the mirror feed",
+    "pmos_unit": "PMOS unit of the bias mirror",
+}
+
 # Text fields; every other field is a number
 TEXTS = {("block", "name"), ("block", "kit"), ("ports", "outp"), ("ports", "outn")}
 
@@ -186,3 +220,24 @@ def cmim_side(capacitance_pf):
         raise DesignError(f"cap_cmim of {capacitance_pf:g} pF needs a side of {side:.3f} um, out of the kit's "
                           f"{CMIM_MIN_SIDE:g} to {CMIM_MAX_SIDE:g} um")
     return side
+
+
+def text(design, head):
+    """A design point as TOML, the sections and fields in the order of REQUIRED, after head as comment lines"""
+    lines = [f"# {line}" if line else "#" for line in head]
+    for section, names in REQUIRED.items():
+        lines.append("")
+        if section in SECTION_NOTES:
+            lines.append(f"# {SECTION_NOTES[section]}")
+        lines.append(f"[{section}]")
+        for name in names:
+            value = design[section][name]
+            if isinstance(value, str):
+                field = f'{name} = "{value}"'
+            elif isinstance(value, float):
+                field = f"{name} = {value:.6g}" if value != int(value) else f"{name} = {value:.1f}"
+            else:
+                field = f"{name} = {value}"
+            note = NOTES.get((section, name))
+            lines.append(f"{field:<23} # {note}" if note else field)
+    return "\n".join(lines) + "\n"

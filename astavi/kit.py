@@ -1,5 +1,6 @@
 """The kit's ngspice set-up and one ngspice run"""
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,6 +14,10 @@ LIBS = {
     "cap": ("cornerCAP.lib", {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}),
     "hbt": ("cornerHBT.lib", {"typ": "hbt_typ", "bcs": "hbt_bcs", "wcs": "hbt_wcs"}),
 }
+
+
+# A figure as ngspice prints it, "name = number"
+PRINTED = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class KitError(Exception):
@@ -43,6 +48,16 @@ def library_lines(corner, kinds=tuple(LIBS)):
         if key not in sections:
             raise KitError(f"corner {corner['name']}: no {kind} library for {key!r}")
         lines.append(f".lib {models / library} {sections[key]}")
+    return lines
+
+
+def corner_lines(corner, options=""):
+    """What signoff puts before a bench at one corner: the corner libraries, options, temperature and parameters"""
+    lines = library_lines(corner)
+    if options:
+        lines.append(f".option {options}")
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     return lines
 
 

@@ -1,7 +1,7 @@
 """SPICE netlist of balun_lna"""
 from pathlib import Path
 
-from .design import cmim_side, rppd_length
+from .design import MIM_DENSITY, RPPD_DW, RPPD_HEAD, RPPD_SHEET, cmim_side, rppd_length
 
 CORE_PORTS = "ce_c cb_c ce_b cb_b ce_e cb_e nb vdd vss"
 BLOCK_PORTS = "in outp outn iref vdd vss"
@@ -51,10 +51,77 @@ class Writer:
             element(f"{name}{index + 1}", nodes[index], nodes[index + 1])
 
 
-def core(design):
+class Symbol:
+    """A size that a batch deck takes from a .param, with the arithmetic that the netlist does on sizes"""
+
+    def __init__(self, text):
+        self.text = text
+
+    def __truediv__(self, other):
+        return Symbol(f"({self.text})/({expression(other)})")
+
+    def __rtruediv__(self, other):
+        return Symbol(f"({expression(other)})/({self.text})")
+
+    def __mul__(self, other):
+        return Symbol(f"({self.text})*({expression(other)})")
+
+    __rmul__ = __mul__
+
+
+def expression(value):
+    return value.text if isinstance(value, Symbol) else repr(value)
+
+
+class ParamWriter(Writer):
+    """A Writer that takes Symbol sizes as .param expressions, for decks that walk sizes with alterparam
+
+    An array whose count is a Symbol is one instance with the kit's m, and a capacitor array
+    whose count or value is a Symbol is one square cap_cmim of the whole area. The rppd length
+    follows the same sheet and head resistance as rppd_length, off the 5 nm grid.
+    """
+
+    def nmos(self, name, d, g, s, w, l, ng, count=None):
+        self.array(name, f"{d} {g} {s} vss sg13_lv_nmos w={metres(w)} l={metres(l)} ng={whole(ng)}", count)
+
+    def pmos(self, name, d, g, s, w, l, ng, count=None):
+        self.array(name, f"{d} {g} {s} vdd sg13_lv_pmos w={metres(w)} l={metres(l)} ng={whole(ng)}", count)
+
+    def rppd(self, name, a, b, resistance, width, count=None):
+        if not isinstance(resistance, Symbol) and not isinstance(width, Symbol):
+            super().rppd(name, a, b, resistance, width, count)
+            return
+        r, w = expression(resistance), expression(width)
+        length = f"{{(({r})-2*{RPPD_HEAD!r}/({w}))*(({w})+{RPPD_DW!r})/{RPPD_SHEET!r}*1e-6}}"
+        self.array(name, f"{a} {b} vss rppd w={metres(width)} l={length} b=0", count)
+
+    def cmim(self, name, plus, minus, capacitance_pf, count=None):
+        if not isinstance(capacitance_pf, Symbol) and not isinstance(count, Symbol):
+            super().cmim(name, plus, minus, capacitance_pf, count)
+            return
+        area = f"({expression(count if count is not None else 1)})*({expression(capacitance_pf)})/{MIM_DENSITY!r}"
+        side = f"{{sqrt({area})*1e-6}}"
+        self.lines.append(f"x{name}{'' if count is None else 1} {plus} {minus} cap_cmim w={side} l={side}")
+
+    def array(self, name, body, count):
+        if isinstance(count, Symbol):
+            self.lines.append(f"x{name}1 {body} m={{{count.text}}}")
+        else:
+            super().array(name, body, count)
+
+
+def metres(value):
+    return f"{{({value.text})*1e-6}}" if isinstance(value, Symbol) else um(value)
+
+
+def whole(value):
+    return f"{{{value.text}}}" if isinstance(value, Symbol) else str(value)
+
+
+def core(design, out=None):
     """Subcircuit balun_core: both arms, their collector loads and emitter sinks, and dummies"""
     balun, mirror_unit = design["balun"], design["mirror_unit"]
-    out = Writer()
+    out = Writer() if out is None else out
     out.lines.append(f".subckt balun_core {CORE_PORTS}")
 
     out.comment("common-emitter arm")
@@ -81,13 +148,13 @@ def core(design):
     return out.lines
 
 
-def block(design):
+def block(design, out=None):
     """Subcircuit balun_lna: inverter, balun core, buffers and the bias mirrors"""
     bias, inverter, balun, buffer = design["bias"], design["inverter"], design["balun"], design["buffer"]
     mirror_unit, pmos_unit, resistor = design["mirror_unit"], design["pmos_unit"], design["resistor"]
     unit_pf = design["capacitor"]["unit_pf"]
     side_out = {design["ports"]["outp"]: "outp", design["ports"]["outn"]: "outn"}
-    out = Writer()
+    out = Writer() if out is None else out
     out.lines.append(f".subckt balun_lna {BLOCK_PORTS}")
 
     out.comment("reference diode and the NMOS copy that feeds the PMOS mirror")

@@ -662,7 +662,6 @@ STAGE_FIGURES = ("idd_ma", "vce_max_v", "inverter_ua", "arm_ce_unit_ua", "arm_cb
                  "buffer_cb_unit_ua", "v_out_v") + tuple(
     f"gain_{stage}_{edge}" for stage in ("inverter", "ce_arm", "cb_arm", "ce_buffer", "cb_buffer")
     for edge in ("low", "high"))
-PRINTED = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def bench_deck(bench, corner, options, extra=""):
@@ -674,12 +673,10 @@ def bench_deck(bench, corner, options, extra=""):
     end = body.index(".endc")
     body = body[:end] + extra.strip("\n").splitlines() + body[end:]
     try:
-        head = [f"* astavi size: {Path(bench).stem} at {corner['name']}"] + kit.library_lines(corner)
+        head = [f"* astavi size: {Path(bench).stem} at {corner['name']}"] + kit.corner_lines(corner, options)
     except kit.KitError as error:
         raise SizingError(str(error)) from None
-    head += [f".option {options}" if options else "", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}", f".param iref_scale={corner['params']['iref_scale']}",
-             ".include cells.spice"]
+    head.append(".include cells.spice")
     return "\n".join(head + body) + "\n"
 
 
@@ -687,7 +684,7 @@ def printed(text, names, where):
     """Named figures that ngspice printed, each exactly once, or raise SizingError"""
     found = {}
     for line in text.splitlines():
-        match = PRINTED.match(line.strip())
+        match = kit.PRINTED.match(line.strip())
         if match:
             if match[1] in found:
                 raise SizingError(f"{where}: {match[1]} is printed twice")

@@ -28,6 +28,16 @@ SIZING = {
 }
 WHOLE = ("hbt_units", "buffer_units")
 
+# Fields of [refine], each with its least and greatest value
+REFINE = {
+    "s11_margin_db": (0.0, 10.0),
+    "budget": (10, 100000),
+    "population": (5, 1000),
+    "seed": (0, 2**31 - 1),
+    "spread": (0.01, 1.0),
+}
+REFINE_WHOLE = ("budget", "population", "seed")
+
 
 class SpecError(Exception):
     pass
@@ -88,24 +98,31 @@ def load(path):
             raise SpecError(f"{path}: row {row['name']} is given twice")
         seen.add(row["name"])
 
-    # Check the sizing choices
-    sizing = spec.get("sizing")
-    if not isinstance(sizing, dict):
-        raise SpecError(f"{path}: section [sizing] is missing")
-    for key, (least, greatest) in SIZING.items():
-        value = sizing.get(key)
-        if not number(value):
-            raise SpecError(f"{path}: [sizing] {key} must be a number, not {value!r}")
-        if key in WHOLE and not isinstance(value, int):
-            raise SpecError(f"{path}: [sizing] {key} must be a whole number, not {value!r}")
-        if not least <= value <= greatest:
-            raise SpecError(f"{path}: [sizing] {key} = {value} lies outside {least} to {greatest}")
+    # Check the sizing choices and the refinement's settings
+    sizing = section(spec, "sizing", SIZING, WHOLE, path)
     chosen = sizing.get("corners")
     if not isinstance(chosen, list) or not chosen or any(name not in names for name in chosen):
         raise SpecError(f"{path}: [sizing] corners must name corners of the specification, not {chosen!r}")
     if len(set(chosen)) != len(chosen):
         raise SpecError(f"{path}: [sizing] corners names a corner twice")
+    section(spec, "refine", REFINE, REFINE_WHOLE, path)
     return spec
+
+
+def section(spec, name, fields, whole, path):
+    """A section of numbers, each inside its least and greatest value and whole where asked, or raise SpecError"""
+    table = spec.get(name)
+    if not isinstance(table, dict):
+        raise SpecError(f"{path}: section [{name}] is missing")
+    for key, (least, greatest) in fields.items():
+        value = table.get(key)
+        if not number(value):
+            raise SpecError(f"{path}: [{name}] {key} must be a number, not {value!r}")
+        if key in whole and not isinstance(value, int):
+            raise SpecError(f"{path}: [{name}] {key} must be a whole number, not {value!r}")
+        if not least <= value <= greatest:
+            raise SpecError(f"{path}: [{name}] {key} = {value} lies outside {least} to {greatest}")
+    return table
 
 
 def check_row(row, path):

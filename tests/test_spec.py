@@ -75,6 +75,12 @@ def test_kit_not_on_this_machine_fails(tmp_path):
     ("hbt_units = 8", "hbt_units = 8.5", "whole number"),
     ('corners = ["tt", "ss_cold", "ff_hot_low"]', 'corners = ["tt", "nocorner"]', "must name corners"),
     ("iref_ua = 50", "iref_ua = nan", "positive number"),
+    ("budget = 320 ", "budget = 9 ", "outside"),
+    ("population = 20 ", "population = 20.5 ", "whole number"),
+    ("s11_margin_db = 1.0 ", "s11_margin_db = -0.1 ", "outside"),
+    ("seed = 20261222 ", "", "seed must be a number"),
+    ("\n[refine]\n", "\n[refined]\n", "section .refine. is missing"),
+    ("spread = 0.05 ", "spread = 0 ", "outside"),
 ])
 def test_bad_field_fails(tmp_path, old, new, message):
     print(f"editing {old.strip()!r} to {new.strip()!r}")

@@ -1,0 +1,222 @@
+"""Tests of the batch runs: tags, failed candidates, broken logs and the parametric netlist"""
+import copy
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from astavi import config, design, netlist, refine, simulate, spec
+from conftest import DESIGN, ROOT, have
+
+pytestmark = pytest.mark.skipif(not have("ngspice"), reason="ngspice is needed")
+
+CONFIG = ROOT / "signoff" / "balun_lna.toml"
+BENCHES = ROOT / "benches"
+SPEC = ROOT / "specs" / "balun_lna.toml"
+CASES = ROOT / "tests" / "cases"
+
+
+def corners(*names):
+    known = config.by_name(CONFIG)
+    return [known[name] for name in names]
+
+
+def options():
+    return config.read_toml(CONFIG).get("spice", {}).get("options", "")
+
+
+def variant(changes):
+    """The design point with sizes changed, as {(section, field): value}"""
+    point = design.load(DESIGN)
+    for (section, field), value in changes.items():
+        point[section][field] = value
+    return point
+
+
+def changed_rf(point):
+    return variant({("inverter", "rf"): round(point["inverter"]["rf"] * 1.2)})
+
+
+def changed_currents(point):
+    """More buffer current, fewer arm units and a smaller Cc, so every kind of Symbol appears"""
+    balun = point["balun"]
+    sinks = max(1, balun["ce_sink_units"] - 3)
+    couple = max(1, balun["c_couple_units"] - 1)
+    return variant({("bias", "pmos_buffer_units"): point["bias"]["pmos_buffer_units"] + 4,
+                    ("balun", "ce_sink_units"): sinks, ("balun", "cb_sink_units"): sinks,
+                    ("balun", "c_couple_units"): couple, ("balun", "c_bypass_units"): couple,
+                    ("balun", "c_base_ce_units"): couple, ("buffer", "rd"): point["buffer"]["rd"] * 1.5})
+
+
+def test_param_writer_without_symbols_is_the_netlist():
+    point = design.load(DESIGN)
+    print("comparing the batch netlist of one design with the product netlist")
+    assert netlist.block(point, out=netlist.ParamWriter()) == netlist.block(point)
+    assert netlist.core(point, out=netlist.ParamWriter()) == netlist.core(point)
+
+
+def test_symbols_are_the_sizes_that_differ():
+    point = design.load(DESIGN)
+    other = changed_currents(point)
+    _, values = simulate.symbolic([point, other, point])
+    print(f"symbols: {sorted(values)}")
+    assert set(values) == {"bias_pmos_buffer_units", "balun_ce_sink_units", "balun_cb_sink_units",
+                           "balun_c_couple_units", "balun_c_bypass_units", "balun_c_base_ce_units", "buffer_rd"}
+    assert values["buffer_rd"] == [point["buffer"]["rd"], other["buffer"]["rd"], point["buffer"]["rd"]]
+
+
+def test_a_text_field_that_differs_is_refused():
+    point = design.load(DESIGN)
+    swapped = copy.deepcopy(point)
+    swapped["ports"]["outp"], swapped["ports"]["outn"] = point["ports"]["outn"], point["ports"]["outp"]
+    with pytest.raises(simulate.SimulateError, match="not a number"):
+        simulate.symbolic([point, swapped])
+
+
+@pytest.fixture(scope="module")
+def alone(tmp_path_factory):
+    """Each of three points run on its own, with the netlist of the product"""
+    point = design.load(DESIGN)
+    points = [point, changed_rf(point), changed_currents(point)]
+    folder = tmp_path_factory.mktemp("alone")
+    found = []
+    for index, item in enumerate(points):
+        runs = simulate.simulate([item], corners("tt"), folder / str(index), BENCHES, options(), jobs=1)
+        found.append(runs[(0, "tt")])
+    return points, found
+
+
+def test_batch_matches_each_point_alone(alone, tmp_path):
+    points, found = alone
+    batch = simulate.simulate(points, corners("tt"), tmp_path, BENCHES, options(), jobs=1)
+    tolerance = {"op.idd_ma": 0.002, "op.vce_max_v": 0.002, "ac.gain_min_db": 0.02, "sp.gain_min_db": 0.02,
+                 "sp.s11_max_db": 0.02, "noise.nf_max_db": 0.01, "sp.gain_imbalance_db": 0.005,
+                 "sp.phase_imbalance_deg": 0.02, "sp.mu_min": 0.005}
+    for index, single in enumerate(found):
+        run = batch[(index, "tt")]
+        assert run.complete and single.complete, (run.problems, single.problems)
+        for name, value in single.figures.items():
+            print(f"candidate {index} {name}: alone {value:.5g}, in the batch {run.figures[name]:.5g}")
+            assert run.figures[name] == pytest.approx(value, abs=tolerance[name])
+
+
+def test_failing_candidate_in_the_middle(alone, tmp_path):
+    """A candidate that stops ngspice fails alone; the one after it runs again and keeps its own figures"""
+    points, found = alone
+    broken = copy.deepcopy(points[0])
+    broken["inverter"]["wn"] = -broken["inverter"]["wn"]
+    runs = simulate.simulate([points[0], broken, points[2]], corners("tt"), tmp_path, BENCHES, options(), jobs=1)
+    for index in range(3):
+        print(f"candidate {index}: complete {runs[(index, 'tt')].complete}, problems {runs[(index, 'tt')].problems}")
+    assert runs[(0, "tt")].complete and runs[(2, "tt")].complete
+    assert not runs[(1, "tt")].complete
+    assert (tmp_path / "tt" / "run2").is_dir()
+    for index, single in ((0, found[0]), (2, found[2])):
+        for name, value in single.figures.items():
+            assert runs[(index, "tt")].figures[name] == pytest.approx(value, abs=0.02)
+
+    # Score the three as the refinement does
+    loaded = spec.load(SPEC)
+    scores = [refine.score(loaded, {"tt": runs[(index, "tt")]}) for index in range(3)]
+    print(f"scores {scores}")
+    assert scores[1] == refine.WORST and min(scores[0], scores[2]) > refine.WORST
+    assert refine.best(scores) != 1
+
+
+def fake_ngspice(tmp_path, script):
+    """A folder to put first on PATH, holding the stand-in script as ngspice"""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / script, folder / "ngspice")
+    if script == "ngspice_garbled.sh":
+        shutil.copy(CASES / "garbled_batch.txt", folder / "garbled_batch.txt")
+    return folder
+
+
+def run_simulate(tmp_path, folder, *designs, extra=None):
+    environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", **(extra or {}))
+    command = [sys.executable, "-m", "astavi.cli", "simulate", *map(str, designs), "--corners", "tt",
+               "--out", str(tmp_path / "out"), "--jobs", "1"]
+    print(f"running {' '.join(command)} with {folder} first on PATH")
+    run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    print(run.stdout[-2000:], run.stderr[-2000:])
+    return run
+
+
+def test_empty_log_fails_every_candidate(tmp_path):
+    run = run_simulate(tmp_path, fake_ngspice(tmp_path, "ngspice_empty.sh"), DESIGN, DESIGN)
+    assert run.returncode == 1
+    assert "candidate 0 tt problem: ngspice began no candidate" in run.stdout
+    assert "candidate 1 tt problem: ngspice began no candidate" in run.stdout
+    assert " = " not in run.stdout.replace("problem", "")
+
+
+def test_empty_log_scores_worst(tmp_path):
+    def silent(folder, deck_name, timeout):
+        return "", 0
+
+    runs = simulate.simulate([design.load(DESIGN)], corners("tt"), tmp_path, BENCHES, options(), runner=silent)
+    assert refine.score(spec.load(SPEC), {"tt": runs[(0, "tt")]}) == refine.WORST
+
+
+def test_garbled_log_fails(tmp_path):
+    run = run_simulate(tmp_path, fake_ngspice(tmp_path, "ngspice_garbled.sh"), DESIGN)
+    assert run.returncode == 1
+    for expected in ("op: no idd_ma printed", "op: no vce_max_v printed", "ac.gain_min_db = inf lies outside",
+                     "sp: ", "noise: "):
+        assert f"candidate 0 tt problem: {expected}" in run.stdout
+    assert "candidate 0 tt op.idd_ma" not in run.stdout
+
+
+def test_stop_inside_a_candidate_runs_the_rest_again(tmp_path):
+    folder = fake_ngspice(tmp_path, "ngspice_stops_in_candidate_1.sh")
+    run = run_simulate(tmp_path, folder, DESIGN, DESIGN, DESIGN, extra={"REAL_NGSPICE": shutil.which("ngspice")})
+    assert run.returncode == 1
+    assert "candidate 1 tt problem: the ngspice run stopped inside this candidate" in run.stdout
+    for index in (0, 2):
+        assert f"candidate {index} tt problem" not in run.stdout
+        assert f"candidate {index} tt sp.s11_max_db = " in run.stdout
+    assert (tmp_path / "out" / "tt" / "run2" / "batch.sp").is_file()
+
+
+def test_sections_read_tags_and_refuse_strangers():
+    text = "\n".join(["astavi: candidate 3 begins", "astavi: candidate 3 bench op", "idd_ma = 1.5",
+                      "astavi: candidate 3 ends", "astavi: candidate 4 begins"])
+    found = simulate.sections(text, [3, 4])
+    assert found[3]["ended"] and found[4]["begun"] and not found[4]["ended"]
+    assert found[3]["benches"]["op"] == ["idd_ma = 1.5"]
+    with pytest.raises(simulate.SimulateError, match="candidate 5"):
+        simulate.sections("astavi: candidate 5 begins", [3, 4])
+
+
+def test_printed_twice_missing_and_not_a_number():
+    values, problems = simulate.printed(["idd_ma = 1", "idd_ma = 2", "vce_max_v = nan"], ["idd_ma", "vce_max_v"])
+    print(problems)
+    assert "idd_ma is printed twice" in problems and "no vce_max_v printed" in problems
+
+
+@pytest.mark.parametrize("name, value, inside", [
+    ("idd_ma", 100.0, True), ("idd_ma", 100.01, False), ("idd_ma", -0.01, False),
+    ("vce_max_v", 3.0, True), ("vce_max_v", 3.01, False)])
+def test_rails_of_the_op_figures(tmp_path, name, value, inside):
+    other = "vce_max_v" if name == "idd_ma" else "idd_ma"
+    section = {"begun": True, "ended": True,
+               "benches": {"op": [f"{name} = {value}", f"{other} = 0.5"], "ac": ["gain_min_db = 20"]}}
+    run = simulate.measure(tmp_path, 0, "tt", section)
+    print(run.problems)
+    assert (f"op.{name}" in run.figures) == inside
+    assert any(problem.startswith(f"op.{name}") for problem in run.problems) != inside
+    assert not math.isnan(run.figures.get("ac.gain_min_db", math.nan))
+
+
+def test_relative_run_folder(tmp_path, monkeypatch):
+    """A run folder given relative to the working folder holds its runs"""
+    at, spice_options = corners("tt"), options()
+    monkeypatch.chdir(tmp_path)
+    runs = simulate.simulate([design.load(DESIGN)], at, "relative", BENCHES, spice_options, jobs=1)
+    print(runs[(0, "tt")].problems)
+    assert runs[(0, "tt")].complete
+    assert (tmp_path / "relative" / "tt" / "run1" / "batch.log").is_file()

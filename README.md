@@ -32,6 +32,8 @@ list of figures not yet met and parts of the specification not yet built.
 |---|---|---|
 | Tables | `astavi tables` (`make tables`) | build/tables/sg13_lv_nmos.csv, sg13_lv_pmos.csv and npn13G2.csv |
 | First sizing | `astavi size specs/balun_lna.toml` (`make first`) | build/balun_lna/first.toml and the budget report build/balun_lna/first.md |
+| Refinement | `astavi refine specs/balun_lna.toml` (`make refine`) | designs/balun_lna.toml and the report build/balun_lna/refine.md |
+| Batch runs | `astavi simulate DESIGN... --corners C...` | every figure of the op, ac, sp and noise benches, tagged with its candidate and corner, in build/simulate/figures.csv |
 | Netlist | `astavi netlist designs/balun_lna.toml` | build/netlist/balun_lna.spice and build/netlist/balun_core.spice |
 | Layout | `astavi layout designs/balun_lna.toml` | build/gds/balun_core.gds |
 | Layout check | `make check-layout` | guard ring, centroids and dummies of balun_core, printed |
@@ -56,6 +58,31 @@ tt, ss_cold and ff_hot_low and the op bench at every locked corner. The report p
 branch currents, stage gains, figures and per-device noise shares beside those of ngspice. The
 command exits non-zero when a row that these benches measure is missed at tt. `make first-doc`
 copies the report to doc/first_sizing.md.
+
+`astavi refine` starts from the first sizing and searches ten sizes (the inverter's NMOS and PMOS
+fingers, its current through the PMOS mirror units, RF, RC, the arm current through the emitter-sink
+units, the buffer current through its PMOS mirror units, the buffer width, RD and Cc = Cb) with
+scipy's differential evolution, vectorised, with a fixed seed and a budget counted in candidate
+evaluations (the specification's `[refine]`). Each candidate runs the op, ac, sp and noise benches
+at every corner of `signoff/balun_lna.toml`, the crossings included, with the wiring allowance of
+`[sizing]` on the input, the collectors and the buffer gates. Its score is the least margin over
+those rows, each divided by the size of its limit, and S11 is scored 1 dB inside its limit to leave
+room for the input wiring of the whole layout. A candidate that misses a row's own limit scores
+below -1, so it ranks below every candidate that meets all the rows. The command writes the best point to
+`designs/balun_lna.toml`, whose first line says that astavi refine wrote it, and a report of each
+generation, the final figures at every corner and the worst corner of each row. It exits non-zero
+when the final point lacks any figure. `make refine-doc` copies the report to doc/refine.md.
+
+The candidates of a generation run as one ngspice process for each corner, through spicelib. The
+deck loads the models once and walks the candidates with alterparam and reset. Sizes that differ
+between the candidates are parameters of one netlist, an array whose count differs is one
+instance with the kit's multiplier m, and a capacitor array whose count differs is one cap_cmim of
+the same area. The measurement is the code of the benches' own post scripts (astavi/rf.py and
+astavi/noise.py) and the benches' control blocks. Every figure is tagged with its candidate and
+corner. A candidate that stops ngspice fails alone, and the candidates after it run again in a new
+process. A missing, duplicated, non-finite or out-of-range figure leaves the candidate without a
+score, which counts as the worst. `make bench-simulate` times 48 candidates at three corners as a
+batch and as one process for each candidate.
 
 The design point `designs/balun_lna.toml` holds every size of the block. Each array of matched
 devices is a count of repeated unit instances in its own field, and the netlister repeats the
@@ -95,6 +122,8 @@ of the benches in doc/spec_corners.md, and the study stays as a second simulatio
 with and for the extracted balun_core, which signoff does not put into balun_lna. After a signoff run,
 `make study-core` compares the block with the schematic and with the extracted balun_core at four
 corners, and `make core-wiring` sums the extracted wiring capacitance on the collectors.
+`make study-spread` runs the op bench at ss_cold, tt and ff_hot for each stage of the bias mirrors
+and for changes of their sizes and topology, and writes doc/current_spread.md.
 `make patched-runs` applies each patch of tests/draw/ and tests/misses/ to a copy of the project,
 runs every row there, and writes which rows catch it into doc/patched_runs.md. Those runs gate
 nothing. The faults that gate are the `[[fault]]` entries of `signoff/balun_lna.toml`.
@@ -105,13 +134,14 @@ count, a MOS length under 0.13 um or a cap_cmim side outside 1.14 to 75 um, and 
 ## Packages
 
 This release imports `klayout` (from PyPI, to read GDS in the tests), `numpy` (for the sp and
-noise measurements) and, in the tests only, `pytest` and `scikit-rf`, which reads the written
+noise measurements), `scipy` (the differential evolution of the refinement), `spicelib` (which
+starts the batch runs of ngspice) and, in the tests only, `pytest` and `scikit-rf`, which reads the written
 Touchstone files back and checks the mixed-mode transform. Setuptools
 finds every package under astavi/, so an install that is not editable holds them all
 (tests/test_packaging.py builds the package into a folder and imports every module from there). The
 layout is drawn with the kit's PCells in the KLayout program (`klayout -zz`), where the kit's
-library SG13_dev is set up. Every other package that the plan names (spicelib, scipy, optuna,
-pygmid and klayout-pex) is listed by PyPI, so no stand-in is needed. klayout-pex installs only on
+library SG13_dev is set up. Every other package that the plan names (optuna, pygmid and
+klayout-pex) is listed by PyPI, so no stand-in is needed. klayout-pex installs only on
 Python 3.12, so it will get a virtual environment of its own when the extraction comparison is
 built.
 
@@ -119,6 +149,10 @@ built.
 
 - doc/first_sizing.md holds the budget report of the first sizing, which `make first-doc` copies
   from the run of `astavi size specs/balun_lna.toml`.
+- doc/refine.md holds the report of the refinement that wrote the design point, which
+  `make refine-doc` copies from the run of `astavi refine specs/balun_lna.toml`.
+- doc/bench_simulate.md holds the benchmark of batch runs against one process a candidate.
+- doc/current_spread.md holds the study of the supply-current spread over the corners.
 - doc/op_corners.md holds the operating point at every corner, with the command that made it.
 - doc/spec_corners.md holds every row of the specification at every corner and the mismatch rows,
   from a signoff run, with the command that made it.

@@ -33,8 +33,9 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - blocker
      - Each side has an NMOS common-source buffer, AC-coupled from its collector, with an rppd
        drain load. The netlister draws the buffers so (tests/test_netlist.py).
-     - The ac and sp benches give the gain at all 23 corners in ``signoff run``, least 15.34 dB at
-       x_ss_wcs_hot_low_iref_low on the schematic (doc/spec_corners.md), and tests/test_benches.py
+     - The ac and sp benches give the gain at all 23 corners in ``signoff run``, least 17.65 dB at
+       x_ss_wcs_hot_low_iref_low on the schematic (doc/spec_corners.md), and 14.29 dB there with the
+       wiring allowance of the refinement (doc/refine.md). tests/test_benches.py
        finds the .ac and .sp gains equal within 0.01 dB at 3 GHz at tt. The first sizing's report
        gives the gain at tt, ss_cold and ff_hot_low with 30 fF on each collector and each buffer
        gate (least 15.67 dB at ff_hot_low) beside the model and ngspice on the schematic (18.91
@@ -46,9 +47,10 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - The noise is taken per device from .noise, and the inverter carries most of the current.
      - The noise bench (benches/noise.sp) runs at all 23 corners in ``signoff run`` and prints
        the largest devices and arrays at 3 GHz by name (astavi/noise.py). On the schematic the
-       worst noise figure is 4.07 dB at x_ss_wcs_hot_low_iref_low (doc/spec_corners.md). At tt
-       the inverter PMOS (16.6 %), RF (14.7 %) and the inverter NMOS (10.4 %) are the largest
-       parts of the output noise power after the source (46.5 %), and the CE arm adds 4.6 %
+       worst noise figure is 4.19 dB at x_ss_wcs_hot_low_iref_low (doc/spec_corners.md), and
+       4.48 dB there with the wiring allowance of the refinement (doc/refine.md). At tt RF
+       (17.6 %), the inverter PMOS (15.4 %) and the inverter NMOS (10.5 %) are the largest
+       parts of the output noise power after the source (44.3 %), and the CE arm adds 5.5 %
        (``signoff sim signoff/balun_lna.toml noise --corner tt --schematic``, post.log of its run).
        tests/test_noise.py compares the method with a hand calculation of a 50 ohm source, a
        50 ohm series resistor and a 50 ohm load (F = 6) at 27 C and 85 C within 0.02 dB. The first sizing's
@@ -59,17 +61,20 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
    * - R4
      - S11 at 3 GHz is bounded by the inverter's gate capacitance, and ss_cold is tightest.
      - blocker
-     - S11, gain, noise and current are solved together. The first point keeps the probe's
-       inverter (Wn 80 um, Wp 160 um, RF 300 ohm).
-     - The sp bench (benches/sp.sp) measures S11 at all 23 corners in ``signoff run``. On the
-       schematic it misses at x_ss_cold_iref_high (-9.50 dB) and x_ss_wcs_hot_low_iref_high
-       (-9.96 dB), and ss_cold keeps 0.11 dB (doc/spec_corners.md). The design is mended in
-       the refinement, pending rows balun_lna:spec:s11/schematic and astavi:sizing:refine.
-       ``astavi size`` scores S11 with 20 fF on the input together with gain, NF and the supply
-       current at its worst corner. Its first point gives S11 of -11.15 dB at ss_cold in ngspice
-       and -9.89 dB in the model with the wiring (doc/first_sizing.md), so the first sizing does
-       not leave the margin that the refinement must find. tests/test_equations.py compares the
-       S11 of the loaded inverter at 3 GHz with ngspice within 0.3 dB.
+     - S11, gain, noise and current are solved together. ``astavi refine`` scores S11 at every
+       corner, the crossings included, 1 dB inside its limit, with 20 fF of wiring on the input,
+       30 fF on each collector and 30 fF on each buffer gate, and a candidate that misses any
+       other row ranks below every candidate that meets them all.
+     - ``astavi refine specs/balun_lna.toml`` wrote the design point from the first sizing in 320
+       candidate evaluations (doc/refine.md). With the wiring allowance it meets every row of the
+       op, ac, sp and noise benches at all 23 corners, and S11 is -10.90 dB at
+       x_ss_cold_iref_high, 0.10 dB short of the 1 dB aim. On the bare schematic the refinement's
+       own runs give S11 of -11.26 dB there, and ``signoff run`` measures S11 at all 23 corners
+       with the sp bench (doc/spec_corners.md). The first point scored -0.0741 (S11 of -10.26 dB
+       with the wiring) and the refined point -0.0105. tests/test_equations.py compares the
+       S11 of the loaded inverter at 3 GHz with ngspice within 0.3 dB, and
+       tests/test_simulate.py compares the batch runs with each point run alone (S11 within
+       0.02 dB).
    * - R5
      - VBE-copied arm currents differ by about 13 % sigma, and the old CB reference had no
        headroom.
@@ -90,14 +95,14 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        field of the design point.
      - tests/test_netlist.py changes cb_units alone. The fault cb_emitter_area
        (tests/faults/cb_emitter_area.patch, 2 of 8 units) fails spec:gain_imbalance at all 23
-       corners in ``signoff run``, 0.79 to 1.58 dB (worst at x_ss_cold_iref_high). The half-area
-       case (tests/misses/cb_half_area.patch, 4 of 8 units) is a listed miss of the
-       gain-imbalance row. ``make patched-runs`` gives 0.26 to 0.49 dB over the 23 corners
-       (worst at x_ss_wcs_hot_low_iref_low), inside the 0.5 dB row (doc/patched_runs.md). The
-       same run shows that the phase-imbalance row catches it at 9 corners (worst 6.06 degrees at
-       x_ss_wcs_hot_low_iref_low) and that the mismatch rows catch it (0.67 dB and 5.49 degrees
-       in their worst samples). The design is not weakened to catch it.
-       tests/test_benches.py keeps the gain-imbalance case as a listed miss (strict xfail).
+       corners in ``signoff run``, 0.86 to 1.73 dB (worst at x_ss_cold_iref_high). The half-area
+       case (tests/misses/cb_half_area.patch, 4 of 8 units) was a listed miss of the
+       gain-imbalance row at the earlier design point. At the refined point ``make patched-runs``
+       finds that the row catches it at 3 of the 23 corners (0.56 dB at x_ss_cold_iref_high), the
+       phase-imbalance row at 19 (7.60 degrees at x_ss_wcs_hot_low_iref_low) and the mismatch
+       rows in 16 and 40 of their 40 samples (0.79 dB and 7.10 degrees in their worst samples,
+       doc/patched_runs.md). tests/test_benches.py checks that the gain-imbalance row catches it.
+       The design is not weakened to catch it.
    * - R7
      - signoff runs each bench in its own folder, so the transient bench never sees the .ac and
        .sp gains.
@@ -118,24 +123,40 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
    * - R9
      - In a batch, a candidate that fails shifts the figures of the ones after it.
      - serious
-     - Every figure is tagged with its candidate and corner.
-     - Not yet, pending row astavi:sizing:refine.
+     - Every figure is tagged with its candidate and corner: each candidate's part of the batch
+       log lies between markers that name it, and each writes its sp and noise data into a
+       folder of its own. A candidate that stops ngspice fails alone, and the candidates after
+       it run again in a new process. A missing, duplicated, non-finite or out-of-range figure
+       leaves the candidate without a score, which counts as the worst, and ``astavi refine``
+       exits non-zero when its final point lacks any figure.
+     - tests/test_simulate.py runs a batch of three with a middle candidate of negative inverter
+       width, which stops ngspice: the first and third keep the figures that each gives alone
+       (within 0.02 dB), the middle one scores the worst and is never picked. A stand-in for
+       ngspice that cuts the log inside the second of three candidates (tests/cases) makes
+       ``astavi simulate`` run the third again and exit 1. An empty log and a garbled log (a
+       figure printed twice, a malformed number, an infinite gain) fail every figure that they
+       touch and exit 1. tests/test_refine.py picks the best score with NaN first and last, and
+       runs ``astavi refine`` with the final runs' idd_ma taken out, which exits 1.
    * - R10
      - A mirror error in one arm moves the supply current too little to reach the 10 mA row.
      - serious
      - The planted fault halves the reference diode (2 units to 1), which doubles every branch.
      - The fault mirror_ratio in signoff/balun_lna.toml fails spec:supply_current on the
-       schematic (15.6 mA at ff_hot in the full signoff run of this design point). It is caught at
-       20 of the 23 corners. The three it misses are the slow process at 1.08 V with iref_scale
-       0.9 (ss_cold 9.35 mA, x_ss_bcs_cold_low_iref_low 9.37 mA and x_ss_wcs_hot_low_iref_low
-       9.62 mA, from ``signoff sim`` on a patched copy), because the doubled inverter current is
-       limited by the inverter's own headroom there. Those corners are a listed miss.
+       schematic (16.38 mA at ff_hot in the full signoff run of this design point). It is caught at
+       22 of the 23 corners. The one it misses is ss_cold (9.91 mA in the fault's own run), the
+       slow process at 1.08 V with iref_scale 0.9, because the doubled inverter current is limited
+       by the inverter's own headroom there. That corner is a listed miss.
    * - R11
      - An objective over every row runs the transients for every candidate, about a day.
      - serious
      - The refinement uses op, sp, ac and noise only, and the transients run on the last few
        candidates.
-     - Not yet, pending row astavi:sizing:refine.
+     - ``astavi refine`` runs only the op, ac, sp and noise benches, each generation as one
+       ngspice process for each corner, and its report (doc/refine.md) gives the candidates and
+       the wall time of every generation. ``make bench-simulate`` times 48 candidates at three
+       corners as one batch for each corner and as one process for each candidate: the batch
+       takes 21.0 s and one process a candidate 52.8 s, a ratio of 2.51 (doc/bench_simulate.md). The tran and twotone benches are not written yet, pending rows
+       balun_lna:spec:gain_tran and balun_lna:spec:vce_peak.
    * - C1
      - The PMOS mirror that fed the base replica had about 20 mV of VSD at ss_cold, so the bases
        and emitters sag and the sinks leave saturation.
@@ -165,19 +186,25 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
 Other findings
 --------------
 
-The supply current of the first point at tt is 7.39 mA, against 6.11 mA from the reference current
-times the drawn mirror ratios. The op bench prints the current per um of each copy against that of
-its diode (``signoff sim signoff/balun_lna.toml op --corner tt --schematic``). The L = 0.13 um
-buffer copies sit at about 1.09 V against 0.51 V on their diode and carry 59 % more than the ratio
-of the diode's own current (721 uA a side against 454 uA), and the NMOS feed of the PMOS mirror
-sits at 0.64 V against 0.37 V on the reference diode and carries 11.8 % more, which every PMOS-fed
-branch takes on. The drain levels are those of the nodes outp, nbuf, pb and iref in the deck of the
-same run, printed by ngspice with the bench's own set-up. The test
-``test_supply_current_matches_the_mirror_ratios`` is kept as a listed miss that fails the test run
-once it starts to pass. The design point sets its PMOS unit counts for the currents that the
-simulation gives, and the first sizing will take the output conductance from the gm/gds tables.
+The supply current of the design point at tt is 7.64 mA in the op bench, against 7.03 mA from the
+reference current times the drawn mirror ratios (+8.7 %), so
+``test_supply_current_matches_the_mirror_ratios`` now passes its 10 % bound. Over the corners the
+supply current spreads from 5.63 mA at ss_cold to 9.80 mA at ff_hot (doc/spec_corners.md), a ratio
+of 1.74 against the 1.22 of the reference currents alone. ``make study-spread`` runs the op bench
+at ss_cold, tt and ff_hot for each mirror stage and for changes of the bias
+(doc/current_spread.md). The inverter copy carries most of the spread (1.22 from ss_cold to
+ff_hot), because its drain follows vdd less the VSG of the inverter PMOS while the VDS of its
+diode falls. The NMOS feed of the PMOS mirror adds 1.15 and the buffer copies 1.11. Three size
+changes were run as attempts: a mirror unit of l 2 or 4 um (1.69 and 1.65), a PMOS unit of l 1 um
+(1.70) and a buffer length of 0.18 or 0.25 um (1.73 and 1.72). None comes near 1.22. Changes of
+the bias topology do more (a cascode on the inverter mirror's diode gives 1.60, and with a
+cascoded reference 1.43), but each adds devices and nodes, so each needs a review before it is
+built, and none is reviewed or built yet. The spread stays open in the pending row
+astavi:sizing:refine.
 
-The extracted balun_core takes 0.8 dB of gain at 3 GHz and adds 0.2 degrees of phase imbalance in
-``make study-core`` (doc/balun_core.md). At ff_hot_low the least gain with the extracted core is
-15.19 dB, 1.19 dB above the specification, before the inverter, the buffers and their wiring are
-drawn. That margin belongs to R2 and R4, and the refinement must keep it.
+The extracted balun_core takes 0.8 dB of gain at 3 GHz and adds 0.1 to 0.2 degrees of phase
+imbalance in ``make study-core`` (doc/balun_core.md). At ff_hot_low the least gain with the
+extracted core is 17.45 dB, 3.45 dB above the specification, before the inverter, the buffers and
+their wiring are drawn. The refinement's wiring allowance (30 fF on each collector, against the
+11 to 12 fF that ``make core-wiring`` finds in the core) leaves 14.29 dB at
+x_ss_wcs_hot_low_iref_low (doc/refine.md).

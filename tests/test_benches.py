@@ -114,11 +114,8 @@ def corner_rows(folder, bench):
     return rows
 
 
-# Listed miss (R6 of the design review): with the emitter currents forced by the sinks, half the CB
-# area moves the gain imbalance too little for the corner row. The phase row catches it at some
-# crossings; doc/patched_runs.md gives the figures.
-@pytest.mark.xfail(reason="listed miss: the CB arm at 4 of its 8 units stays inside the gain-imbalance row "
-                          "at every corner", strict=True)
+# With the emitter currents forced by the sinks, half the CB area moves the gain imbalance only a
+# little, so this case checks that the corner row still catches it (R6 of the design review)
 def test_gain_imbalance_row_catches_half_the_cb_area(tmp_path):
     units = design.load(DESIGN)["balun"]["cb_units"]
     path = with_fields(tmp_path, {("balun", "cb_units"): str(units // 2)})

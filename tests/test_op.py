@@ -15,14 +15,8 @@ def nominal(tmp_path_factory):
     return simulate(project_copy(tmp_path_factory.mktemp("nominal") / "project", DESIGN))
 
 
-# Listed miss: the op bench gives 7.39 mA at tt against 6.11 mA from the drawn ratios (+21 %).
-# It prints the current per um of each copy against its diode's: at tt the L = 0.13 um buffer
-# copies, at about 1.09 V against 0.51 V on their diode, carry +59 % (721 uA a side against 454 uA
-# by the ratio of the diode's own current), and the NMOS feed of the PMOS mirror, at 0.64 V against
-# 0.37 V on the reference diode, carries +11.8 %, which every PMOS-fed branch takes on. Ideal ratios
-# leave that drain-voltage error out.
-@pytest.mark.xfail(reason="listed miss: the drawn mirror ratios leave out the drain-voltage error of the copies "
-                          "(buffer copies +59 %, feed copy +11.8 % at tt)", strict=True)
+# Compare the op bench with iref times the drawn ratios. The copies carry more than their ratios,
+# because they sit at other drain levels than their diodes, and the op bench prints that excess.
 def test_supply_current_matches_the_mirror_ratios(nominal):
     hand = bias.supply_current(design.load(DESIGN))
     print(f"idd at tt: hand {hand:.3f} mA, op bench {nominal['idd_ma']:.3f} mA; copy excess: buffer "

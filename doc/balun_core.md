@@ -66,17 +66,17 @@ point.
 
 | Corner | balun_core | S11 (dB) | Gain (dB) | Imbalance (dB) | Phase (deg) | NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | schematic | -11.67 | 19.42 | 0.062 | 1.56 | 3.33 |
-| tt | extracted | -11.93 | 18.66 | 0.050 | 1.76 | 3.37 |
-| ss_cold | schematic | -10.11 | 18.38 | 0.071 | 1.64 | 3.50 |
-| ss_cold | extracted | -10.30 | 17.59 | 0.059 | 1.85 | 3.55 |
-| ff_hot | schematic | -13.04 | 20.06 | 0.049 | 1.47 | 3.27 |
-| ff_hot | extracted | -13.39 | 19.33 | 0.037 | 1.65 | 3.30 |
-| ff_hot_low | schematic | -13.13 | 15.94 | 0.039 | 1.90 | 3.89 |
-| ff_hot_low | extracted | -13.49 | 15.19 | 0.037 | 2.18 | 3.96 |
+| tt | schematic | -12.87 | 21.87 | 0.032 | 1.62 | 3.53 |
+| tt | extracted | -13.17 | 21.05 | 0.037 | 1.75 | 3.56 |
+| ss_cold | schematic | -11.80 | 21.05 | 0.038 | 1.70 | 3.69 |
+| ss_cold | extracted | -12.04 | 20.20 | 0.034 | 1.84 | 3.72 |
+| ff_hot | schematic | -13.22 | 22.30 | 0.020 | 1.53 | 3.48 |
+| ff_hot | extracted | -13.54 | 21.54 | 0.046 | 1.65 | 3.50 |
+| ff_hot_low | schematic | -13.81 | 18.23 | 0.017 | 1.94 | 4.11 |
+| ff_hot_low | extracted | -14.24 | 17.45 | 0.050 | 2.15 | 4.16 |
 
 The wiring of the cell (134 fF in all, in the report of `signoff run signoff/balun_lna.toml`) takes
-about 0.8 dB of gain at 3 GHz and adds about 0.2 degrees of phase imbalance in the table above.
+about 0.8 dB of gain at 3 GHz and adds 0.1 to 0.2 degrees of phase imbalance in the table above.
 `make core-wiring` sums the wiring capacitance of the extracted netlist on the collectors.
 
 | Net | Wiring capacitance (fF) |
@@ -91,5 +91,5 @@ track of one arm row only. The extra capacitance sits on cb_c on purpose, becaus
 cb_c lowers the phase imbalance and on ce_c raises it. An earlier drawing of the cell with vss
 shields beside the collector buses, which is not kept, lost 1.8 dB at 3 GHz in `make study-core`
 (14.13 dB at ff_hot_low), so every change to the arm routing should be measured with
-`make core-wiring` and `make study-core`. At ff_hot_low the least gain is now 1.19 dB above the
+`make core-wiring` and `make study-core`. At ff_hot_low the least gain is now 3.45 dB above the
 specification's 14 dB, before the rest of the block is drawn.

@@ -10,26 +10,26 @@ frequencies, and a figure outside the specification's limit in the column head i
 
 | corner | balun_core | S11 (dB), at most -10 | gain (dB), at least 14 | imbalance (dB), at most 0.5 | phase (deg), at most 5 | NF (dB), at most 4.5 |
 |---|---|---|---|---|---|---|
-| tt | schematic | -11.67 | 19.42 | 0.062 | 1.56 | 3.33 |
-| ss_cold | schematic | -10.11 | 18.38 | 0.071 | 1.64 | 3.50 |
-| ff_hot | schematic | -13.04 | 20.06 | 0.049 | 1.47 | 3.27 |
-| ff_hot_low | schematic | -13.13 | 15.94 | 0.039 | 1.90 | 3.89 |
-| sf | schematic | -11.81 | 19.46 | 0.061 | 1.58 | 3.31 |
-| fs | schematic | -11.54 | 19.49 | 0.063 | 1.55 | 3.34 |
-| x_ss_bcs_cold_low_iref_low | schematic | -11.81 | 17.35 | 0.030 | 1.33 | 3.80 |
-| x_ss_bcs_cold_low_iref_high | schematic | -11.11 | 19.36 | 0.038 | 1.22 | 3.56 |
-| x_ss_bcs_cold_high_iref_low | schematic | -12.42 | 20.12 | 0.035 | 1.16 | 3.35 |
-| x_ss_bcs_cold_high_iref_high | schematic | -11.86 | 22.10 | 0.044 | 1.19 | 3.15 |
-| x_ff_wcs_hot_low_iref_low | schematic | -11.30 | 16.96 | 0.107 | 2.35 | 3.57 |
-| x_ff_wcs_hot_low_iref_high | schematic | -10.70 | 18.83 | 0.121 | 1.99 | 3.31 |
-| x_ff_wcs_hot_high_iref_low | schematic | -11.76 | 19.20 | 0.100 | 2.15 | 3.22 |
-| x_ff_wcs_hot_high_iref_high | schematic | -11.22 | 21.01 | 0.112 | 1.81 | 3.00 |
-| x_ss_wcs_hot_low_iref_low | schematic | -10.65 | 15.34 | 0.104 | 2.43 | 4.07 |
-| x_ss_wcs_hot_low_iref_high | schematic | -9.96 miss | 17.16 | 0.118 | 2.05 | 3.80 |
-| x_ss_wcs_hot_high_iref_low | schematic | -11.44 | 17.82 | 0.097 | 2.22 | 3.60 |
-| x_ss_wcs_hot_high_iref_high | schematic | -10.85 | 19.64 | 0.109 | 1.87 | 3.37 |
-| x_ff_bcs_cold_low_iref_low | schematic | -12.18 | 18.81 | 0.032 | 1.28 | 3.39 |
-| x_ff_bcs_cold_low_iref_high | schematic | -11.62 | 20.84 | 0.040 | 1.27 | 3.16 |
-| x_ff_bcs_cold_high_iref_low | schematic | -12.48 | 21.34 | 0.038 | 1.12 | 3.05 |
-| x_ff_bcs_cold_high_iref_high | schematic | -12.01 | 23.29 | 0.046 | 1.23 | 2.86 |
-| x_ss_cold_iref_high | schematic | -9.50 miss | 20.31 | 0.081 | 1.37 | 3.29 |
+| tt | schematic | -12.87 | 21.87 | 0.032 | 1.62 | 3.53 |
+| ss_cold | schematic | -11.80 | 21.05 | 0.038 | 1.70 | 3.69 |
+| ff_hot | schematic | -13.22 | 22.30 | 0.020 | 1.53 | 3.48 |
+| ff_hot_low | schematic | -13.81 | 18.23 | 0.017 | 1.94 | 4.11 |
+| sf | schematic | -12.92 | 21.89 | 0.032 | 1.63 | 3.51 |
+| fs | schematic | -12.82 | 21.96 | 0.032 | 1.61 | 3.54 |
+| x_ss_bcs_cold_low_iref_low | schematic | -13.34 | 20.12 | 0.009 | 1.38 | 4.02 |
+| x_ss_bcs_cold_low_iref_high | schematic | -12.78 | 22.31 | 0.013 | 1.17 | 3.72 |
+| x_ss_bcs_cold_high_iref_low | schematic | -13.48 | 22.73 | 0.011 | 1.22 | 3.59 |
+| x_ss_bcs_cold_high_iref_high | schematic | -13.03 | 24.80 | 0.015 | 1.04 | 3.35 |
+| x_ff_wcs_hot_low_iref_low | schematic | -12.60 | 19.11 | 0.077 | 2.39 | 3.75 |
+| x_ff_wcs_hot_low_iref_high | schematic | -12.05 | 21.10 | 0.087 | 2.02 | 3.46 |
+| x_ff_wcs_hot_high_iref_low | schematic | -12.67 | 21.18 | 0.066 | 2.19 | 3.42 |
+| x_ff_wcs_hot_high_iref_high | schematic | -12.18 | 23.09 | 0.074 | 1.85 | 3.18 |
+| x_ss_wcs_hot_low_iref_low | schematic | -12.78 | 17.65 | 0.075 | 2.47 | 4.19 |
+| x_ss_wcs_hot_low_iref_high | schematic | -12.16 | 19.69 | 0.085 | 2.09 | 3.86 |
+| x_ss_wcs_hot_high_iref_low | schematic | -13.22 | 19.89 | 0.065 | 2.26 | 3.76 |
+| x_ss_wcs_hot_high_iref_high | schematic | -12.64 | 21.84 | 0.072 | 1.91 | 3.50 |
+| x_ff_bcs_cold_low_iref_low | schematic | -12.82 | 21.56 | 0.010 | 1.33 | 3.64 |
+| x_ff_bcs_cold_low_iref_high | schematic | -12.38 | 23.70 | 0.014 | 1.13 | 3.37 |
+| x_ff_bcs_cold_high_iref_low | schematic | -12.73 | 23.98 | 0.012 | 1.18 | 3.30 |
+| x_ff_bcs_cold_high_iref_high | schematic | -12.39 | 26.01 | 0.016 | 1.01 | 3.09 |
+| x_ss_cold_iref_high | schematic | -11.26 | 23.15 | 0.045 | 1.44 | 3.43 |

@@ -175,13 +175,14 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        passives, ss hot, ff cold, each at both supply ends and both reference ends) and ss_cold
        with iref_scale 1.1 as corners of its own, so every bench runs there.
      - The op bench at all 17 crossings (doc/op_corners.md). At ss_cold with iref_scale 1.1 the
-       inverter output falls to 0.307 V against an NMOS VDSAT of 0.236 V, and the supply current
-       stays at or under 9.34 mA. ``make study-table`` runs the small-signal study on the schematic
-       at all 23 corners (doc/study_corners.md). S11 misses at two crossings, -9.50 dB at
-       x_ss_cold_iref_high and -9.96 dB at x_ss_wcs_hot_low_iref_high, and ss_cold keeps 0.11 dB
-       (-10.11 dB). ``signoff run`` now runs the sp, ac and noise benches at every crossing and
-       finds the same two S11 misses (doc/spec_corners.md). The design is not mended yet, and
-       the misses stand in the pending row balun_lna:spec:s11/schematic.
+       inverter output is 0.337 V against an NMOS VDSAT of 0.200 V, and the supply current stays
+       at or under 9.70 mA at the crossings. ``make study-table`` runs the small-signal study on
+       the schematic at all 23 corners (doc/study_corners.md). ``signoff run`` runs the sp, ac
+       and noise benches at every crossing (doc/spec_corners.md). At the first point of the
+       earlier review S11 missed at two crossings (-9.50 dB at x_ss_cold_iref_high and -9.96 dB
+       at x_ss_wcs_hot_low_iref_high). ``astavi refine`` scores every crossing, and at the point
+       that it wrote the worst S11 on the schematic is -11.26 dB at x_ss_cold_iref_high, with
+       every row met at every crossing.
 
 Other findings
 --------------

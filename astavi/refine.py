@@ -36,9 +36,6 @@ WORST = -1000.0
 # Offset below every point that meets all rows, for a point that misses a row's own limit
 MISSED = 1.0
 
-# Benches whose corner rows the refinement scores
-BENCHES = ("op", "ac", "sp", "noise")
-
 
 class RefineError(Exception):
     pass
@@ -52,12 +49,6 @@ class Evaluation:
     design: dict
     runs: dict
     score: float
-
-
-def scored_rows(spec):
-    """Corner rows of the op, ac, sp and noise benches, without mismatch and stretch rows"""
-    return [row for row in spec["row"] if row["figure"].split(".")[0] in BENCHES
-            and "samples" not in row and not row.get("stretch")]
 
 
 def target(row, spec):
@@ -84,7 +75,7 @@ def margins(spec, runs, aim=True):
     """Normalised margin of every scored row at every corner, as {(row name, corner): margin}"""
     found = {}
     for corner, run in runs.items():
-        for row in scored_rows(spec):
+        for row in spec_module.simulated_rows(spec):
             found[(row["name"], corner)] = normalised(row, run.figures.get(row["figure"]), spec, aim)
     return found
 
@@ -185,9 +176,7 @@ class Search:
 
     def __call__(self, population):
         """Scores of the columns of population (variables by candidates), negated for the minimiser"""
-        population = np.atleast_2d(np.asarray(population, dtype=float))
-        if population.shape[0] != len(VARIABLES):
-            population = population.T
+        population = np.asarray(population, dtype=float).reshape(len(VARIABLES), -1)
         generation = len(self.generations)
         started = time.monotonic()
         designs = [candidate(column, self.base, self.finger_w) for column in population.T]
@@ -299,14 +288,9 @@ def run(spec_path, first_path, config, out, design_path, budget=None, population
 
 
 def row_misses(spec, runs):
-    """(row, corner, value) of each scored row that a corner misses against the row's own limit"""
-    misses = []
-    for corner, run in runs.items():
-        for row in scored_rows(spec):
-            value = run.figures.get(row["figure"], math.nan)
-            if not spec_module.margin(row, value) >= 0:
-                misses.append((row, corner, value))
-    return misses
+    """(row, corner, value) of each simulated row that a corner misses against the row's own limit"""
+    return [(row, corner, value) for corner, run in runs.items()
+            for row, value in spec_module.row_misses(spec, run.figures)]
 
 
 def worst_corner(spec, row, runs):
@@ -324,7 +308,7 @@ def limit_text(row):
 def report(spec, spec_path, first_path, corners, wiring, search, chosen, starting, final, bare, seconds, plan,
            misses, lacking):
     multiplier, size, generations, seed = plan
-    rows = scored_rows(spec)
+    rows = spec_module.simulated_rows(spec)
     lines = [
         "# Refinement of balun_lna",
         "",

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import design as design_module
 from . import equations, kit, rf
 from . import noise as noise_module
 from . import spec as spec_module
@@ -558,75 +559,40 @@ def search(spec, tables, log=print):
 
 # Write the design point in the format of designs/balun_lna.toml
 def design_text(spec, point, source):
+    """The first point as a design point, in the format that design.text writes"""
     sizing, block = spec["sizing"], spec["block"]
 
     def um(value):
-        return f"{value * 1e6:.4f}".rstrip("0").rstrip(".")
+        return round(value * 1e6, 4)
 
-    rows = [
-        f"# Design point of balun_lna, the first sizing, written by astavi size from {source}",
-        "#",
-        "# Widths and lengths are in um, resistances in ohm, capacitances in pF and",
-        "# currents in uA. Every *_units field is the number of repeated instances of",
-        "# one unit device, so each array can be changed alone.",
-        "",
-        "[block]",
-        f'name = "{block["name"]}"',
-        f'kit = "{block["kit"]}"',
-        f"iref_ua = {block['iref_ua']:g}",
-        "",
-        "[mirror_unit]",
-        f"w = {MIRROR_UNIT['w']}", f"l = {MIRROR_UNIT['l']}", f"ng = {MIRROR_UNIT['ng']}",
-        "",
-        "[pmos_unit]",
-        f"w = {PMOS_UNIT['w']}", f"l = {PMOS_UNIT['l']}", f"ng = {PMOS_UNIT['ng']}",
-        "",
-        "[bias]",
-        f"ref_units = {REF_UNITS}",
-        f"feed_units = {FEED_UNITS}",
-        f"pmos_diode_units = {PMOS_DIODE_UNITS}",
-        f"pmos_inverter_units = {point.pmos_inverter_units}",
-        f"pmos_buffer_units = {point.pmos_buffer_units}",
-        f"inverter_diode_w = {um(point.inverter_diode_w)}",
-        "inverter_diode_ng = 1",
-        f"buffer_diode_w = {um(point.buffer_diode_w)}",
-        "buffer_diode_ng = 1",
-        f"r_gate_inverter = {BIAS['r_gate_inverter']}",
-        f"r_base_ce = {BIAS['r_base_ce']}",
-        f"r_base_supply = {BIAS['r_base_supply']}",
-        f"r_gate_buffer = {BIAS['r_gate_buffer']}",
-        f"c_base_units = {BIAS['c_base_units']}",
-        "",
-        "[inverter]",
-        f"wn = {um(point.wn)}", f"ngn = {point.ngn}", f"wp = {um(point.wp)}", f"ngp = {point.ngp}",
-        f"l = {sizing['inverter_l']}", f"rf = {point.rf:g}", f"c_gate_units = {C_GATE_UNITS}",
-        "",
-        "[balun]",
-        f"ce_units = {sizing['hbt_units']}", f"cb_units = {sizing['hbt_units']}", "nx = 1",
-        f"ce_sink_units = {point.sink_units}", f"cb_sink_units = {point.sink_units}",
-        f"rc = {point.rc:g}", f"rc_units = {RC_UNITS}", f"rc_w = {RC_W}",
-        f"c_couple_units = {point.c_couple_units}", f"c_bypass_units = {point.c_couple_units}",
-        f"c_base_ce_units = {point.c_couple_units}",
-        f"hbt_dummies = {HBT_DUMMIES}", f"rc_dummies = {RC_DUMMIES}", f"sink_dummies = {SINK_DUMMIES}",
-        "",
-        "[buffer]",
-        f"ce_units = {sizing['buffer_units']}", f"cb_units = {sizing['buffer_units']}",
-        f"w = {um(point.buffer_w)}", f"ng = {point.buffer_ng}", f"l = {sizing['buffer_l']}",
-        f"rd = {point.rd:g}", f"rd_w = {RD_W}", f"c_couple_units = {point.buffer_cap_units}",
-        f"c_couple_unit_pf = {BUFFER_CAP_UNIT_PF}",
-        "",
-        "[capacitor]",
-        f"unit_pf = {CAP_UNIT_PF}",
-        "",
-        "[resistor]",
-        f"w_bias = {W_BIAS}",
-        f"w_signal = {W_SIGNAL}",
-        "",
-        "[ports]",
-        'outp = "cb"',
-        'outn = "ce"',
-    ]
-    return "\n".join(rows) + "\n"
+    couple = point.c_couple_units
+    point_fields = {
+        "block": {"name": block["name"], "kit": block["kit"], "iref_ua": block["iref_ua"]},
+        "mirror_unit": dict(MIRROR_UNIT),
+        "pmos_unit": dict(PMOS_UNIT),
+        "bias": {"ref_units": REF_UNITS, "feed_units": FEED_UNITS, "pmos_diode_units": PMOS_DIODE_UNITS,
+                 "pmos_inverter_units": point.pmos_inverter_units, "pmos_buffer_units": point.pmos_buffer_units,
+                 "inverter_diode_w": um(point.inverter_diode_w), "inverter_diode_ng": 1,
+                 "buffer_diode_w": um(point.buffer_diode_w), "buffer_diode_ng": 1, **BIAS},
+        "inverter": {"wn": um(point.wn), "ngn": point.ngn, "wp": um(point.wp), "ngp": point.ngp,
+                     "l": sizing["inverter_l"], "rf": point.rf, "c_gate_units": C_GATE_UNITS},
+        "balun": {"ce_units": sizing["hbt_units"], "cb_units": sizing["hbt_units"], "nx": 1,
+                  "ce_sink_units": point.sink_units, "cb_sink_units": point.sink_units, "rc": point.rc,
+                  "rc_units": RC_UNITS, "rc_w": RC_W, "c_couple_units": couple, "c_bypass_units": couple,
+                  "c_base_ce_units": couple, "hbt_dummies": HBT_DUMMIES, "rc_dummies": RC_DUMMIES,
+                  "sink_dummies": SINK_DUMMIES},
+        "buffer": {"ce_units": sizing["buffer_units"], "cb_units": sizing["buffer_units"], "w": um(point.buffer_w),
+                   "ng": point.buffer_ng, "l": sizing["buffer_l"], "rd": point.rd, "rd_w": RD_W,
+                   "c_couple_units": point.buffer_cap_units, "c_couple_unit_pf": BUFFER_CAP_UNIT_PF},
+        "ports": {"outp": "cb", "outn": "ce"},
+        "capacitor": {"unit_pf": CAP_UNIT_PF},
+        "resistor": {"w_bias": W_BIAS, "w_signal": W_SIGNAL},
+    }
+    return design_module.text(point_fields, [
+        f"Design point of balun_lna, the first sizing, written by astavi size from {source}", "",
+        "Widths and lengths are in um, resistances in ohm, capacitances in pF and",
+        "currents in uA. Every *_units field is the number of repeated instances of",
+        "one unit device, so each array can be changed alone."])
 
 
 # Simulate the first point with the benches of the sign-off
@@ -742,24 +708,11 @@ def operating_point(corner, cells, folder, benches, options):
     return printed(text, STAGE_FIGURES, f"op at {corner['name']}")
 
 
-def checked_rows(spec):
-    """Corner rows that the op, ac, sp and noise benches measure, without mismatch and stretch rows"""
-    return [row for row in spec["row"] if row["figure"].split(".")[0] in ("op", "ac", "sp", "noise")
-            and "samples" not in row and not row.get("stretch")]
+def flat(figures):
+    """The figures of one corner by bench, {bench: {name: value}}, as {bench.name: value}"""
+    return {f"{bench}.{name}": value for bench in spec_module.SIMULATED for name, value in figures.get(bench, {}).items()}
 
 
-def row_misses(spec, figures):
-    """The checked rows that a corner's simulated figures miss, as (row, value); a missing figure misses"""
-    misses = []
-    for row in checked_rows(spec):
-        bench, name = row["figure"].split(".")
-        value = figures.get(bench, {}).get(name, math.nan)
-        if not spec_module.margin(row, value) >= 0:
-            misses.append((row, value))
-    return misses
-
-
-# Write the budget report
 def share_table(model, simulated, shown=8):
     """Per-device shares of the output noise power at the top of the band, model beside simulation"""
     last = model["noise"][-1]
@@ -877,13 +830,12 @@ def report(spec, source, point, choice, search_score, evaluations, models, wired
     lines += ["", f"## Rows at {first}", "",
               "| row | figure | limit | ngspice | met |", "|---|---|---|---|---|"]
     sim = simulated[first]
-    for row in checked_rows(spec):
-        bench, figure = row["figure"].split(".")
-        value = sim.get(bench, {}).get(figure, math.nan)
+    for row in spec_module.simulated_rows(spec):
+        value = flat(sim).get(row["figure"], math.nan)
         limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
         met = "yes" if spec_module.margin(row, value) >= 0 else "no (miss)"
         lines.append(f"| {row['name']} | {row['figure']} | {limit} | {value:.4g} | {met} |")
-    skipped = [row["name"] for row in spec["row"] if row not in checked_rows(spec)]
+    skipped = [row["name"] for row in spec["row"] if row not in spec_module.simulated_rows(spec)]
     lines += ["", f"The rows {', '.join(skipped)} are not checked by the first sizing, because their benches",
               "(tran, twotone) or their mismatch samples are not run here.",
               "", f"Rows missed at {first}: {len(misses)}."]
@@ -924,7 +876,6 @@ def run(spec_path, tables_folder, out, config, jobs=3, log=print):
     """Size, write first.toml, simulate it and write the report; return the rows missed at the first corner"""
     from concurrent.futures import ThreadPoolExecutor
 
-    from . import design as design_module
     from . import netlist
 
     spec = spec_module.load(spec_path)
@@ -973,7 +924,7 @@ def run(spec_path, tables_folder, out, config, jobs=3, log=print):
             modelled[corner["name"]] = bias(spec, tables, point, corner)["idd"] * 1e3
         except SizingError:
             continue
-    misses = row_misses(spec, simulated[corners[0]["name"]])
+    misses = spec_module.row_misses(spec, flat(simulated[corners[0]["name"]]))
     report_path = out / "first.md"
     report_path.write_text(report(spec, spec_path, point, choice, search_score, evaluations, models, wired,
                                   simulated, misses, tables_folder) + supply_report(spec, modelled, supplies))

@@ -149,6 +149,26 @@ def row(spec, figure):
     return found[0]
 
 
+# Benches that the sizing and the refinement run on every candidate
+SIMULATED = ("op", "ac", "sp", "noise")
+
+
+def simulated_rows(spec):
+    """Corner rows that the op, ac, sp and noise benches measure, without mismatch and stretch rows"""
+    return [row for row in spec["row"] if row["figure"].split(".")[0] in SIMULATED
+            and "samples" not in row and not row.get("stretch")]
+
+
+def row_misses(spec, figures):
+    """(row, value) of each simulated row that a corner's figures, {bench.name: value}, miss; a missing one misses"""
+    misses = []
+    for row in simulated_rows(spec):
+        value = figures.get(row["figure"], math.nan)
+        if not margin(row, value) >= 0:
+            misses.append((row, value))
+    return misses
+
+
 def margin(row, value):
     """Distance of a figure inside its row's limit, negative when it misses; NaN counts as a miss"""
     if not math.isfinite(value):

@@ -29,10 +29,11 @@ def candidates(count, base, loaded):
 
 def one_by_one(designs, corners, folder, benches, options, jobs):
     """Runs of each design alone at each corner, one ngspice process each"""
+    parts = simulate.bench_parts(benches)
+
     def single(job):
         index, corner = job
         text, values = simulate.cells([designs[index]])
-        parts = simulate.bench_parts(benches)
         return simulate.run_corner(text, values, 1, corner, folder / f"{corner['name']}_{index}", parts, options)[0]
 
     jobs_list = [(index, corner) for corner in corners for index in range(len(designs))]

@@ -32,7 +32,7 @@ def runs_of(figures_by_corner):
                                       "phase_imbalance", "stability", "supply_current", "vce_dc"])
 def test_margin_just_past_each_limit(row_name):
     loaded = spec.load(SPEC)
-    row = next(row for row in refine.scored_rows(loaded) if row["name"] == row_name)
+    row = next(row for row in spec.simulated_rows(loaded) if row["name"] == row_name)
     aim = refine.target(row, loaded)
     inside = -0.001 if "max" in row else 0.001
     print(f"{row_name}: aim {aim}, limit {row.get('max', row.get('min'))}")

@@ -52,29 +52,29 @@ def figures_inside(rows, step):
 
 def test_each_checked_row_just_past_its_limit():
     loaded = spec.load(SPEC)
-    rows = sizing.checked_rows(loaded)
+    rows = spec.simulated_rows(loaded)
     names = [row["name"] for row in rows]
     print(f"rows the first sizing checks: {', '.join(names)}")
     assert {"s11", "gain_ac", "gain_sp", "noise_figure", "supply_current", "vce_dc", "stability"} <= set(names)
     assert not {"gain_tran", "vce_peak", "iip3", "gain_imbalance_mc"} & set(names)
     inside = figures_inside(rows, 0.001)
-    assert sizing.row_misses(loaded, inside) == []
+    assert spec.row_misses(loaded, sizing.flat(inside)) == []
     for row in rows:
         bench, name = row["figure"].split(".")
         past = figures_inside(rows, 0.001)
         past[bench][name] = row["min"] - 0.001 if "min" in row else row["max"] + 0.001
-        missed = [found["name"] for found, _ in sizing.row_misses(loaded, past)]
+        missed = [found["name"] for found, _ in spec.row_misses(loaded, sizing.flat(past))]
         print(f"{row['name']} just past its limit: misses {missed}")
         assert missed == [row["name"]]
 
 
 def test_missing_or_nan_figure_is_a_miss():
     loaded = spec.load(SPEC)
-    rows = sizing.checked_rows(loaded)
+    rows = spec.simulated_rows(loaded)
     figures = figures_inside(rows, 0.5)
     del figures["noise"]["nf_max_db"]
     figures["op"]["idd_ma"] = math.nan
-    missed = sorted(row["name"] for row, _ in sizing.row_misses(loaded, figures))
+    missed = sorted(row["name"] for row, _ in spec.row_misses(loaded, sizing.flat(figures)))
     assert missed == ["noise_figure", "supply_current"]
 
 

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ from astavi import design, netlist, optable
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "balun_lna.toml"
+LIMITS = ROOT / "signoff" / "balun_lna.limits.toml"
 
 
 def run_astavi(*args, cwd=ROOT):
@@ -53,6 +55,29 @@ def expected_counts(point):
     return {"npn13G2": balun["ce_units"] + balun["cb_units"] + balun["hbt_dummies"],
             "rppd": 2 * balun["rc_units"] + balun["rc_dummies"],
             "nmos": balun["ce_sink_units"] + balun["cb_sink_units"] + balun["sink_dummies"]}
+
+
+def bench_rows(bench):
+    """The [[spec]] rows of the locked limits that name a figure of a bench, by figure"""
+    rows = {}
+    for row in tomllib.loads(LIMITS.read_text())["spec"]:
+        name, _, figure = row["figure"].partition(".")
+        if name == bench:
+            rows.setdefault(figure, []).append(row)
+    return rows
+
+
+def bench_limit(bench, figure):
+    """('min' or 'max', value) of a bench's figure, the same in every row that names it"""
+    bounds = {(side, row[side]) for row in bench_rows(bench)[figure] for side in ("min", "max") if side in row}
+    assert len(bounds) == 1, f"{figure} has the limits {bounds}"
+    return bounds.pop()
+
+
+def bench_misses(bench, values):
+    """Names of a bench's rows of the limits that values, {figure: value}, miss"""
+    return sorted(row["name"] for figure, rows in bench_rows(bench).items() for row in rows
+                  if ("min" in row and values[figure] < row["min"]) or ("max" in row and values[figure] > row["max"]))
 
 
 def have(tool):

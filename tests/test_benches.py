@@ -5,13 +5,15 @@ import subprocess
 import numpy as np
 import pytest
 
-from astavi import design, rf
+from astavi import design, rf, tran
 from conftest import DESIGN, have, project_copy, simulate, with_fields
 
 pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
                                 reason="signoff and ngspice are needed")
 
 SP_FIGURES = list(rf.FIGURES) + ["polarity_deg", "gain_worst_ghz"]
+TRAN_FIGURES = ["gain_min_db", "gain_spread_db"] + [f"gain_{method}_{tran.label(frequency)}_db"
+                                                    for method in ("ac", "sp", "tran") for frequency in tran.FREQUENCIES_HZ]
 
 
 def run_folder(folder, bench, corner="tt"):
@@ -32,6 +34,30 @@ def test_ac_gain_equals_sp_gain(nominal):
     # Compare at one frequency, where both find their least gain
     assert ac["gain_worst_ghz"] == pytest.approx(sp["gain_worst_ghz"], abs=1e-6)
     assert ac["gain_min_db"] == pytest.approx(sp["gain_min_db"], abs=0.01)
+
+
+def test_tran_bench_agrees_with_the_ac_bench(tmp_path):
+    folder = project_copy(tmp_path / "project", DESIGN)
+    ac = simulate(folder, "ac", required=["gain_min_db", "gain_worst_ghz"])
+    figures = simulate(folder, "tran", required=TRAN_FIGURES)
+    print(f"tran bench at tt: {figures}")
+    print(f"ac bench at tt: least {ac['gain_min_db']:.4f} dB at {ac['gain_worst_ghz']:g} GHz")
+
+    # Compare the .ac gains of both benches where the ac bench finds its least. The tran bench's 1 nF DC
+    # blocks read 0.0016 dB under 1 F ones at 3 GHz at tt, and signoff sim prints five digits
+    worst = ac["gain_worst_ghz"] * 1e9
+    assert any(worst == pytest.approx(frequency) for frequency in tran.FREQUENCIES_HZ), \
+        f"the ac bench's least gain is at {worst / 1e9:g} GHz, not a frequency of the tran bench"
+    name = tran.label(min(tran.FREQUENCIES_HZ, key=lambda frequency: abs(frequency - worst)))
+    assert figures[f"gain_ac_{name}_db"] == pytest.approx(ac["gain_min_db"], abs=0.005)
+
+    # Check that the three methods agree well inside the limit, and that the least is the transient's
+    for frequency in tran.FREQUENCIES_HZ:
+        gains = [figures[f"gain_{method}_{tran.label(frequency)}_db"] for method in ("ac", "sp", "tran")]
+        assert max(gains) - min(gains) <= figures["gain_spread_db"] + 0.001
+    assert figures["gain_spread_db"] < 0.05
+    assert figures["gain_min_db"] == pytest.approx(min(figures[f"gain_tran_{tran.label(frequency)}_db"]
+                                                       for frequency in tran.FREQUENCIES_HZ))
 
 
 def test_sp_figures_come_from_the_written_data(nominal):

@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc refine refine-doc bench-simulate study-spread op-corners op-table spec-table studies study-core study-table core-wiring patched-runs clean
+.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc refine refine-doc bench-simulate study-spread study-twotone op-corners op-table spec-table transient-table studies study-core study-table core-wiring patched-runs clean
 
 all: build signoff
 
@@ -57,6 +57,10 @@ refine-doc:
 study-spread: venv
 	$(VENV)/bin/python studies/current_spread.py $(DESIGN) doc/current_spread.md
 
+# Study how the two-tone bench converges with its time step and settling time into the docs
+study-twotone: venv
+	$(VENV)/bin/python studies/twotone_convergence.py $(DESIGN) doc/twotone_convergence.md
+
 # Time batch runs against one ngspice process a candidate, a benchmark and not a test
 bench-simulate: venv
 	$(VENV)/bin/python benches/bench_simulate.py
@@ -80,6 +84,10 @@ op-table: netlist
 # Write the spec table of every corner into the docs, after a signoff run
 spec-table:
 	$(PYTHON) -m astavi.spectable $(CONFIG) build/signoff/balun_lna/spec/values.csv doc/spec_corners.md
+
+# Write the tran and twotone figures of every corner into the docs, after a signoff run
+transient-table:
+	$(PYTHON) -m astavi.transients $(CONFIG) build/signoff/balun_lna/spec doc/transient_corners.md
 
 # Run the study decks, one ngspice process each, with the kit's init file
 studies:

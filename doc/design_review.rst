@@ -39,8 +39,9 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        finds the .ac and .sp gains equal within 0.01 dB at 3 GHz at tt. The first sizing's report
        gives the gain at tt, ss_cold and ff_hot_low with 30 fF on each collector and each buffer
        gate (least 15.67 dB at ff_hot_low) beside the model and ngspice on the schematic (18.91
-       and 18.09 dB there, doc/first_sizing.md). The tran gain is not written yet, pending row
-       balun_lna:spec:gain_tran.
+       and 18.09 dB there, doc/first_sizing.md). The tran bench gives the transient gain at all
+       23 corners in ``signoff run``, least 17.65 dB at x_ss_wcs_hot_low_iref_low
+       (doc/transient_corners.md).
    * - R3
      - The noise budget left out the balun's shot noise, RC and the load ports.
      - serious
@@ -107,8 +108,17 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - signoff runs each bench in its own folder, so the transient bench never sees the .ac and
        .sp gains.
      - serious
-     - The tran deck runs .ac, .sp and the transient sines in one control block.
-     - Not yet, pending row balun_lna:spec:gain_agreement.
+     - The tran deck runs .ac, .sp and the transient sines in one control block on one circuit
+       with three 50 ohm ports, and its post script (astavi/tran.py) prints the three gains at
+       0.5, 1.5 and 3 GHz and their largest spread.
+     - ``signoff run`` runs the tran bench at all 23 corners. The largest spread is 0.0070 dB at
+       x_ss_cold_iref_high and the least transient gain 17.65 dB at x_ss_wcs_hot_low_iref_low
+       (doc/transient_corners.md). tests/test_tran.py runs the same deck on a resistive divider
+       and holds the .ac, .sp and transient gains within 0.005 dB of a nodal analysis of the
+       divider with its DC blocks and ports (0.0002 dB at most in its run), checks each figure just past its limit (spread
+       0.21 dB, gain 13.99 dB) and refuses missing, empty, truncated, uneven and unsettled
+       waveforms. tests/test_benches.py finds the tran bench's .ac gain at 3 GHz within 0.005 dB
+       of the ac bench at tt.
    * - R8
      - The wrapped phase formula gives the same value with the outputs exchanged.
      - serious
@@ -155,8 +165,11 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        ngspice process for each corner, and its report (doc/refine.md) gives the candidates and
        the wall time of every generation. ``make bench-simulate`` times 48 candidates at three
        corners as one batch for each corner and as one process for each candidate: the batch
-       takes 21.0 s and one process a candidate 52.8 s, a ratio of 2.51 (doc/bench_simulate.md). The tran and twotone benches are not written yet, pending rows
-       balun_lna:spec:gain_tran and balun_lna:spec:vce_peak.
+       takes 21.0 s and one process a candidate 52.8 s, a ratio of 2.51 (doc/bench_simulate.md). The tran and twotone benches
+       run in ``signoff run`` on the design point that the refinement wrote, at every corner,
+       and not inside the refinement. At tt the tran bench takes about 20 s and the twotone
+       bench about 80 s for one corner, against a few seconds for the op, ac, sp and noise
+       benches of one candidate in a batch.
    * - C1
      - The PMOS mirror that fed the base replica had about 20 mV of VSD at ss_cold, so the bases
        and emitters sag and the sinks leave saturation.
@@ -209,3 +222,22 @@ extracted core is 17.45 dB, 3.45 dB above the specification, before the inverter
 their wiring are drawn. The refinement's wiring allowance (30 fF on each collector, against the
 11 to 12 fF that ``make core-wiring`` finds in the core) leaves 14.29 dB at
 x_ss_wcs_hot_low_iref_low (doc/refine.md).
+
+The transient benches found three limits of the simulation that the plan did not name. First,
+ngspice's transient stops with "timestep too small" when the DC blocks on the outputs are 1 F, so
+the tran and twotone benches use 1 nF DC blocks, which read 0.0016 dB under the ac bench at 3 GHz
+at tt (``test_tran_bench_agrees_with_the_ac_bench``). Second, with 1 nF blocks an abrupt start of
+the two tones leaves the blocks an offset that decays over about 100 ns. In the cubic hand check of
+tests/test_twotone.py, run before the change below, it put a floor about 106 dB under the tones, read the third-order product at
+-55 dBm 1.2 dB high, and pulled the intercept 0.17 dB under the hand value. The twotone bench now
+starts its tones on a raised cosine over 10 ns, and the hand check holds its 0.1 dB bound. Third,
+above -30 dBm per tone the CE emitter's DC level sags over about 1 us and its value depends on
+the time step without converging between 20 and 2 ps (doc/twotone_convergence.md,
+``make study-twotone``). The twotone bench therefore stops at -30 dBm, where the emitter level and
+the peak VCE agree within 10 mV between steps of 10 and 2 ps. The cause of the step dependence
+was not found, and the peak VCE above -30 dBm stays open in the pending row
+balun_lna:spec:vce_peak.
+
+IIP3, a stretch row, is -25.2 to -21.4 dBm over the 23 corners on the schematic
+(doc/transient_corners.md), 13 to 17 dB under the -8 dBm of the seed paper. Where the block
+compresses first was not studied.

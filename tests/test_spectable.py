@@ -354,8 +354,14 @@ def test_command_line_on_the_configuration(tmp_path):
     print(f"{len(table)} corners in Table 1")
     assert table == corners
     unmeasured = [name for name in rows if name not in measured]
-    assert f"The rows {', '.join(unmeasured[:-1])} and {unmeasured[-1]} have no value on the schematic, so they are " \
-           "not measured here." in flat(text)
+    print(f"rows with no bench in the configuration: {unmeasured}")
+    if len(unmeasured) > 1:
+        assert f"The rows {', '.join(unmeasured[:-1])} and {unmeasured[-1]} have no value on the schematic, so they " \
+               "are not measured here." in flat(text)
+    elif unmeasured:
+        assert f"The row {unmeasured[0]} has no value on the schematic, so it is not measured here." in flat(text)
+    else:
+        assert "not measured here" not in text
     assert table_cell(text, corners[-1], missed).endswith("(miss)**")
     assert sum("(miss)" in table_cell(text, corner, missed) for corner in corners) == 1
     for name in [name for name in measured if "samples" in rows[name]]:

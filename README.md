@@ -91,9 +91,11 @@ bias is the reference current at the port `iref`, which the benches supply from 
 
 ## Benches
 
-signoff runs four benches at every corner of `signoff/balun_lna.toml`, the six locked corners and
+signoff runs six benches at every corner of `signoff/balun_lna.toml`, the six locked corners and
 the 17 crossings of the ranges that the project adds. Each bench drives the block from a 50 ohm
-source through an ideal DC block and loads each output with 50 ohm through another.
+source through a DC block and loads each output with 50 ohm through another. The DC blocks are
+1 F, except in the two transient benches, where they are 1 nF because ngspice's transient stops
+(timestep too small) with 1 F on the outputs.
 
 | Bench | Deck | Prints |
 |---|---|---|
@@ -101,6 +103,8 @@ source through an ideal DC block and loads each output with 50 ohm through anoth
 | sp | benches/sp.sp, benches/sp_post.py | s11_max_db, gain_min_db, gain_imbalance_db, phase_imbalance_deg, mu_min and the frequency of each |
 | ac | benches/ac.sp | gain_min_db, twice the differential output over the source EMF |
 | noise | benches/noise.sp, benches/noise_post.py | nf_max_db, and the five largest devices and arrays at 3 GHz in its post.log |
+| tran | benches/tran.sp, benches/tran_post.py | gain_min_db (the least transient gain) and gain_spread_db, with the .ac, .sp and transient gain at each transient frequency, the settling time and the periods fitted |
+| twotone | benches/twotone.sp, benches/twotone_post.py | vce_peak_v, iip3_dbm, the IIP3 of each third-order product, the fitted slopes and the levels they span, and the output lines of every level in its post.log |
 
 The sp bench runs ngspice's .sp with three 50 ohm ports (1 in, 2 outp, 3 outn) over the band (0.5
 to 3 GHz in 50 MHz steps) and from 0.1 to 20 GHz in 100 MHz steps for stability. Its post script
@@ -110,6 +114,19 @@ data of the run as balun_lna.s3p into the run folder, which any RF tool can open
 script (astavi/noise.py) takes the noise figure as the total output noise over the part of the
 source resistor, both at the circuit temperature. The mismatch rows run the sp bench over 40
 fixed-seed samples at tt.
+
+The tran bench runs .ac, .sp and three transient sines (0.5, 1.5 and 3 GHz, 1 mV of EMF) on the
+same circuit in one ngspice run, because signoff runs each bench in its own folder. Each sine runs
+for 20 ns of settling and a window of 20 ns, in fixed steps of a hundredth of its period, and its
+post script (astavi/tran.py) takes the amplitude by a least-squares fit of a sine at the drive
+frequency over the window, not by peak picking. It refuses a run whose gain changes by more than
+0.01 dB between the two halves of the window. The twotone bench drives two tones at 1.00 and
+1.02 GHz at seven levels from -60 to -30 dBm per tone (available power into 50 ohm), each for
+50 ns of settling and one 50 ns period of the 20 MHz resolution, in steps of 10 ps. Its post script
+(astavi/twotone.py) takes the lines by FFT, fits IIP3 over the longest run of levels whose
+third-order slope stays within 3 +- 0.3 dB/dB and reports the lesser of the two products, and
+takes the peak VCE of both arms over the whole run at -30 dBm. doc/transient_benches.md gives the
+choices of both benches and their figures at every corner.
 
 While you design, `signoff sim signoff/balun_lna.toml sp --corner ss_cold --schematic` prints the
 figures of one bench at one corner, and `make op-corners` prints the op bench at all six locked
@@ -133,8 +150,8 @@ count, a MOS length under 0.13 um or a cap_cmim side outside 1.14 to 75 um, and 
 
 ## Packages
 
-This release imports `klayout` (from PyPI, to read GDS in the tests), `numpy` (for the sp and
-noise measurements), `scipy` (the differential evolution of the refinement), `spicelib` (which
+This release imports `klayout` (from PyPI, to read GDS in the tests), `numpy` (for the sp, noise,
+tran and twotone measurements), `scipy` (the differential evolution of the refinement), `spicelib` (which
 starts the batch runs of ngspice) and, in the tests only, `pytest` and `scikit-rf`, which reads the written
 Touchstone files back and checks the mixed-mode transform. Setuptools
 finds every package under astavi/, so an install that is not editable holds them all
@@ -156,6 +173,9 @@ built.
 - doc/op_corners.md holds the operating point at every corner, with the command that made it.
 - doc/spec_corners.md holds every row of the specification at every corner and the mismatch rows,
   from a signoff run, with the command that made it.
+- doc/transient_benches.md holds the choices of the tran and twotone benches, their hand checks,
+  and the transient gain, IIP3 and peak VCE at every corner.
+- doc/twotone_convergence.md holds the study of the two-tone bench's step and settling time.
 - doc/patched_runs.md holds the rows that catch each patched copy (the fault draw's survivors and
   the half-area CB arm).
 - doc/study_corners.md holds the small-signal study at every corner, with the command that made it.

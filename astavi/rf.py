@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .waveform import WaveformError, read_table
+
 BAND_HZ = (0.5e9, 3e9)
 MU_SPAN_HZ = (0.1e9, 20e9)
 Z0 = 50.0
@@ -34,39 +36,15 @@ def read_sdata(path):
     imaginary column of each S-parameter, in the order of NAMES) and one line of
     19 numbers for each frequency. Anything else raises RfError.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise RfError(f"{path}: no such data file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise RfError(f"{path}: the data file is empty")
-    header = lines[0]
-    expected = ["frequency"] + [name for name in NAMES for _ in range(2)]
-    if header != expected:
-        raise RfError(f"{path}: the header is {' '.join(header[:4])} ..., not frequency and the nine "
-                      "S-parameters as real and imaginary columns")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(expected):
-            raise RfError(f"{path}: line {number} has {len(fields)} fields, not {len(expected)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RfError(f"{path}: line {number} holds a field that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RfError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise RfError(f"{path}: {len(rows)} frequency points, at least 2 are needed")
-    data = np.array(rows)
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise RfError(f"{path}: the frequencies do not rise")
-    values = data[:, 1::2] + 1j * data[:, 2::2]
+    try:
+        table = read_table(path, "frequency", NAMES, complex_values=True)
+    except WaveformError as error:
+        raise RfError(str(error)) from None
+    frequency = table["frequency"]
     s = np.empty((len(frequency), 3, 3), dtype=complex)
-    for index, name in enumerate(NAMES):
+    for name in NAMES:
         row, column = int(name[2]) - 1, int(name[4]) - 1
-        s[:, row, column] = values[:, index]
+        s[:, row, column] = table[name]
     return frequency, s
 
 

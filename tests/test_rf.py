@@ -6,17 +6,16 @@ import math
 import re
 import shutil
 import subprocess
-import tomllib
 
 import numpy as np
 import pytest
 import skrf
+from functools import partial
 
 from astavi import rf
-from conftest import ROOT, have
+from conftest import ROOT, bench_limit, bench_misses, bench_rows, have
 
 BENCH = ROOT / "benches" / "sp.sp"
-LIMITS = ROOT / "signoff" / "balun_lna.limits.toml"
 CASES = ROOT / "tests" / "cases"
 
 
@@ -45,27 +44,9 @@ def control(path):
     return lines[lines.index(".control"):lines.index(".endc") + 1]
 
 
-def spec_rows():
-    """The [[spec]] rows of the limits that name a figure of the sp bench, by figure"""
-    rows = {}
-    for row in tomllib.loads(LIMITS.read_text())["spec"]:
-        bench, _, figure = row["figure"].partition(".")
-        if bench == "sp":
-            rows.setdefault(figure, []).append(row)
-    return rows
-
-
-def limit(figure):
-    """('min' or 'max', value) of a figure, the same in every row that names it"""
-    bounds = {(side, row[side]) for row in spec_rows()[figure] for side in ("min", "max") if side in row}
-    assert len(bounds) == 1, f"{figure} has the limits {bounds}"
-    return bounds.pop()
-
-
-def misses(values):
-    """Names of the sp rows of the limits that values miss"""
-    return sorted(row["name"] for figure, rows in spec_rows().items() for row in rows
-                  if ("min" in row and values[figure] < row["min"]) or ("max" in row and values[figure] > row["max"]))
+spec_rows = partial(bench_rows, "sp")
+limit = partial(bench_limit, "sp")
+misses = partial(bench_misses, "sp")
 
 
 # A balun that meets every limit: S11 of -20 dB, gain 20 log10 6 = 15.6 dB, no imbalance. S22 = S33 = 0.25 and

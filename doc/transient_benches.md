@@ -81,7 +81,7 @@ of the study.
 | Check | Test | Bound |
 |---|---|---|
 | transient, .ac and .sp gains of a resistive divider in the tran deck, against a nodal analysis with its DC blocks and ports | tests/test_tran.py | 0.005 dB |
-| IIP3 of a cubic stand-in, y = 3 x - 400 x^3, in the twotone deck, against sqrt((4/3) a1/a3) converted to available power as the bench defines it (-10.00 dBm) | tests/test_twotone.py | 0.1 dB |
+| IIP3 of a cubic stand-in, y = 3 x - 400 x^3, in the twotone deck, against sqrt((4/3) abs(a1/a3)) converted to available power as the bench defines it (-10.00 dBm) | tests/test_twotone.py | 0.1 dB |
 | vce_peak_v against the largest VCE read from the raw waveforms of the run (twotone_top.raw), for the cubic stand-in and for the design at tt | tests/test_twotone.py | 1 mV |
 | the tran bench's .ac gain against the ac bench at tt, at 3 GHz | tests/test_benches.py | 0.005 dB |
 

@@ -80,6 +80,22 @@ def bench_misses(bench, values):
                   if ("min" in row and values[figure] < row["min"]) or ("max" in row and values[figure] > row["max"]))
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix"""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    assert match, f"{text!r} is not a SPICE number"
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def control(path):
+    """The lines of a deck's .control block"""
+    lines = Path(path).read_text().splitlines()
+    return lines[lines.index(".control"):lines.index(".endc") + 1]
+
+
 def have(tool):
     return shutil.which(tool) is not None
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from astavi import noise
-from conftest import ROOT, have
+from conftest import ROOT, have, number
 
 CASES = ROOT / "tests" / "cases"
 DECK = CASES / "noise_series_resistor.sp"
@@ -16,16 +16,8 @@ BENCH = ROOT / "benches" / "noise.sp"
 LIMITS = ROOT / "signoff" / "balun_lna.limits.toml"
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 needs_ngspice = pytest.mark.skipif(not have("ngspice"), reason="ngspice is needed")
-
-
-def number(text):
-    """A SPICE number with its scale suffix"""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    assert match, f"{text!r} is not a SPICE number"
-    return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
 def elements(text):

@@ -13,7 +13,7 @@ import skrf
 from functools import partial
 
 from astavi import rf
-from conftest import ROOT, bench_limit, bench_misses, bench_rows, have
+from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, have
 
 BENCH = ROOT / "benches" / "sp.sp"
 CASES = ROOT / "tests" / "cases"
@@ -36,12 +36,6 @@ def grid(name):
     """The frequencies of the bench's sweep that writes name"""
     points, start, stop, _ = sweeps()[name]
     return np.linspace(start, stop, points)
-
-
-def control(path):
-    """The lines of a deck's .control block"""
-    lines = path.read_text().splitlines()
-    return lines[lines.index(".control"):lines.index(".endc") + 1]
 
 
 spec_rows = partial(bench_rows, "sp")

@@ -15,13 +15,12 @@ import pytest
 from functools import partial
 
 from astavi import tran
-from conftest import ROOT, bench_limit, bench_misses, bench_rows, have
+from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, have, number
 
 BENCH = ROOT / "benches" / "tran.sp"
 POST = ROOT / "benches" / "tran_post.py"
 CASES = ROOT / "tests" / "cases"
 DIVIDER = CASES / "tran_resistive_divider.sp"
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 METHODS = ("ac", "sp", "tran")
 COUNT = len(tran.FREQUENCIES_HZ)
 
@@ -495,19 +494,6 @@ def test_post_script_runs_as_the_bench_runs_it(tmp_path):
                             timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 1 and result.stdout == "" and "tran_1.dat" in result.stderr
-
-
-def control(path):
-    """The lines of a deck's .control block"""
-    lines = path.read_text().splitlines()
-    return lines[lines.index(".control"):lines.index(".endc") + 1]
-
-
-def number(text):
-    """A SPICE number with its scale suffix"""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    assert match, f"{text!r} is not a SPICE number"
-    return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
 def lets(path):

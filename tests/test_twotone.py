@@ -14,13 +14,12 @@ import pytest
 from functools import partial
 
 from astavi import noise, twotone
-from conftest import DESIGN, ROOT, bench_limit, bench_misses, bench_rows, have, project_copy, simulate
+from conftest import DESIGN, ROOT, bench_limit, bench_misses, bench_rows, control, have, number, project_copy, simulate
 
 BENCH = ROOT / "benches" / "twotone.sp"
 POST = ROOT / "benches" / "twotone_post.py"
 CASES = ROOT / "tests" / "cases"
 CUBIC = CASES / "twotone_cubic.sp"
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 COUNT = len(twotone.LEVELS_DBM)
 NAMES = [name for name, _, _ in twotone.products()]
 LOW, HIGH = twotone.TONES_HZ
@@ -598,19 +597,6 @@ def test_post_script_runs_as_the_bench_runs_it(tmp_path):
                             timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 1 and result.stdout == "" and "twotone_2.dat" in result.stderr
-
-
-def control(path):
-    """The lines of a deck's .control block"""
-    lines = path.read_text().splitlines()
-    return lines[lines.index(".control"):lines.index(".endc") + 1]
-
-
-def number(text):
-    """A SPICE number with its scale suffix"""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    assert match, f"{text!r} is not a SPICE number"
-    return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
 def elements(path):

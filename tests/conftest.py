@@ -96,6 +96,22 @@ def control(path):
     return lines[lines.index(".control"):lines.index(".endc") + 1]
 
 
+def rows_of(path):
+    return Path(path).read_text().splitlines()
+
+
+def rewrite(path, change):
+    """Rewrite a text file with change applied to its list of lines"""
+    Path(path).write_text("\n".join(change(rows_of(path))) + "\n")
+
+
+def field(lines, row, column, text):
+    """Lines with one whitespace-separated field replaced"""
+    words = lines[row].split()
+    words[column] = text
+    return lines[:row] + [" ".join(words)] + lines[row + 1:]
+
+
 def have(tool):
     return shutil.which(tool) is not None
 

@@ -13,7 +13,7 @@ import skrf
 from functools import partial
 
 from astavi import rf
-from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, have
+from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, have, rewrite, rows_of
 
 BENCH = ROOT / "benches" / "sp.sp"
 CASES = ROOT / "tests" / "cases"
@@ -374,14 +374,6 @@ def test_merged_keeps_every_frequency_once():
     # Keep the band's point where both sweeps have one, as it comes first
     on_band = np.isin(np.round(frequency / 1e3), np.round(band / 1e3))
     assert np.all(s[on_band, 0, 0] == 0.1) and np.all(s[~on_band, 0, 0] == 0.2)
-
-
-def rows_of(path):
-    return path.read_text().splitlines()
-
-
-def rewrite(path, change):
-    path.write_text("\n".join(change(rows_of(path))) + "\n")
 
 
 def sweep_of(folder, name, frequency):

@@ -15,7 +15,7 @@ import pytest
 from functools import partial
 
 from astavi import tran
-from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, have, number
+from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, field, have, number, rewrite, rows_of
 
 BENCH = ROOT / "benches" / "tran.sp"
 POST = ROOT / "benches" / "tran_post.py"
@@ -355,20 +355,6 @@ def test_odd_number_of_periods_fails(tmp_path):
     print(f"{periods} periods at {frequency / 1e9:g} GHz read {gain:.6f} dB")
     assert periods == 12
     assert gain == pytest.approx(BASE[0], abs=1e-6) and drift == pytest.approx(0, abs=1e-9)
-
-
-def rows_of(path):
-    return path.read_text().splitlines()
-
-
-def rewrite(path, change):
-    path.write_text("\n".join(change(rows_of(path))) + "\n")
-
-
-def field(lines, row, column, text):
-    words = lines[row].split()
-    words[column] = text
-    return lines[:row] + [" ".join(words)] + lines[row + 1:]
 
 
 def moved_time(lines, row, fraction):

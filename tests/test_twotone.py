@@ -14,7 +14,8 @@ import pytest
 from functools import partial
 
 from astavi import noise, twotone
-from conftest import DESIGN, ROOT, bench_limit, bench_misses, bench_rows, control, have, number, project_copy, simulate
+from conftest import (DESIGN, ROOT, bench_limit, bench_misses, bench_rows, control,
+                      field, have, number, project_copy, rewrite, rows_of, simulate)
 
 BENCH = ROOT / "benches" / "twotone.sp"
 POST = ROOT / "benches" / "twotone_post.py"
@@ -447,20 +448,6 @@ def test_longest_run_is_taken(case):
         assert values[f"from_{name}_dbm"] == pins[taken[0]] and values[f"to_{name}_dbm"] == pins[taken[1]]
         assert values[f"iip3_{name}_dbm"] == pytest.approx(per_level(pins, lines, name, *taken), abs=1e-9)
     assert values["iip3_lower_dbm"] == pytest.approx(IIP3["lower"] + (2.5 if taken == above else 0.0), abs=1e-9)
-
-
-def rows_of(path):
-    return path.read_text().splitlines()
-
-
-def rewrite(path, change):
-    path.write_text("\n".join(change(rows_of(path))) + "\n")
-
-
-def field(lines, row, column, text):
-    words = lines[row].split()
-    words[column] = text
-    return lines[:row] + [" ".join(words)] + lines[row + 1:]
 
 
 def moved_time(lines, row, fraction):

@@ -1,4 +1,6 @@
 """Shared fixtures of the tests"""
+import contextlib
+import io
 import os
 import re
 import shutil
@@ -110,6 +112,17 @@ def field(lines, row, column, text):
     words = lines[row].split()
     words[column] = text
     return lines[:row] + [" ".join(words)] + lines[row + 1:]
+
+
+def run_post(module, folder, monkeypatch):
+    """module.main on a run folder: its return code, the 'name = value' lines it prints, its stdout and stderr"""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = module.main()
+    printed = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", out.getvalue(), re.M)}
+    print(f"{module.__name__}.main returned {code}: {out.getvalue().strip()[:200]!r} {err.getvalue().strip()!r}")
+    return code, printed, out.getvalue(), err.getvalue()
 
 
 def have(tool):

@@ -1,7 +1,5 @@
 """Tests of the S-parameter figures"""
 import cmath
-import contextlib
-import io
 import math
 import re
 import shutil
@@ -13,7 +11,7 @@ import skrf
 from functools import partial
 
 from astavi import rf
-from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, have, rewrite, rows_of
+from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, have, rewrite, rows_of, run_post
 
 BENCH = ROOT / "benches" / "sp.sp"
 CASES = ROOT / "tests" / "cases"
@@ -82,15 +80,7 @@ def measure(folder, band=None, wide=None):
     return rf.figures(rf.read_sdata(folder / "band.dat"), rf.read_sdata(folder / "wide.dat"))
 
 
-def run_main(folder, monkeypatch):
-    """rf.main on a run folder: its return code, the 'name = value' lines it prints, its stdout and stderr"""
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = rf.main()
-    printed = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", out.getvalue(), re.M)}
-    print(f"rf.main returned {code}: {out.getvalue().strip()!r} {err.getvalue().strip()!r}")
-    return code, printed, out.getvalue(), err.getvalue()
+run_main = partial(run_post, rf)
 
 
 def hand_mu(s11, s12, s21, s22):

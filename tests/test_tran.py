@@ -1,7 +1,5 @@
 """Tests of the transient gain figures"""
 import cmath
-import contextlib
-import io
 import math
 import os
 import re
@@ -15,7 +13,8 @@ import pytest
 from functools import partial
 
 from astavi import tran
-from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, field, have, number, rewrite, rows_of
+from conftest import (ROOT, bench_limit, bench_misses, bench_rows, control, field,
+                      have, number, rewrite, rows_of, run_post)
 
 BENCH = ROOT / "benches" / "tran.sp"
 POST = ROOT / "benches" / "tran_post.py"
@@ -124,15 +123,7 @@ def measure(folder, **gains):
     return tran.figures(folder)
 
 
-def run_main(folder, monkeypatch):
-    """tran.main on a run folder: its return code, the 'name = value' lines it prints, its stdout and stderr"""
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = tran.main()
-    printed = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", out.getvalue(), re.M)}
-    print(f"tran.main returned {code}: {out.getvalue().strip()[:200]!r} {err.getvalue().strip()!r}")
-    return code, printed, out.getvalue(), err.getvalue()
+run_main = partial(run_post, tran)
 
 
 def shifted(values, offsets):

@@ -1,6 +1,4 @@
 """Tests of the two-tone intercept and peak VCE"""
-import contextlib
-import io
 import math
 import os
 import re
@@ -15,7 +13,7 @@ from functools import partial
 
 from astavi import noise, twotone
 from conftest import (DESIGN, ROOT, bench_limit, bench_misses, bench_rows, control,
-                      field, have, number, project_copy, rewrite, rows_of, simulate)
+                      field, have, number, project_copy, rewrite, rows_of, run_post, simulate)
 
 BENCH = ROOT / "benches" / "twotone.sp"
 POST = ROOT / "benches" / "twotone_post.py"
@@ -147,15 +145,7 @@ def measure(folder, **options):
     return peak | twotone.intercepts(pin, lines), pin, lines
 
 
-def run_main(folder, monkeypatch):
-    """twotone.main on a run folder: its return code, the 'name = value' lines it prints, its stdout and stderr"""
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = twotone.main()
-    printed = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", out.getvalue(), re.M)}
-    print(f"twotone.main returned {code}: {sorted(printed)} {err.getvalue().strip()!r}")
-    return code, printed, out.getvalue(), err.getvalue()
+run_main = partial(run_post, twotone)
 
 
 def per_level(pins, lines, name, first, last):

@@ -6,6 +6,9 @@ from .design import MIM_DENSITY, RPPD_DW, RPPD_HEAD, RPPD_SHEET, cmim_side, rppd
 CORE_PORTS = "ce_c cb_c ce_b cb_b ce_e cb_e nb vdd vss"
 BLOCK_PORTS = "in outp outn iref vdd vss"
 
+# The file of the parameters that every bench reads, which signoff includes through [spice]
+PARAMETERS = "balun_lna.params.spice"
+
 
 def um(value):
     return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
@@ -195,15 +198,28 @@ def block(design, out=None):
     return out.lines
 
 
+def parameters(design):
+    """The .param lines that every bench of balun_lna reads: the nominal reference current of the point
+
+    A Symbol current, from a batch of candidates, stays an expression of its .param.
+    """
+    iref = design["block"]["iref_ua"]
+    if isinstance(iref, Symbol):
+        return [f".param iref_nom={{{iref.text}*1e-6}}"]
+    return [f".param iref_nom={iref:g}u"]
+
+
 def write(design, folder):
-    """Write balun_core.spice and balun_lna.spice into folder, return their paths"""
+    """Write balun_core.spice, balun_lna.spice and the benches' parameters into folder, return their paths"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     head = "* {} of balun_lna, written by astavi netlist from the design point {}\n"
     source = design.get("_source", "")
     core_path = folder / "balun_core.spice"
     block_path = folder / "balun_lna.spice"
+    parameters_path = folder / PARAMETERS
     core_path.write_text(head.format("balun_core", source) + "\n".join(core(design)) + "\n")
     block_path.write_text(head.format("balun_lna", source) + "* balun_core is in balun_core.spice\n"
                           + "\n".join(block(design)) + "\n")
-    return core_path, block_path
+    parameters_path.write_text(head.format("The bench parameters", source) + "\n".join(parameters(design)) + "\n")
+    return core_path, block_path, parameters_path

@@ -91,7 +91,8 @@ def cells(designs, wiring=None):
     The wiring allowance is a capacitor to vss on each net that it names, in fF.
     """
     walked, values = symbolic(designs)
-    lines = netlist.core(walked, out=netlist.ParamWriter()) + netlist.block(walked, out=netlist.ParamWriter())
+    lines = netlist.parameters(walked) + netlist.core(walked, out=netlist.ParamWriter())
+    lines += netlist.block(walked, out=netlist.ParamWriter())
     if wiring:
         end = lines.pop()
         for net, femtofarads in wiring.items():

@@ -902,8 +902,7 @@ def run(spec_path, tables_folder, out, config, jobs=3, log=print):
     models = {name: evaluate(spec, tables, point, corner_by_name(spec, name), wiring=False) for name in names}
     wired = {name: evaluate(spec, tables, point, corner_by_name(spec, name)) for name in names}
     cells_folder = out / "first" / "netlist"
-    core, block = netlist.write(design, cells_folder)
-    cells = core.read_text() + block.read_text()
+    cells = "".join(path.read_text() for path in netlist.write(design, cells_folder))
 
     # Simulate the first point, one ngspice at a time for each corner
     benches = Path(config).resolve().parent.parent / "benches"

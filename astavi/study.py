@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import config as config_module
-from . import kit
+from . import kit, netlist
 
 FREQUENCIES = (0.5e9, 1.75e9, 3e9)
 DEFAULT_CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low")
@@ -182,9 +182,14 @@ def main(argv=None):
         unknown = [name for name in chosen if name not in table]
         if unknown:
             raise StudyError(f"no corner {', '.join(unknown)} in {args.config}")
-        views = {"schematic": Path(args.block).read_text() + Path(args.core).read_text()}
+        # Take the reference current from the parameters that astavi netlist wrote beside the block
+        parameters = Path(args.block).with_name(netlist.PARAMETERS)
+        if not parameters.is_file():
+            raise StudyError(f"{parameters}: no such file, which astavi netlist writes beside {args.block}")
+        block = parameters.read_text() + Path(args.block).read_text()
+        views = {"schematic": block + Path(args.core).read_text()}
         if args.extracted:
-            views["extracted core"] = Path(args.block).read_text() + Path(args.extracted).read_text()
+            views["extracted core"] = block + Path(args.extracted).read_text()
         runs = [(name, view) for name in chosen for view in views]
         print(f"{'corner':<30}{'balun_core':<16}{'S11 dB':>8}{'gain dB':>9}{'imb dB':>8}{'phase deg':>11}"
               f"{'NF dB':>7}", flush=True)

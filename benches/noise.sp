@@ -1,6 +1,6 @@
 * balun_lna noise figure: 50 ohm source resistor, 50 ohm loads, ideal DC blocks
-.param iref_nom=50u
 vvdd vdd 0 {vdd}
+* Take iref_nom from the design point through the parameters that astavi netlist writes
 iiref 0 irefs {iref_nom*iref_scale}
 viref irefs iref 0
 vs src 0 dc 0 ac 1

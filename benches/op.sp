@@ -1,6 +1,6 @@
 * balun_lna operating point: supply current, VCE and the arm currents
-.param iref_nom=50u
 vvdd vdd 0 {vdd}
+* Take iref_nom from the design point through the parameters that astavi netlist writes
 iiref 0 irefs {iref_nom*iref_scale}
 viref irefs iref 0
 vs src 0 dc 0 ac 1
@@ -14,6 +14,7 @@ ron on 0 50
 .control
 op
 let idd_ma = 1e3*(-i(vvdd) + i(viref))
+let iref_ua = 1e6*i(viref)
 let vce_ce = v(xdut.cce) - v(xdut.ece)
 let vce_cb = v(xdut.ccb) - v(xdut.ecb)
 let vce_ce_v = vce_ce
@@ -35,6 +36,6 @@ let v_base_v = v(xdut.vb)
 let buffer_copy_excess_pct = 100*(@n.xdut.xmbce1.nsg13_lv_nmos[ids]/@n.xdut.xmbce1.nsg13_lv_nmos[w]/(@n.xdut.xmbd.nsg13_lv_nmos[ids]/@n.xdut.xmbd.nsg13_lv_nmos[w]) - 1)
 let feed_copy_excess_pct = 100*(@n.xdut.xmfeed1.nsg13_lv_nmos[ids]/@n.xdut.xmfeed1.nsg13_lv_nmos[w]/(@n.xdut.xmref1.nsg13_lv_nmos[ids]/@n.xdut.xmref1.nsg13_lv_nmos[w]) - 1)
 print idd_ma vce_max_v vce_ce_v vce_cb_v ce_cb_ratio vds_sink_ce_v vds_sink_cb_v vdsat_sink_ce_v vdsat_sink_cb_v v_inverter_out_v vdsat_inverter_v v_base_v
-print buffer_copy_excess_pct feed_copy_excess_pct
+print buffer_copy_excess_pct feed_copy_excess_pct iref_ua
 .endc
 .end

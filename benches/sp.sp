@@ -1,6 +1,6 @@
 * balun_lna S-parameters: three 50 ohm ports (in, outp, outn) with ideal DC blocks
-.param iref_nom=50u
 vvdd vdd 0 {vdd}
+* Take iref_nom from the design point through the parameters that astavi netlist writes
 iiref 0 irefs {iref_nom*iref_scale}
 viref irefs iref 0
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50

@@ -1,6 +1,6 @@
 * balun_lna gain by .ac, .sp and transient sines in one run: three 50 ohm ports with DC blocks
-.param iref_nom=50u
 vvdd vdd 0 {vdd}
+* Take iref_nom from the design point through the parameters that astavi netlist writes
 iiref 0 irefs {iref_nom*iref_scale}
 viref irefs iref 0
 

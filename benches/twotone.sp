@@ -1,6 +1,6 @@
 * balun_lna two-tone transient near 1 GHz: 50 ohm source and loads with DC blocks
-.param iref_nom=50u
 vvdd vdd 0 {vdd}
+* Take iref_nom from the design point through the parameters that astavi netlist writes
 iiref 0 irefs {iref_nom*iref_scale}
 viref irefs iref 0
 

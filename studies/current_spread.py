@@ -130,7 +130,7 @@ def cells(base, name, sizes, edits):
         design.check_devices(point, f"case {name}")
     except design.DesignError as error:
         raise StudyError(str(error)) from None
-    text = "\n".join(netlist.core(point) + netlist.block(point)) + "\n"
+    text = "\n".join(netlist.parameters(point) + netlist.core(point) + netlist.block(point)) + "\n"
     for edit in edits:
         try:
             text = edit(text, point)

@@ -47,6 +47,23 @@ def test_missing_field_fails(tmp_path):
         design.load(path)
 
 
+def test_point_without_reference_current_writes_no_netlist(tmp_path):
+    # Every bench takes its reference current from the point, so a point without one is refused
+    path = with_fields(tmp_path, {("block", "iref_ua"): None})
+    fails_and_writes_nothing(path, "has no field iref_ua", tmp_path)
+
+
+def test_parameters_of_the_benches_follow_the_point(tmp_path):
+    point = design.load(DESIGN)
+    lower = 0.8 * point["block"]["iref_ua"]
+    path = with_fields(tmp_path, {("block", "iref_ua"): f"{lower:g}"})
+    written = netlist.write(design.load(path), tmp_path / "netlist")
+    found = [line for path in written for line in path.read_text().splitlines() if line.startswith(".param")]
+    print(f"iref_ua = {lower:g}: {found}")
+    assert found == [f".param iref_nom={lower:g}u"]
+    assert (tmp_path / "netlist" / netlist.PARAMETERS) in written
+
+
 def test_kit_nokit_fails(tmp_path):
     path = with_fields(tmp_path, {("block", "kit"): '"nokit"'})
     fails_and_writes_nothing(path, "'nokit' is not on this machine", tmp_path)

@@ -24,6 +24,34 @@ def test_supply_current_matches_the_mirror_ratios(nominal):
     assert nominal["idd_ma"] == pytest.approx(hand, rel=0.10)
 
 
+def test_reference_current_comes_from_the_design_point(tmp_path, nominal):
+    # Lower the point's reference current by a fifth, which the op bench's reference branch must carry
+    point = design.load(DESIGN)
+    iref = point["block"]["iref_ua"]
+    lower = 0.8 * iref
+    path = with_fields(tmp_path, {("block", "iref_ua"): f"{lower:g}"})
+    lowered = simulate(project_copy(tmp_path / "project", path), required=["iref_ua", "idd_ma"])
+    print(f"reference current at tt: point {iref:g} uA, op bench {nominal['iref_ua']:.4f} uA; point {lower:g} uA, "
+          f"op bench {lowered['iref_ua']:.4f} uA; idd {nominal['idd_ma']:.3f} and {lowered['idd_ma']:.3f} mA")
+    assert nominal["iref_ua"] == pytest.approx(iref, rel=1e-6)
+    assert lowered["iref_ua"] == pytest.approx(lower, rel=1e-6)
+    assert lowered["idd_ma"] / nominal["idd_ma"] == pytest.approx(lower / iref, rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="at 40 uA the op bench reads 6.43 mA against 5.62 mA from the mirror ratios, "
+                                       "14 % over, because the copies' excess over their ratios grows as the current "
+                                       "falls (buffer copy 7.9 to 12.8 %, feed 11.8 to 14.6 % from 50 to 40 uA)")
+def test_supply_current_matches_the_mirror_ratios_at_a_lower_reference(tmp_path):
+    # Hold the hand check of the mirror ratios at four fifths of the point's reference current
+    lower = 0.8 * design.load(DESIGN)["block"]["iref_ua"]
+    path = with_fields(tmp_path, {("block", "iref_ua"): f"{lower:g}"})
+    figures = simulate(project_copy(tmp_path / "project", path))
+    hand = bias.supply_current(design.load(path))
+    print(f"idd at tt with iref {lower:g} uA: hand {hand:.3f} mA, op bench {figures['idd_ma']:.3f} mA; copy excess: "
+          f"buffer {figures['buffer_copy_excess_pct']:.1f} %, feed {figures['feed_copy_excess_pct']:.1f} %")
+    assert figures["idd_ma"] == pytest.approx(hand, rel=0.10)
+
+
 def test_supply_current_sense(tmp_path, nominal):
     # Halve the reference diode, which must double the mirrored branches
     units = design.load(DESIGN)["bias"]["ref_units"]

@@ -3,8 +3,8 @@ import tomllib
 
 import pytest
 
-from astavi import config, study
-from conftest import ROOT, have
+from astavi import config, design, netlist, study
+from conftest import DESIGN, ROOT, have
 
 
 def rows(values):
@@ -43,9 +43,10 @@ def test_bad_output_fails(text, message):
 
 
 def ideal(name="ideal_balun.spice", outp="3", outn="-3"):
-    """An ideal balun of tests/cases with its output gains set"""
+    """An ideal balun of tests/cases with its output gains set, after the design point's bench parameters"""
     text = (ROOT / "tests" / "cases" / name).read_text()
-    return text.replace("in vss 3", f"in vss {outp}").replace("in vss -3", f"in vss {outn}")
+    parameters = "\n".join(netlist.parameters(design.load(DESIGN))) + "\n"
+    return parameters + text.replace("in vss 3", f"in vss {outp}").replace("in vss -3", f"in vss {outn}")
 
 
 def tt():
@@ -139,3 +140,14 @@ def test_figure_just_past_its_limit_misses(key, past):
     found = study.misses(dict(MET, **{key: past}), BOUNDS)
     print(found)
     assert list(found) == [key]
+
+
+def test_main_refuses_a_block_without_its_parameters(tmp_path, capsys):
+    # Copy the block and core netlists without the parameters that astavi netlist writes beside them
+    written = netlist.write(design.load(DESIGN), tmp_path / "netlist")
+    written[2].unlink()
+    status = study.main([str(ROOT / "signoff" / "balun_lna.toml"), str(written[1]), str(written[0])])
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 1
+    assert netlist.PARAMETERS in error and "no such file" in error

@@ -1,6 +1,8 @@
 * Resistive divider in place of balun_lna, for the hand check of the tran post script
 .param vdd=1.2
 .param iref_scale=1.0
+* Stand in for the bench parameters that astavi netlist writes and signoff includes
+.param iref_nom=50u
 
 * Split the input between outp and outn, so that v(outn) is neither zero nor of the sign of -v(outp)
 .subckt balun_lna in outp outn iref vdd vss
@@ -11,8 +13,8 @@ rn outn vss 40
 ri iref vss 1k
 .ends balun_lna
 
-.param iref_nom=50u
 vvdd vdd 0 {vdd}
+* Take iref_nom from the design point through the parameters that astavi netlist writes
 iiref 0 irefs {iref_nom*iref_scale}
 viref irefs iref 0
 

@@ -1,6 +1,8 @@
 * Cubic stand-in for balun_lna, for the hand check of the two-tone intercept and peak VCE
 .param vdd=1.2
 .param iref_scale=1.0
+* Stand in for the bench parameters that astavi netlist writes and signoff includes
+.param iref_nom=50u
 .param a1=3
 .param a3=-400
 
@@ -19,8 +21,8 @@ bccb ccb vss v = 0.9 + 0.5*v(in)
 becb ecb vss v = 0.4 - 0.5*v(in)
 .ends balun_lna
 
-.param iref_nom=50u
 vvdd vdd 0 {vdd}
+* Take iref_nom from the design point through the parameters that astavi netlist writes
 iiref 0 irefs {iref_nom*iref_scale}
 viref irefs iref 0
 

@@ -7,7 +7,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc refine refine-doc bench-simulate study-spread study-twotone op-corners op-table spec-table transient-table studies study-core study-table core-wiring patched-runs clean
+.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc refine refine-doc bench-simulate study-spread study-twotone op-corners op-table spec-table transient-table studies study-core study-table core-wiring patched-runs patches clean
 
 all: build signoff
 
@@ -113,10 +113,14 @@ study-table: netlist
 	$(PYTHON) -m astavi.study $(CONFIG) build/netlist/balun_lna.spice build/netlist/balun_core.spice \
 		--all --table doc/study_corners.md
 
+# Write the deliberate-bug patches from their table on the present design point
+patches: venv
+	$(VENV)/bin/python tests/make_patches.py
+
 # Judge every row on patched copies: the fault draw's survivors and the half-area CB arm
 patched-runs: netlist
 	$(PYTHON) -m astavi.patched $(CONFIG) tests/draw/*.patch tests/misses/*.patch \
-		--show gain_imbalance/schematic --show phase_imbalance/schematic --table doc/patched_runs.md
+		--show s11/schematic --show gain_imbalance/schematic --show phase_imbalance/schematic --table doc/patched_runs.md
 
 clean:
 	rm -rf build

@@ -103,6 +103,23 @@ def test_batch_matches_each_point_alone(alone, tmp_path):
             assert run.figures[name] == pytest.approx(value, abs=tolerance[name])
 
 
+def test_batch_takes_each_candidates_reference_current(alone, tmp_path):
+    # Lower the reference current of one candidate by a fifth, which the batch walks as a parameter
+    points, found = alone
+    lower = variant({("block", "iref_ua"): 0.8 * points[0]["block"]["iref_ua"]})
+    cells, values = simulate.cells([points[0], lower])
+    print(f"batch parameters {values}; {[line for line in cells.splitlines() if 'iref_nom' in line]}")
+    assert values == {"block_iref_ua": [points[0]["block"]["iref_ua"], lower["block"]["iref_ua"]]}
+    single = simulate.simulate([lower], corners("tt"), tmp_path / "alone", BENCHES, options(), jobs=1)[(0, "tt")]
+    batch = simulate.simulate([points[0], lower], corners("tt"), tmp_path / "batch", BENCHES, options(), jobs=1)
+    nominal, lowered = found[0].figures["op.idd_ma"], single.figures["op.idd_ma"]
+    print(f"idd at tt: {nominal:.4f} mA at the point, {lowered:.4f} mA at four fifths of its reference alone, "
+          f"{batch[(0, 'tt')].figures['op.idd_ma']:.4f} and {batch[(1, 'tt')].figures['op.idd_ma']:.4f} mA in the batch")
+    assert batch[(0, "tt")].figures["op.idd_ma"] == pytest.approx(nominal, abs=0.002)
+    assert batch[(1, "tt")].figures["op.idd_ma"] == pytest.approx(lowered, abs=0.002)
+    assert lowered < 0.9 * nominal
+
+
 def test_failing_candidate_in_the_middle(alone, tmp_path):
     """A candidate that stops ngspice fails alone; the one after it runs again and keeps its own figures"""
     points, found = alone

@@ -2,7 +2,8 @@ Design review of balun_lna
 ==========================
 
 The plan of balun_lna went through a design review before design work, and its findings R1 to
-R11 changed it. A second reading of the plan found the cases C1 and C2. This table gives each finding in short, its
+R11 changed it. A second reading of the plan found the cases C1 and C2, and a review of the landed
+project in a clean clone with an empty HOME found D1 to D4. This table gives each finding in short, its
 severity, the fix or the reason for none, and the test or run that now covers it. Where nothing
 covers it yet, the row names the pending row of ``signoff/pending`` that holds it open.
 
@@ -196,6 +197,53 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        at x_ss_wcs_hot_low_iref_high). ``astavi refine`` scores every crossing, and at the point
        that it wrote the worst S11 on the schematic is -11.26 dB at x_ss_cold_iref_high, with
        every row met at every crossing.
+   * - D1
+     - On a machine whose ``python3`` is 3.13, ``python3 -m venv`` installs no setuptools, so
+       tests/test_packaging.py stops with ModuleNotFoundError and .ci/run stops at ``make test``.
+     - serious
+     - The test tools of pyproject.toml list setuptools, and the README names Python 3.11 and
+       3.13.
+     - ``test_the_package_declares_what_it_imports`` reads every import line of the package, the
+       benches, the studies and the tests (the scripts that the tests run included) and fails on
+       a module whose distribution is not declared. .ci/run passed on a clean clone with
+       ``python3`` at 3.13 and at 3.11.
+   * - D2
+     - Every bench set ``.param iref_nom=50u`` itself, so a design point at 60 uA gave exactly the
+       figures of the one at 50 uA in every row.
+     - serious
+     - ``astavi netlist`` writes the point's ``iref_ua`` as ``.param iref_nom`` into
+       build/netlist/balun_lna.params.spice, which signoff includes in every bench through
+       ``[spice]``. The benches carry no reference current, and the refinement's batch decks, the
+       first sizing, ``astavi.study`` and ``make study-spread`` take the same field.
+     - ``test_reference_current_comes_from_the_design_point``: at 40 uA the op bench's
+       reference branch reads 40.0000 uA at tt and the supply current falls from 7.635 to
+       6.428 mA. ``test_batch_takes_each_candidates_reference_current`` runs 50 and 40 uA in one
+       batch. A point without ``iref_ua`` writes no netlist. The mirror-ratio hand check at 40 uA
+       is a listed miss (strict xfail), 6.43 mA against 5.62 mA, because the copies' excess grows
+       as the current falls. On a patched copy, ``iref_ua`` a fifth up is caught by
+       supply_current (11.21 mA at ff_hot, doc/patched_runs.md).
+   * - D3
+     - Of the fault draw with seed 77813, RF 300 to 360 ohm and r_base_ce 20 to 2 kohm were hidden
+       by the open S11 row on the schematic, and iref_ua 50 to 60 was never simulated.
+     - serious
+     - S11 is met on the schematic at the refined point, and the reference current reaches the
+       benches (D2). The three are patches of tests/draw/, carried over to the refined point.
+     - ``make patched-runs`` (doc/patched_runs.md): RF a fifth up (236 to 283.2 ohm) is caught by
+       s11 (-9.68 dB at x_ss_cold_iref_high), iref_ua 50 to 60 uA by supply_current.
+       r_base_ce 20 to 2 kohm is caught by no row, because the block stays inside the
+       specification (S11 -11.12 dB against -11.26 dB unpatched). It stays in the pending row
+       astavi:draw:77813.
+   * - D4
+     - The patches carried three lines of context from the design point, so a change of RF or of
+       the sink units made five of them fail to apply or apply with fuzz.
+     - serious
+     - tests/make_patches.py writes every patch of tests/faults/, tests/draw/ and tests/misses/
+       from the table tests/patches.toml, whose rows name a field and a new value or a factor on
+       the present one (``make patches``). Each header says that the patch is generated.
+     - tests/test_patches.py: every committed patch equals the generator's output and applies
+       without fuzz, and on a copy whose RF and sink units are changed the regenerated patches
+       all apply. A missing, repeated or unchanged field and a garbled table are refused with
+       nothing written.
 
 Other findings
 --------------

@@ -125,6 +125,24 @@ def run_post(module, folder, monkeypatch):
     return code, printed, out.getvalue(), err.getvalue()
 
 
+def run_post_script(script, folder):
+    """A post script run as signoff runs it, in its own process: the same four values as run_post"""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=60)
+    printed = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    print(f"{Path(script).name} returned {done.returncode}: {done.stdout.strip()[:200]!r} {done.stderr.strip()!r}")
+    return done.returncode, printed, done.stdout, done.stderr
+
+
+def assert_refused(result, message, prefix):
+    """A post script's result that exits 1, prints no figure and says prefix and then message on stderr"""
+    code, printed, out, err = result
+    assert code == 1
+    assert printed == {} and " = " not in out
+    assert err.startswith(prefix) and re.search(message, err), err
+
+
 def have(tool):
     return shutil.which(tool) is not None
 

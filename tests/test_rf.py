@@ -11,7 +11,7 @@ import skrf
 from functools import partial
 
 from astavi import rf
-from conftest import ROOT, bench_limit, bench_misses, bench_rows, control, have, rewrite, rows_of, run_post
+from conftest import ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control, have, rewrite, run_post
 
 BENCH = ROOT / "benches" / "sp.sp"
 CASES = ROOT / "tests" / "cases"
@@ -420,10 +420,7 @@ def test_bad_data_fails(tmp_path, monkeypatch, fault):
         rf.figures(rf.read_sdata(tmp_path / "band.dat"), rf.read_sdata(tmp_path / "wide.dat"))
 
     # Run the post script on the same files
-    code, printed, out, err = run_main(tmp_path, monkeypatch)
-    assert code != 0
-    assert printed == {} and " = " not in out
-    assert re.search(message, err)
+    assert_refused(run_main(tmp_path, monkeypatch), message, "sp post: ")
     assert not (tmp_path / "balun_lna.s3p").exists()
 
 

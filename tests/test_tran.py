@@ -5,7 +5,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 
 import numpy as np
@@ -13,8 +12,8 @@ import pytest
 from functools import partial
 
 from astavi import tran
-from conftest import (ROOT, bench_limit, bench_misses, bench_rows, control, field,
-                      have, number, rewrite, rows_of, run_post)
+from conftest import (ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control, field,
+                      have, number, rewrite, run_post, run_post_script)
 
 BENCH = ROOT / "benches" / "tran.sp"
 POST = ROOT / "benches" / "tran_post.py"
@@ -426,10 +425,7 @@ def test_bad_data_fails(tmp_path, monkeypatch, fault):
         tran.figures(tmp_path)
 
     # Run the post script on the same files
-    code, printed, out, err = run_main(tmp_path, monkeypatch)
-    assert code == 1
-    assert printed == {} and " = " not in out
-    assert re.search(message, err)
+    assert_refused(run_main(tmp_path, monkeypatch), message, "tran post: ")
 
 
 # Each limit of the reader with a case just inside it, which must pass
@@ -458,19 +454,14 @@ def test_data_just_inside_a_limit_passes(tmp_path, case):
 def test_post_script_runs_as_the_bench_runs_it(tmp_path):
     print(f"{POST.name} with SIGNOFF_DIR on a synthetic run, then with tran_1.dat removed")
     write_run(tmp_path, transient=TRAN)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True,
-                            timeout=60)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0, result.stderr
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert float(printed["gain_min_db"]) == pytest.approx(min(TRAN), rel=1e-5)
+    code, printed, _, err = run_post_script(POST, tmp_path)
+    assert code == 0, err
+    assert printed["gain_min_db"] == pytest.approx(min(TRAN), rel=1e-5)
 
     (tmp_path / "tran_1.dat").unlink()
-    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True,
-                            timeout=60)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 1 and result.stdout == "" and "tran_1.dat" in result.stderr
+    result = run_post_script(POST, tmp_path)
+    assert_refused(result, re.escape("tran_1.dat"), "tran post: ")
+    assert result[2] == ""
 
 
 def lets(path):

@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 
 import numpy as np
@@ -12,8 +11,8 @@ import pytest
 from functools import partial
 
 from astavi import noise, twotone
-from conftest import (DESIGN, ROOT, bench_limit, bench_misses, bench_rows, control,
-                      field, have, number, project_copy, rewrite, rows_of, run_post, simulate)
+from conftest import (DESIGN, ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control,
+                      field, have, number, project_copy, rewrite, run_post, run_post_script, simulate)
 
 BENCH = ROOT / "benches" / "twotone.sp"
 POST = ROOT / "benches" / "twotone_post.py"
@@ -526,10 +525,7 @@ def test_bad_data_fails(tmp_path, monkeypatch, fault):
         twotone.figures(tmp_path)
 
     # Run the post script on the same files
-    code, printed, out, err = run_main(tmp_path, monkeypatch)
-    assert code == 1
-    assert printed == {} and " = " not in out
-    assert err.startswith("twotone post: ") and re.search(message, err)
+    assert_refused(run_main(tmp_path, monkeypatch), message, "twotone post: ")
 
 
 # Each limit of the reader with a case just inside it, which must pass, with the figure it sets
@@ -560,20 +556,15 @@ def test_data_just_inside_a_limit_passes(tmp_path, case):
 def test_post_script_runs_as_the_bench_runs_it(tmp_path):
     print(f"{POST.name} with SIGNOFF_DIR on a synthetic run, then with twotone_2.dat removed")
     write_run(tmp_path)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True,
-                            timeout=60)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0, result.stderr
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert float(printed["iip3_dbm"]) == pytest.approx(min(IIP3.values()), rel=1e-5)
-    assert float(printed["vce_peak_v"]) == pytest.approx(VCE_CE, rel=1e-5)
+    code, printed, _, err = run_post_script(POST, tmp_path)
+    assert code == 0, err
+    assert printed["iip3_dbm"] == pytest.approx(min(IIP3.values()), rel=1e-5)
+    assert printed["vce_peak_v"] == pytest.approx(VCE_CE, rel=1e-5)
 
     (tmp_path / "twotone_2.dat").unlink()
-    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True,
-                            timeout=60)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 1 and result.stdout == "" and "twotone_2.dat" in result.stderr
+    result = run_post_script(POST, tmp_path)
+    assert_refused(result, re.escape("twotone_2.dat"), "twotone post: ")
+    assert result[2] == ""
 
 
 def elements(path):

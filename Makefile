@@ -49,9 +49,9 @@ first-doc: first
 refine: first
 	$(VENV)/bin/python -m astavi.cli refine specs/balun_lna.toml --first build/balun_lna/first.toml --out build/balun_lna --design $(DESIGN)
 
-# Copy the refinement report into the docs
+# Copy the refinement report into the docs, with the worst corners before the bias change beside it
 refine-doc:
-	cp build/balun_lna/refine.md doc/refine.md
+	$(PYTHON) -m astavi.refine doc/refine_before_bias.md build/balun_lna/refine.md doc/refine.md
 
 # Study the supply-current spread of the design point over the corners into the docs
 study-spread: venv

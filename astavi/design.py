@@ -12,7 +12,8 @@ REQUIRED = {
     "pmos_unit": ("w", "l", "ng"),
     "bias": ("ref_units", "feed_units", "pmos_diode_units", "pmos_inverter_units",
              "pmos_buffer_units", "inverter_diode_w", "inverter_diode_ng", "buffer_diode_w",
-             "buffer_diode_ng", "r_gate_inverter", "r_base_ce", "r_base_supply",
+             "buffer_diode_ng", "feed_cascode_units", "cascode_bias_units", "r_cascode_bias",
+             "inverter_cascode_units", "r_gate_inverter", "r_base_ce", "r_base_supply",
              "r_gate_buffer", "c_base_units"),
     "inverter": ("wn", "ngn", "wp", "ngp", "l", "rf", "c_gate_units"),
     "balun": ("ce_units", "cb_units", "nx", "ce_sink_units", "cb_sink_units", "rc", "rc_units",
@@ -31,6 +32,10 @@ NOTES = {
     ("bias", "feed_units"): "NMOS copy that feeds the PMOS diode",
     ("bias", "inverter_diode_w"): "NMOS diode of the inverter mirror, ratio wn / inverter_diode_w",
     ("bias", "buffer_diode_w"): "NMOS diode of the buffer mirror",
+    ("bias", "feed_cascode_units"): "mirror units of the cascode above the feed",
+    ("bias", "cascode_bias_units"): "stacked mirror-unit diodes at the feed cascode's gate",
+    ("bias", "r_cascode_bias"): "rppd from vdd to that stack",
+    ("bias", "inverter_cascode_units"): "inverter-diode units above that diode, gate at vdd",
     ("bias", "r_base_supply"): "rppd from vdd to the decoupled base node",
     ("bias", "c_base_units"): "cap_cmim units on the base node",
     ("inverter", "c_gate_units"): "cap_cmim units from in to the NMOS gate",
@@ -67,7 +72,8 @@ INTEGERS = {
     "mirror_unit": {"ng": 1},
     "pmos_unit": {"ng": 1},
     "bias": {"ref_units": 1, "feed_units": 1, "pmos_diode_units": 1, "pmos_inverter_units": 1,
-             "pmos_buffer_units": 1, "inverter_diode_ng": 1, "buffer_diode_ng": 1, "c_base_units": 1},
+             "pmos_buffer_units": 1, "inverter_diode_ng": 1, "buffer_diode_ng": 1, "feed_cascode_units": 1,
+             "cascode_bias_units": 1, "inverter_cascode_units": 1, "c_base_units": 1},
     "inverter": {"ngn": 1, "ngp": 1, "c_gate_units": 1},
     "balun": {"ce_units": 1, "cb_units": 1, "nx": 1, "ce_sink_units": 1, "cb_sink_units": 1, "rc_units": 1,
               "c_couple_units": 1, "c_bypass_units": 1, "c_base_ce_units": 1, "hbt_dummies": 0,
@@ -95,6 +101,7 @@ RESISTORS = {
     "CE base resistor": (("bias", "r_base_ce"), None, ("resistor", "w_bias")),
     "base supply resistor": (("bias", "r_base_supply"), None, ("resistor", "w_bias")),
     "buffer gate resistor": (("bias", "r_gate_buffer"), None, ("resistor", "w_bias")),
+    "cascode bias resistor": (("bias", "r_cascode_bias"), None, ("resistor", "w_bias")),
 }
 
 # cap_cmim unit values in pF

@@ -160,15 +160,25 @@ def block(design, out=None):
     out = Writer() if out is None else out
     out.lines.append(f".subckt balun_lna {BLOCK_PORTS}")
 
-    out.comment("reference diode and the NMOS copy that feeds the PMOS mirror")
+    out.comment("reference diode and the cascoded NMOS copy that feeds the PMOS mirror")
     mirror = (mirror_unit["w"], mirror_unit["l"], mirror_unit["ng"])
     out.nmos("mref", "iref", "iref", "vss", *mirror, bias["ref_units"])
-    out.nmos("mfeed", "pb", "iref", "vss", *mirror, bias["feed_units"])
+    out.nmos("mfeed", "nfd", "iref", "vss", *mirror, bias["feed_units"])
+    out.nmos("mfc", "pb", "ncas", "nfd", *mirror, bias["feed_cascode_units"])
+
+    out.comment("gate of the feed cascode: stacked mirror-unit diodes fed from vdd through an rppd")
+    out.rppd("rcas", "vdd", "ncas", bias["r_cascode_bias"], resistor["w_bias"])
+    out.series("mcs", "ncas", "vss", bias["cascode_bias_units"],
+               lambda name, a, b: out.nmos(name, a, a, b, *mirror))
+
+    out.comment("PMOS mirror and the NMOS diodes of the inverter and buffer mirrors")
     pmos = (pmos_unit["w"], pmos_unit["l"], pmos_unit["ng"])
     out.pmos("mpd", "pb", "pb", "vdd", *pmos, bias["pmos_diode_units"])
     out.pmos("mpi", "ninv", "pb", "vdd", *pmos, bias["pmos_inverter_units"])
     out.pmos("mpb", "nbuf", "pb", "vdd", *pmos, bias["pmos_buffer_units"])
-    out.nmos("mid", "ninv", "ninv", "vss", bias["inverter_diode_w"], inverter["l"], bias["inverter_diode_ng"])
+    inverter_diode = (bias["inverter_diode_w"], inverter["l"], bias["inverter_diode_ng"])
+    out.nmos("mic", "ninv", "vdd", "nid", *inverter_diode, bias["inverter_cascode_units"])
+    out.nmos("mid", "nid", "ninv", "vss", *inverter_diode)
     out.nmos("mbd", "nbuf", "nbuf", "vss", bias["buffer_diode_w"], buffer["l"], bias["buffer_diode_ng"])
 
     out.comment("push-pull inverter with rppd feedback, NMOS gate AC-coupled and mirror-biased")

@@ -21,6 +21,8 @@ COLUMNS = [
     ("v_base_v", "base (V)", "{:.3f}"),
     ("buffer_copy_excess_pct", "buffer copy excess (%)", "{:.1f}"),
     ("feed_copy_excess_pct", "feed copy excess (%)", "{:.1f}"),
+    ("iref_headroom_v", "iref headroom (V)", "{:.3f}"),
+    ("v_cascode_gate_v", "cascode gate (V)", "{:.3f}"),
 ]
 
 # A figure as signoff sim prints it: NAME=NUMBER, with an optional exponent

@@ -52,9 +52,12 @@ class Evaluation:
 
 
 def target(row, spec):
-    """The limit that the refinement aims at: the row's, with the S11 margin kept for the layout's input wiring"""
+    """The limit that the refinement aims at: the row's, with the S11 margin kept for the layout's input wiring
+    and the supply-current margin kept for mismatch"""
     if row["figure"] == "sp.s11_max_db":
         return row["max"] - spec["refine"]["s11_margin_db"]
+    if row["figure"] == "op.idd_ma":
+        return row["max"] - spec["refine"]["supply_margin_ma"]
     return row["max"] if "max" in row else row["min"]
 
 
@@ -320,7 +323,9 @@ def report(spec, spec_path, first_path, corners, wiring, search, chosen, startin
         "normalised margin over the rows below at every corner, each margin divided by the size of its limit.",
         "A candidate that misses a row's own limit scores below -1, under every candidate that meets all rows.",
         f"The S11 row is scored against {target(spec_module.row(spec, 'sp.s11_max_db'), spec):g} dB, which keeps "
-        f"{spec['refine']['s11_margin_db']:g} dB for the input wiring of the whole layout.",
+        f"{spec['refine']['s11_margin_db']:g} dB for the input wiring of the whole layout, and the supply current "
+        f"against {target(spec_module.row(spec, 'op.idd_ma'), spec):g} mA,",
+        f"which keeps {spec['refine']['supply_margin_ma']:g} mA for the spread of the supply current over mismatch.",
         "",
         "Every candidate carries the wiring allowance of the specification's [sizing], a capacitor to vss of",
         "each net: " + ", ".join(f"{net} {value:g} fF" for net, value in wiring.items()) + ".",
@@ -381,3 +386,78 @@ def main(args):
         raise RefineError(f"the final point lacks figures: {'; '.join(lacking[:5])}")
     return 0
 
+
+
+# Set the worst corners of an earlier refinement beside today's
+WORST_HEADINGS = ("## Worst corner of each row, with the wiring allowance", "## Worst corner of each row, on the bare schematic")
+
+
+def worst_tables(text, source):
+    """{heading: {row: (worst, corner)}} of a refinement report, or raise RefineError"""
+    lines = text.splitlines()
+    found = {}
+    for heading in WORST_HEADINGS:
+        if heading not in lines:
+            raise RefineError(f"{source}: no section '{heading}'")
+        start = lines.index(heading)
+        end = next((index for index, line in enumerate(lines[start + 1:]) if line.startswith("## ")), len(lines))
+        table = [line for line in lines[start + 1:start + 1 + end] if line.startswith("|")]
+        if len(table) < 3 or not table[0].startswith("| row | limit | worst | corner |"):
+            raise RefineError(f"{source}: the section '{heading}' holds no table of worst corners")
+        rows = {}
+        for line in table[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            try:
+                value = float(cells[2])
+            except (ValueError, IndexError):
+                raise RefineError(f"{source}: unreadable line '{line}' under '{heading}'") from None
+            if not math.isfinite(value) or len(cells) != 6 or cells[0] in rows:
+                raise RefineError(f"{source}: unreadable line '{line}' under '{heading}'")
+            rows[cells[0]] = (value, cells[3])
+        found[heading] = rows
+    return found
+
+
+def beside(before, report, before_source, report_source):
+    """The report with a section that sets each row's worst corner beside the earlier report's"""
+    old, new = worst_tables(before, before_source), worst_tables(report, report_source)
+    lines = ["", "## Beside the refined point before the bias change", "",
+             "Each row's worst corner in this run and in the refinement that wrote the design point before the",
+             "feed cascode, the triode device above the inverter mirror diode and the 8 um / 1 um PMOS unit",
+             "(its report is in the document \"Refinement of balun_lna before the bias change\"). The change is",
+             "today's figure less the earlier one. A row that only one of the runs scored shows a dash.", ""]
+    for heading in WORST_HEADINGS:
+        lines += [f"### {heading[3:]}", "", "| row | before | corner before | now | corner now | change |",
+                  "|---|---|---|---|---|---|"]
+        names = list(new[heading]) + [name for name in old[heading] if name not in new[heading]]
+        for name in names:
+            then, now = old[heading].get(name), new[heading].get(name)
+            cells = [f"{then[0]:.4g}", then[1]] if then else ["-", "-"]
+            cells += [f"{now[0]:.4g}", now[1]] if now else ["-", "-"]
+            cells.append(f"{now[0] - then[0]:+.4g}" if then and now else "-")
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        lines.append("")
+    return report.rstrip("\n") + "\n" + "\n".join(lines)
+
+
+def doc_main(argv=None):
+    """python -m astavi.refine BEFORE REPORT OUT: write the report with the earlier worst corners beside it"""
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python -m astavi.refine BEFORE REPORT OUT", file=sys.stderr)
+        return 2
+    paths = [Path(item) for item in argv]
+    try:
+        texts = [path.read_text() for path in paths[:2]]
+        text = beside(texts[0], texts[1], paths[0], paths[1])
+    except (OSError, RefineError) as error:
+        print(f"astavi refine: {error}", file=sys.stderr)
+        return 1
+    paths[2].write_text(text)
+    print(f"astavi refine: wrote {paths[2]}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(doc_main())

@@ -23,7 +23,7 @@ CIRCUIT = {"op": 0, "ac": 0, "noise": 0, "sp": 1}
 
 # Figures of each bench, with the rails outside which a figure is out of range
 FIGURES = {
-    "op": {"idd_ma": (0.0, 100.0), "vce_max_v": (-2.0, 3.0)},
+    "op": {"idd_ma": (0.0, 100.0), "vce_max_v": (-2.0, 3.0), "iref_headroom_v": (-2.0, 3.0)},
     "ac": {"gain_min_db": (-100.0, 80.0)},
     "noise": {"nf_max_db": (0.0, 100.0)},
     "sp": {"s11_max_db": (-100.0, 20.0), "gain_min_db": (-100.0, 80.0), "gain_imbalance_db": (0.0, 100.0),

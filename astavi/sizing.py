@@ -15,10 +15,13 @@ from . import tables as tables_module
 
 # Bias units of the drawn mirrors; balun_core's layout is built around the NMOS unit
 MIRROR_UNIT = {"w": 8.0, "l": 1.0, "ng": 2}
-PMOS_UNIT = {"w": 2.0, "l": 0.5, "ng": 1}
+PMOS_UNIT = {"w": 8.0, "l": 1.0, "ng": 2}
 REF_UNITS = 2
 FEED_UNITS = 1
 PMOS_DIODE_UNITS = 4
+
+# Cascodes of the feed and of the inverter's mirror diode, and the stack that biases the feed cascode
+CASCODES = {"feed_cascode_units": 1, "cascode_bias_units": 2, "r_cascode_bias": 25000, "inverter_cascode_units": 1}
 
 # Bias resistors and decoupling, large against the signal impedances they hang on
 BIAS = {"r_gate_inverter": 50000, "r_base_ce": 20000, "r_base_supply": 5000, "r_gate_buffer": 10000,
@@ -254,28 +257,48 @@ def bias(spec, tables, point, corner):
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
     out = {"iref": iref, "resistor_factor": factor}
 
-    # Reference diode, the feed and the PMOS diode
+    # Reference diode, and the stack of diodes fed through an rppd that biases the feed cascode
     vgs_ref = tables.vgs(nmos, name, mirror_l, iref / (REF_UNITS * unit_w), diode=True)
+    stack, resistance = CASCODES["cascode_bias_units"], CASCODES["r_cascode_bias"] * factor
 
+    def stack_update(current):
+        return (vdd - stack * tables.vgs(nmos, name, mirror_l, current / unit_w, diode=True)) / resistance
+
+    out["cascode_bias"] = settle(stack_update, vdd / (2 * resistance), "the cascode bias current")
+    out["v_cascode_gate"] = stack * tables.vgs(nmos, name, mirror_l, out["cascode_bias"] / unit_w, diode=True)
+
+    # Feed under its cascode, whose source sits one VGS under the cascode gate
     def feed_update(feed):
-        vsg = tables.vgs(pmos, name, pmos_l, feed / (PMOS_DIODE_UNITS * pmos_w), diode=True)
-        return density(tables, nmos, name, mirror_l, vgs_ref, vdd - vsg) * FEED_UNITS * unit_w
+        cascode = tables.vgs(nmos, name, mirror_l, feed / (CASCODES["feed_cascode_units"] * unit_w), diode=True)
+        return density(tables, nmos, name, mirror_l, vgs_ref, out["v_cascode_gate"] - cascode) * FEED_UNITS * unit_w
 
     out["feed"] = settle(feed_update, iref * FEED_UNITS / REF_UNITS, "the feed current")
     vsg_pmos = tables.vgs(pmos, name, pmos_l, out["feed"] / (PMOS_DIODE_UNITS * pmos_w), diode=True)
 
     # PMOS copies into the NMOS diodes of the inverter and buffer mirrors
-    def copy(units, diode_w, length, what):
+    def copy(units, diode_w, length, what, diode):
         def update(current):
-            vgs = tables.vgs(nmos, name, length, current / (diode_w * 1e6), diode=True)
+            vgs = diode(current)[0]
             return density(tables, pmos, name, pmos_l, vsg_pmos, vdd - vgs) * units * pmos_w
         current = settle(update, out["feed"] * units / PMOS_DIODE_UNITS, what)
-        return current, tables.vgs(nmos, name, length, current / (diode_w * 1e6), diode=True)
+        return current, *diode(current)
 
-    out["inverter_diode"], vgs_inverter = copy(point.pmos_inverter_units, point.inverter_diode_w,
-                                               sizing["inverter_l"], "the inverter diode current")
-    out["buffer_diode"], vgs_buffer = copy(point.pmos_buffer_units, point.buffer_diode_w, sizing["buffer_l"],
-                                           "the buffer diode current")
+    def plain(length, diode_w):
+        def levels(current):
+            vgs = tables.vgs(nmos, name, length, current / (diode_w * 1e6), diode=True)
+            return vgs, vgs
+        return levels
+
+    def cascoded(length, diode_w, cascode_w):
+        return lambda current: cascoded_diode(tables, name, length, current, diode_w, cascode_w, vdd)
+
+    cascode_w = point.inverter_diode_w * CASCODES["inverter_cascode_units"]
+    out["inverter_diode"], vgs_inverter, out["v_inverter_diode"] = copy(
+        point.pmos_inverter_units, point.inverter_diode_w, sizing["inverter_l"], "the inverter diode current",
+        cascoded(sizing["inverter_l"], point.inverter_diode_w, cascode_w))
+    out["buffer_diode"], vgs_buffer, _ = copy(point.pmos_buffer_units, point.buffer_diode_w, sizing["buffer_l"],
+                                              "the buffer diode current",
+                                              plain(sizing["buffer_l"], point.buffer_diode_w))
 
     # Inverter output, where the NMOS copy and the PMOS with VSG = VSD carry the same current
     length = sizing["inverter_l"]
@@ -313,9 +336,42 @@ def bias(spec, tables, point, corner):
         return density(tables, nmos, name, mirror_l, vgs_ref, base - arm["vbe_v"]) * point.sink_units * unit_w
 
     out["arm"] = settle(arm_update, iref / REF_UNITS * point.sink_units, "the arm current")
-    out["idd"] = (iref + out["feed"] + out["inverter_diode"] + out["buffer_diode"] + out["inverter"]
-                  + 2 * out["arm"] + 2 * out["buffer"])
+    out["idd"] = (iref + out["cascode_bias"] + out["feed"] + out["inverter_diode"] + out["buffer_diode"]
+                  + out["inverter"] + 2 * out["arm"] + 2 * out["buffer"])
     return out
+
+
+def cascoded_diode(tables, corner, length, current, diode_w, cascode_w, vdd):
+    """Gate and drain levels of an NMOS mirror diode under a cascode whose gate is at vdd
+
+    The cascode runs in saturation at the slow corners and in triode at the fast ones with the
+    high supply. Under the tables' least VDS its current is taken as proportional to its VDS,
+    which holds for a device deep in triode.
+    """
+    nmos, least = "sg13_lv_nmos", tables_module.DRAINS[0]
+    density_d = current / (diode_w * 1e6)
+
+    def passed(drain):
+        """Cascode current less the diode's, with the diode's drain at drain; it falls as drain rises"""
+        gate = tables.vgs(nmos, corner, length, density_d, vds_v=drain)
+        vds = gate - drain
+        if vds <= 0:
+            return -current, gate
+        # Hold the cascode's VGS inside the tables, which only a drain far under the solution leaves
+        vgs = min(vdd - drain, tables_module.GATES[-1])
+        through = density(tables, nmos, corner, length, vgs, max(vds, least)) * cascode_w * 1e6
+        return (through * vds / least if vds < least else through) - current, gate
+
+    # Bisect the diode's drain between the tables' least VDS and the diode's own VGS
+    low, high = least, tables.vgs(nmos, corner, length, density_d, diode=True)
+    if passed(low)[0] < 0:
+        raise SizingError(f"the diode cascode can't pass {current * 1e6:.1f} uA with the diode's drain at "
+                          f"{least:g} V at {corner}")
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if passed(middle)[0] > 0 else (low, middle)
+    drain = 0.5 * (low + high)
+    return passed(drain)[1], drain
 
 
 # Small-signal values of every device at a corner
@@ -573,7 +629,7 @@ def design_text(spec, point, source):
         "bias": {"ref_units": REF_UNITS, "feed_units": FEED_UNITS, "pmos_diode_units": PMOS_DIODE_UNITS,
                  "pmos_inverter_units": point.pmos_inverter_units, "pmos_buffer_units": point.pmos_buffer_units,
                  "inverter_diode_w": um(point.inverter_diode_w), "inverter_diode_ng": 1,
-                 "buffer_diode_w": um(point.buffer_diode_w), "buffer_diode_ng": 1, **BIAS},
+                 "buffer_diode_w": um(point.buffer_diode_w), "buffer_diode_ng": 1, **CASCODES, **BIAS},
         "inverter": {"wn": um(point.wn), "ngn": point.ngn, "wp": um(point.wp), "ngp": point.ngp,
                      "l": sizing["inverter_l"], "rf": point.rf, "c_gate_units": C_GATE_UNITS},
         "balun": {"ce_units": sizing["hbt_units"], "cb_units": sizing["hbt_units"], "nx": 1,
@@ -604,7 +660,8 @@ let arm_cb_unit_ua = 1e6*@q.xdut.xcore.xqcb1.qnpn13g2[ic]
 let buffer_ce_unit_ua = 1e6*@n.xdut.xmbce1.nsg13_lv_nmos[ids]
 let buffer_cb_unit_ua = 1e6*@n.xdut.xmbcb1.nsg13_lv_nmos[ids]
 let v_out_v = v(xdut.o1)
-print inverter_ua arm_ce_unit_ua arm_cb_unit_ua buffer_ce_unit_ua buffer_cb_unit_ua v_out_v
+let v_inverter_diode_v = v(xdut.nid)
+print inverter_ua arm_ce_unit_ua arm_cb_unit_ua buffer_ce_unit_ua buffer_cb_unit_ua v_out_v v_inverter_diode_v
 ac lin 6 0.5e9 3e9
 let gain_inverter = mag(v(xdut.o1)/v(in))
 let gain_ce_arm = mag(v(xdut.cce)/v(xdut.o1))
@@ -624,7 +681,7 @@ let gain_cb_buffer_high = gain_cb_buffer[5]
 print gain_inverter_low gain_inverter_high gain_ce_arm_low gain_ce_arm_high gain_cb_arm_low gain_cb_arm_high
 print gain_ce_buffer_low gain_ce_buffer_high gain_cb_buffer_low gain_cb_buffer_high
 """
-STAGE_FIGURES = ("idd_ma", "vce_max_v", "inverter_ua", "arm_ce_unit_ua", "arm_cb_unit_ua", "buffer_ce_unit_ua",
+STAGE_FIGURES = ("idd_ma", "vce_max_v", "iref_headroom_v", "v_cascode_gate_v", "v_inverter_diode_v", "inverter_ua", "arm_ce_unit_ua", "arm_cb_unit_ua", "buffer_ce_unit_ua",
                  "buffer_cb_unit_ua", "v_out_v") + tuple(
     f"gain_{stage}_{edge}" for stage in ("inverter", "ce_arm", "cb_arm", "ce_buffer", "cb_buffer")
     for edge in ("low", "high"))
@@ -786,6 +843,15 @@ def report(spec, source, point, choice, search_score, evaluations, models, wired
         f"| CB buffer | {point.i_buffer * scale * 1e6:.0f} | {currents['buffer'] * 1e6:.0f} | "
         f"{op['buffer_cb_unit_ua'] * buffer_units:.0f} |",
         f"| supply current with iref | {nominal * 1e6:.0f} | {currents['idd'] * 1e6:.0f} | {op['idd_ma'] * 1e3:.0f} |",
+        "",
+        "The cascodes set two levels of the bias. The model takes the feed cascode's gate as the stack of",
+        "diodes at the current that the rppd from vdd leaves them, without the upper diode's body effect,",
+        "and the inverter mirror diode's drain from the triode current of the device above it.",
+        "",
+        "| level | model (V) | ngspice (V) |",
+        "|---|---|---|",
+        f"| feed cascode gate | {currents['v_cascode_gate']:.3f} | {op['v_cascode_gate_v']:.3f} |",
+        f"| inverter mirror diode drain | {currents['v_inverter_diode']:.3f} | {op['v_inverter_diode_v']:.3f} |",
         "",
         "## Figures at each corner",
         "",

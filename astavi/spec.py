@@ -31,6 +31,7 @@ WHOLE = ("hbt_units", "buffer_units")
 # Fields of [refine], each with its least and greatest value
 REFINE = {
     "s11_margin_db": (0.0, 10.0),
+    "supply_margin_ma": (0.0, 5.0),
     "budget": (10, 100000),
     "population": (5, 1000),
     "seed": (0, 2**31 - 1),

@@ -76,7 +76,9 @@ def test_garbled_configuration_fails(project):
         config.read("signoff/balun_lna.toml")
 
 
-def test_rows_are_read_by_name():
+def test_rows_are_read_by_name_locked_first():
     rows = config.rows(CONFIG)
-    names = [row["name"] for row in tomllib.loads(LIMITS.read_text())["spec"]]
-    assert list(rows) == names
+    locked = [row["name"] for row in tomllib.loads(LIMITS.read_text())["spec"]]
+    own = [row["name"] for row in tomllib.loads(CONFIG.read_text())["spec"]]
+    print(f"{len(rows)} rows: {len(locked)} locked, {len(own)} of the project ({', '.join(own)})")
+    assert own and list(rows) == locked + own

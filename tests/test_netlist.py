@@ -195,6 +195,10 @@ def test_array_fields_give_the_instance_counts(built):
         ("balun_core", "rdum"): balun["rc_dummies"],
         ("balun_lna", "mref"): bias["ref_units"],
         ("balun_lna", "mfeed"): bias["feed_units"],
+        ("balun_lna", "mfc"): bias["feed_cascode_units"],
+        ("balun_lna", "mcs"): bias["cascode_bias_units"],
+        ("balun_lna", "mic"): bias["inverter_cascode_units"],
+        ("balun_lna", "mid"): 1,
         ("balun_lna", "mpd"): bias["pmos_diode_units"],
         ("balun_lna", "mpi"): bias["pmos_inverter_units"],
         ("balun_lna", "mpb"): bias["pmos_buffer_units"],
@@ -207,6 +211,36 @@ def test_array_fields_give_the_instance_counts(built):
         found = len(instances(built[cell], prefix))
         print(f"{cell} {prefix}: {found} instances, design point {count}")
         assert found == count
+
+
+@pytest.mark.parametrize("field", ["feed_cascode_units", "cascode_bias_units", "r_cascode_bias",
+                                   "inverter_cascode_units"])
+def test_point_without_a_bias_cascode_field_writes_no_netlist(tmp_path, field):
+    path = with_fields(tmp_path, {("bias", field): None})
+    fails_and_writes_nothing(path, f"[bias] has no field {field}", tmp_path)
+
+
+@pytest.mark.parametrize("units", [1, 3])
+def test_cascode_bias_stack_follows_its_count(tmp_path, units):
+    # Each diode of the stack ties its drain to its gate, and the stack runs from ncas down to vss
+    path = with_fields(tmp_path, {("bias", "cascode_bias_units"): str(units)})
+    stack = [line.split() for line in netlist.block(design.load(path)) if re.match(r"xmcs\d+\s", line)]
+    print(f"{units} stacked diodes: {[words[:4] for words in stack]}")
+    assert len(stack) == units
+    assert [words[1] == words[2] for words in stack] == [True] * units
+    assert stack[0][1] == "ncas" and stack[-1][3] == "vss"
+    assert [words[3] for words in stack[:-1]] == [words[1] for words in stack[1:]]
+
+
+def test_cascodes_sit_on_their_nodes(built):
+    # The feed cascode passes the feed's current into pb, and the inverter diode's device has its gate at vdd
+    lines = {line.split()[0]: line.split() for line in built["balun_lna"].splitlines() if line.startswith("x")}
+    print(lines["xmfc1"][:5], lines["xmfeed1"][:5], lines["xmic1"][:5], lines["xmid"][:5])
+    assert lines["xmfc1"][1:4] == ["pb", "ncas", "nfd"]
+    assert lines["xmfeed1"][1:4] == ["nfd", "iref", "vss"]
+    assert lines["xmic1"][1:4] == ["ninv", "vdd", "nid"]
+    assert lines["xmid"][1:4] == ["nid", "ninv", "vss"]
+    assert lines["xrcas"][1:3] == ["vdd", "ncas"]
 
 
 def test_one_arm_changes_alone(tmp_path):

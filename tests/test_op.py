@@ -1,10 +1,13 @@
 """Tests of the op bench against hand calculations and device currents"""
 import math
+import re
+import subprocess
+import tomllib
 
 import pytest
 
 from astavi import bias, design
-from conftest import DESIGN, have, project_copy, simulate, with_fields
+from conftest import DESIGN, ROOT, bench_limit, have, project_copy, simulate, with_fields
 
 pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
                                 reason="signoff and ngspice are needed")
@@ -38,9 +41,6 @@ def test_reference_current_comes_from_the_design_point(tmp_path, nominal):
     assert lowered["idd_ma"] / nominal["idd_ma"] == pytest.approx(lower / iref, rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="at 40 uA the op bench reads 6.43 mA against 5.62 mA from the mirror ratios, "
-                                       "14 % over, because the copies' excess over their ratios grows as the current "
-                                       "falls (buffer copy 7.9 to 12.8 %, feed 11.8 to 14.6 % from 50 to 40 uA)")
 def test_supply_current_matches_the_mirror_ratios_at_a_lower_reference(tmp_path):
     # Hold the hand check of the mirror ratios at four fifths of the point's reference current
     lower = 0.8 * design.load(DESIGN)["block"]["iref_ua"]
@@ -100,6 +100,31 @@ def test_sinks_saturated_at_ss_cold(tmp_path):
         assert vds > vdsat + 0.05
 
 
+def test_iref_headroom_is_vdd_less_the_reference_diode(nominal):
+    # Take the reference diode's VGS from the headroom, which must lie in the range of an NMOS VGS
+    vgs = 1.2 - nominal["iref_headroom_v"]
+    print(f"iref headroom at tt {nominal['iref_headroom_v']:.4f} V, reference diode VGS {vgs:.4f} V")
+    assert 0.25 < vgs < 0.6
+
+
+def test_cascode_gate_matches_a_hand_calculation(nominal):
+    # Stack N diodes of the reference diode's unit, each at the stack current (vdd - v) / R, and shift
+    # each diode's VGS from the reference unit's by n kT/q times the log of the current ratio, with
+    # n = 1.5 for moderate inversion. The upper diode's body effect is left out, so the hand value reads low.
+    point = design.load(DESIGN)
+    bias = point["bias"]
+    units = bias["cascode_bias_units"]
+    unit_current = point["block"]["iref_ua"] * 1e-6 / bias["ref_units"]
+    vgs_ref = 1.2 - nominal["iref_headroom_v"]
+    level = units * vgs_ref
+    for _ in range(50):
+        current = (1.2 - level) / bias["r_cascode_bias"]
+        level = units * (vgs_ref + 1.5 * 0.02569 * math.log(current / unit_current))
+    print(f"cascode gate at tt: hand {level:.4f} V ({units} x VGS at {current * 1e6:.1f} uA), "
+          f"op bench {nominal['v_cascode_gate_v']:.4f} V")
+    assert nominal["v_cascode_gate_v"] == pytest.approx(level, rel=0.06)
+
+
 def test_vce_matches_a_hand_calculation(nominal):
     # Take VCE = VBE - I * RC with the base at vdd, and VBE of one Nx = 1 unit scaled from
     # the plan's 0.88 V at 1 mA and 27 C by kT/q times the log of the current ratio
@@ -109,3 +134,30 @@ def test_vce_matches_a_hand_calculation(nominal):
     hand = vbe - arm * 1e-3 * point["balun"]["rc"]
     print(f"VCE at tt: hand {hand:.3f} V (VBE {vbe:.3f} V), op bench {nominal['vce_max_v']:.3f} V")
     assert nominal["vce_max_v"] == pytest.approx(hand, rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="the refinement holds no bound on the forward base-collector voltage: with RC "
+                                       "at 944 ohm the CB arm's VBC is 0.366 V at x_ff_wcs_hot_high_iref_high, past "
+                                       "the 0.27 V that the first sizing holds at the typical resistor")
+def test_forward_base_collector_voltage_within_the_sizing_bound(tmp_path):
+    # Take VBC = v(base) - v(collector), the collector at the sink's VDS plus VCE
+    bound = tomllib.loads((ROOT / "specs" / "balun_lna.toml").read_text())["sizing"]["vbc_max_v"]
+    figures = simulate(project_copy(tmp_path / "project", DESIGN), corner="x_ff_wcs_hot_high_iref_high")
+    vbc = {arm: figures["v_base_v"] - figures[f"vce_{arm}_v"] - figures[f"vds_sink_{arm}_v"] for arm in ("ce", "cb")}
+    print(f"forward VBC at x_ff_wcs_hot_high_iref_high: CE {vbc['ce']:.3f} V, CB {vbc['cb']:.3f} V, bound {bound:g} V")
+    assert max(vbc.values()) <= bound
+
+
+def test_supply_current_holds_over_mismatch_at_ff_hot(tmp_path):
+    # Run the op bench over the 40 fixed-seed samples at the corner of the largest supply current
+    project = project_copy(tmp_path / "project", DESIGN)
+    command = ["signoff", "sim", "signoff/balun_lna.toml", "op", "--corner", "ff_hot", "--schematic", "--samples", "40"]
+    print(f"running {' '.join(command)} in {project}")
+    run = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=900)
+    found = re.search(r"^op ff_hot mismatch: .*?\bidd_ma=([-+.\deE]+)\.\.([-+.\deE]+)\(sigma ([-+.\deE]+)\)", run.stdout,
+                      re.M)
+    assert found, run.stdout[-2000:] + run.stderr[-2000:]
+    least, most, sigma = (float(value) for value in found.groups())
+    side, limit = bench_limit("op", "idd_ma")
+    print(f"idd at ff_hot over 40 samples: {least:.3f} to {most:.3f} mA, sigma {sigma:.3f} mA, {side} {limit} mA")
+    assert side == "max" and least <= most and most <= limit

@@ -49,3 +49,14 @@ def test_missing_figure_fails():
     name = COLUMNS[1][0]
     with pytest.raises(OpError, match=f"printed no {name}"):
         parse("tt", GOOD.replace(f"{name}=1.5, ", ""))
+
+
+@pytest.mark.parametrize("name", ["iref_headroom_v", "v_cascode_gate_v"])
+def test_bias_figures_are_read_and_a_missing_one_fails(name):
+    figures = parse("tt", GOOD)
+    print(f"{name} = {figures[name]}")
+    index = [column for column, _, _ in COLUMNS].index(name)
+    assert figures[name] == index + 0.5
+    line = ", ".join(f"{column}={value}" for column, value in figures.items() if column != name)
+    with pytest.raises(OpError, match=f"printed no {name}"):
+        parse("tt", f"op tt: {line}")

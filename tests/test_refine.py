@@ -15,7 +15,7 @@ SPEC = ROOT / "specs" / "balun_lna.toml"
 # Figures well inside every row, which each test changes where it needs
 GOOD = {"op.idd_ma": 8.0, "op.vce_max_v": 0.6, "ac.gain_min_db": 20.0, "noise.nf_max_db": 3.0,
         "sp.s11_max_db": -20.0, "sp.gain_min_db": 20.0, "sp.gain_imbalance_db": 0.1, "sp.phase_imbalance_deg": 1.0,
-        "sp.mu_min": 2.0}
+        "sp.mu_min": 2.0, "op.iref_headroom_v": 0.6}
 
 
 def runs_of(figures_by_corner):
@@ -29,7 +29,8 @@ def runs_of(figures_by_corner):
 
 
 @pytest.mark.parametrize("row_name", ["s11", "gain_ac", "gain_sp", "noise_figure", "gain_imbalance",
-                                      "phase_imbalance", "stability", "supply_current", "vce_dc"])
+                                      "phase_imbalance", "stability", "supply_current", "vce_dc",
+                                      "iref_headroom"])
 def test_margin_just_past_each_limit(row_name):
     loaded = spec.load(SPEC)
     row = next(row for row in spec.simulated_rows(loaded) if row["name"] == row_name)
@@ -50,6 +51,14 @@ def test_s11_aim_keeps_the_margin_of_the_specification():
     loaded = spec.load(SPEC)
     row = spec.row(loaded, "sp.s11_max_db")
     assert refine.target(row, loaded) == row["max"] - loaded["refine"]["s11_margin_db"]
+
+
+def test_supply_aim_keeps_the_mismatch_margin_of_the_specification():
+    loaded = spec.load(SPEC)
+    row = spec.row(loaded, "op.idd_ma")
+    aim = refine.target(row, loaded)
+    print(f"supply current: limit {row['max']} mA, aim {aim} mA")
+    assert aim == row["max"] - loaded["refine"]["supply_margin_ma"] < row["max"]
 
 
 def test_margin_of_nan_and_infinity_is_worst():
@@ -201,3 +210,50 @@ def test_a_miss_of_a_limit_ranks_below_a_small_aim_margin():
     print(f"scores: missed {scores[0]:.4f}, met {scores[1]:.4f}")
     assert scores[0] < -refine.MISSED < scores[1] < 0
     assert refine.best(scores) == 1 and refine.best(scores[::-1]) == 0
+
+
+def report_of(rows):
+    """A refinement report with both worst-corner tables, rows as {row: (worst, corner)}"""
+    table = ["| row | limit | worst | corner | normalised margin | met |", "|---|---|---|---|---|---|"]
+    table += [f"| {name} | at most 1 | {value} | {corner} | 0.1 | yes |" for name, (value, corner) in rows.items()]
+    return "\n".join(["# Refinement of balun_lna", ""] + [line for heading in refine.WORST_HEADINGS
+                                                          for line in [heading, ""] + table + [""]]) + "\n"
+
+
+def test_beside_gives_today_less_the_earlier_figure():
+    before = report_of({"s11": (-10.9, "x_ss_cold_iref_high"), "gain_ac": (14.29, "ss_cold")})
+    now = report_of({"s11": (-11.63, "tt"), "gain_ac": (15.4, "ff_hot"), "iref_headroom": (0.64, "ss_cold")})
+    text = refine.beside(before, now, "before.md", "now.md")
+    print(text[-700:])
+    assert text.startswith(now.rstrip("\n"))
+    assert "| s11 | -10.9 | x_ss_cold_iref_high | -11.63 | tt | -0.73 |" in text
+    assert "| gain_ac | 14.29 | ss_cold | 15.4 | ff_hot | +1.11 |" in text
+    assert "| iref_headroom | - | - | 0.64 | ss_cold | - |" in text
+
+    # Keep a row that only the earlier run scored, in both orders of the reports
+    back = refine.beside(now, before, "now.md", "before.md")
+    assert "| iref_headroom | 0.64 | ss_cold | - | - | - |" in back
+    assert "| gain_ac | 15.4 | ff_hot | 14.29 | ss_cold | -1.11 |" in back
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace(refine.WORST_HEADINGS[1], "## Other"), "no section"),
+    (lambda text: text.replace("| -10.9 |", "| nan |", 1), "unreadable line"),
+    (lambda text: text.replace("| -10.9 |", "| about -11 |", 1), "unreadable line"),
+    (lambda text: text.replace("| row | limit | worst | corner |", "| row | worst |"), "no table of worst corners"),
+])
+def test_beside_refuses_a_garbled_report(damage, message):
+    good = report_of({"s11": (-10.9, "x_ss_cold_iref_high")})
+    with pytest.raises(refine.RefineError, match=message) as error:
+        refine.beside(damage(good), good, "before.md", "now.md")
+    print(error.value)
+
+
+def test_beside_command_fails_on_a_missing_report_and_writes_nothing(tmp_path, capsys):
+    good = tmp_path / "now.md"
+    good.write_text(report_of({"s11": (-10.9, "tt")}))
+    out = tmp_path / "out.md"
+    assert refine.doc_main([str(tmp_path / "none.md"), str(good), str(out)]) == 1
+    print(capsys.readouterr().err)
+    assert not out.exists()
+    assert refine.doc_main([str(good), str(good), str(out)]) == 0 and out.is_file()

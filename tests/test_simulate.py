@@ -94,7 +94,7 @@ def test_batch_matches_each_point_alone(alone, tmp_path):
     batch = simulate.simulate(points, corners("tt"), tmp_path, BENCHES, options(), jobs=1)
     tolerance = {"op.idd_ma": 0.002, "op.vce_max_v": 0.002, "ac.gain_min_db": 0.02, "sp.gain_min_db": 0.02,
                  "sp.s11_max_db": 0.02, "noise.nf_max_db": 0.01, "sp.gain_imbalance_db": 0.005,
-                 "sp.phase_imbalance_deg": 0.02, "sp.mu_min": 0.005}
+                 "sp.phase_imbalance_deg": 0.02, "sp.mu_min": 0.005, "op.iref_headroom_v": 0.002}
     for index, single in enumerate(found):
         run = batch[(index, "tt")]
         assert run.complete and single.complete, (run.problems, single.problems)
@@ -237,3 +237,13 @@ def test_relative_run_folder(tmp_path, monkeypatch):
     print(runs[(0, "tt")].problems)
     assert runs[(0, "tt")].complete
     assert (tmp_path / "relative" / "tt" / "run1" / "batch.log").is_file()
+
+
+def test_candidate_without_the_iref_headroom_is_incomplete(tmp_path):
+    # The refinement scores the headroom row, so an op section that lacks its figure leaves no score
+    section = {"begun": True, "ended": True,
+               "benches": {"op": ["idd_ma = 8.0", "vce_max_v = 0.5"], "ac": ["gain_min_db = 20"]}}
+    run = simulate.measure(tmp_path, 0, "tt", section)
+    print(run.problems)
+    assert "op: no iref_headroom_v printed" in run.problems
+    assert "op.iref_headroom_v" not in run.figures and not run.complete

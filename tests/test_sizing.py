@@ -250,13 +250,52 @@ def test_model_margin_takes_the_least_row():
     assert sizing.model_margin(loaded, figures) == pytest.approx(0.1)
 
 
+def model_beside_ngspice(out, header, count, unit):
+    """Each line of a report table of model and ngspice values within 10 %; the last two columns are compared"""
+    lines = (out / "first.md").read_text().splitlines()
+    start = lines.index(header)
+    for line in lines[start + 2:start + 2 + count]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        model, sim = float(cells[-2]), float(cells[-1])
+        print(f"{cells[0]}: model {model:g} {unit}, ngspice {sim:g} {unit}")
+        assert model == pytest.approx(sim, rel=0.10)
+
+
 def test_model_currents_agree_with_ngspice(first):
     """Each branch current of the model within 10 % of ngspice at the first corner"""
-    _, out = first
-    lines = (out / "first.md").read_text().splitlines()
-    start = lines.index("| branch | mirror ratios (uA) | model (uA) | ngspice (uA) |")
-    for line in lines[start + 2:start + 8]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        model, sim = float(cells[2]), float(cells[3])
-        print(f"{cells[0]}: model {model:g} uA, ngspice {sim:g} uA")
-        assert model == pytest.approx(sim, rel=0.10)
+    model_beside_ngspice(first[1], "| branch | mirror ratios (uA) | model (uA) | ngspice (uA) |", 6, "uA")
+
+
+def test_model_levels_of_the_cascodes_agree_with_ngspice(first):
+    """The feed cascode's gate and the inverter diode's drain of the model within 10 % of ngspice at the first corner"""
+    model_beside_ngspice(first[1], "| level | model (V) | ngspice (V) |", 2, "V")
+
+
+@pytest.fixture(scope="module")
+def loaded_tables(tables_folder):
+    from astavi import tables
+    return tables.load(tables_folder)
+
+
+def test_cascoded_diode_sits_between_the_least_drain_and_its_gate(loaded_tables):
+    point = design.load(DESIGN)
+    width = point["bias"]["inverter_diode_w"] * 1e-6
+    length = point["inverter"]["l"]
+    for cascode in (width, 4 * width):
+        gate, drain = sizing.cascoded_diode(loaded_tables, "tt", length, 100e-6, width, cascode, 1.2)
+        print(f"diode of {width * 1e6:g} um under a cascode of {cascode * 1e6:g} um at 100 uA: gate {gate:.3f} V, "
+              f"drain {drain:.3f} V")
+        assert 0.1 <= drain < gate
+
+    # A wider cascode drops less, so the diode's drain sits higher
+    narrow = sizing.cascoded_diode(loaded_tables, "tt", length, 100e-6, width, width, 1.2)[1]
+    wide = sizing.cascoded_diode(loaded_tables, "tt", length, 100e-6, width, 4 * width, 1.2)[1]
+    assert wide > narrow
+
+
+def test_cascoded_diode_refuses_a_cascode_too_weak_for_its_current(loaded_tables):
+    point = design.load(DESIGN)
+    width = point["bias"]["inverter_diode_w"] * 1e-6
+    with pytest.raises(sizing.SizingError, match="can't pass") as error:
+        sizing.cascoded_diode(loaded_tables, "tt", point["inverter"]["l"], 100e-6, width, width / 1000, 1.2)
+    print(error.value)

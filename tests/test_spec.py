@@ -9,11 +9,17 @@ from conftest import ROOT
 
 SPEC = ROOT / "specs" / "balun_lna.toml"
 LIMITS = ROOT / "signoff" / "balun_lna.limits.toml"
+CONFIG = ROOT / "signoff" / "balun_lna.toml"
 COMPARED = ("name", "figure", "min", "max", "unit", "samples", "stretch")
 
 
 def locked():
     return tomllib.loads(LIMITS.read_text())
+
+
+def signed_off():
+    """The rows of the locked limits and then the project's own rows of its sign-off configuration"""
+    return locked()["spec"] + tomllib.loads(CONFIG.read_text()).get("spec", [])
 
 
 def edited(tmp_path, old, new, count=1):
@@ -24,10 +30,10 @@ def edited(tmp_path, old, new, count=1):
     return path
 
 
-def test_rows_equal_the_locked_limits_row_by_row():
+def test_rows_equal_the_signed_off_rows_row_by_row():
     ours = spec.load(SPEC)["row"]
-    theirs = locked()["spec"]
-    print(f"comparing {len(ours)} rows with {len(theirs)} locked rows")
+    theirs = signed_off()
+    print(f"comparing {len(ours)} rows with {len(theirs)} rows of the locked limits and the configuration")
     assert [row["name"] for row in ours] == [row["name"] for row in theirs]
     for mine, lock in zip(ours, theirs):
         for key in COMPARED:
@@ -78,6 +84,8 @@ def test_kit_not_on_this_machine_fails(tmp_path):
     ("budget = 320 ", "budget = 9 ", "outside"),
     ("population = 20 ", "population = 20.5 ", "whole number"),
     ("s11_margin_db = 1.0 ", "s11_margin_db = -0.1 ", "outside"),
+    ("supply_margin_ma = 0.75 ", "supply_margin_ma = -0.01 ", "outside"),
+    ("supply_margin_ma = 0.75 ", "", "supply_margin_ma must be a number"),
     ("seed = 20261222 ", "", "seed must be a number"),
     ("\n[refine]\n", "\n[refined]\n", "section .refine. is missing"),
     ("spread = 0.05 ", "spread = 0 ", "outside"),

@@ -1,4 +1,5 @@
 """Branch currents of balun_lna from the mirror ratios"""
+import math
 
 
 def branch_currents(design, iref_scale=1.0):
@@ -30,3 +31,28 @@ def branch_currents(design, iref_scale=1.0):
 def supply_current(design, iref_scale=1.0):
     """Ideal supply current in mA, as the specification counts it (vdd plus the reference)"""
     return sum(branch_currents(design, iref_scale).values())
+
+
+def saturation_misses(rows, margin=0.0, by_design=(), expected=()):
+    """Devices whose VDS minus VDSAT lies under margin, as (corner, device, VDS - VDSAT), least first
+
+    rows maps (corner, device) to (vds, vdsat) in V, PMOS by magnitude. A pair of expected that
+    rows lacks, a missing value and a non-finite value are misses with the figure None, and come
+    first. Devices of by_design are left out unless a value of theirs is missing.
+    """
+    found = []
+    for key in dict.fromkeys(list(rows) + list(expected)):
+        corner, device = key
+        pair = rows.get(key)
+        values = pair if isinstance(pair, (tuple, list)) and len(pair) == 2 else (None, None)
+        usable = all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                     for value in values)
+        if not usable:
+            found.append((corner, device, None))
+            continue
+        headroom = values[0] - values[1]
+        if headroom < margin and device not in by_design:
+            found.append((corner, device, headroom))
+
+    # Put the pairs without a figure first, then the least headroom
+    return sorted(found, key=lambda miss: (miss[2] is not None, miss[2] if miss[2] is not None else 0.0))

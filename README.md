@@ -41,8 +41,8 @@ list of figures not yet met and parts of the specification not yet built.
 | Layout | `astavi layout designs/balun_lna.toml` | build/gds/balun_core.gds |
 | Layout check | `make check-layout` | guard ring, centroids and dummies of balun_core, printed |
 
-The specification `specs/balun_lna.toml` repeats the rows and corners of the locked limits (a
-test keeps the two equal) and adds the choices that the sizing starts from in `[sizing]`: the
+The specification `specs/balun_lna.toml` repeats the rows and corners of the locked limits and the
+project's own row `iref_headroom` of `signoff/balun_lna.toml` (a test keeps them equal) and adds the choices that the sizing starts from in `[sizing]`: the
 current margin under the supply-current limit, the arm current, the unit counts that mismatch
 sets, the headroom bounds and the wiring that extraction will add (30 fF on each collector and
 buffer gate, 20 fF on the input).
@@ -69,12 +69,18 @@ scipy's differential evolution, vectorised, with a fixed seed and a budget count
 evaluations (the specification's `[refine]`). Each candidate runs the op, ac, sp and noise benches
 at every corner of `signoff/balun_lna.toml`, the crossings included, with the wiring allowance of
 `[sizing]` on the input, the collectors and the buffer gates. Its score is the least margin over
-those rows, each divided by the size of its limit, and S11 is scored 1 dB inside its limit to leave
-room for the input wiring of the whole layout. A candidate that misses a row's own limit scores
+those rows, each divided by the size of its limit. S11 is scored 1 dB inside its limit to leave
+room for the input wiring of the whole layout, and the supply current 0.75 mA inside its limit
+(`supply_margin_ma`), three times the spread that 40 mismatch samples of the op bench gave at
+ff_hot (0.254 mA sigma, from `signoff sim signoff/balun_lna.toml op --corner ff_hot --schematic
+--samples 40` on the first refinement of the cascoded bias, which had spent the current up to
+9.59 mA and reached 10.10 mA in one sample). A candidate that misses a row's own limit scores
 below -1, so it ranks below every candidate that meets all the rows. The command writes the best point to
 `designs/balun_lna.toml`, whose first line says that astavi refine wrote it, and a report of each
 generation, the final figures at every corner and the worst corner of each row. It exits non-zero
-when the final point lacks any figure. `make refine-doc` copies the report to doc/refine.md.
+when the final point lacks any figure. `make refine-doc` copies the report to doc/refine.md and sets
+the worst corner of each row beside that of the refinement before the bias change
+(doc/refine_before_bias.md).
 
 The candidates of a generation run as one ngspice process for each corner, through spicelib. The
 deck loads the models once and walks the candidates with alterparam and reset. Sizes that differ
@@ -97,6 +103,25 @@ which signoff includes in every bench through the `[spice]` table of `signoff/ba
 the refinement, the studies and the hand checks of the tests read the same field. A bench carries
 no reference current of its own, so a point without `iref_ua` is refused and a bench run without
 the parameters file stops on the undefined `iref_nom`.
+
+The reference current enters a diode of `ref_units` NMOS mirror units at `iref`, so the port sits at
+one VGS, and that gate drives the emitter sinks and the NMOS feed. The feed's drain is held near
+the reference diode's VDS by a cascode of `feed_cascode_units` mirror units, whose gate sits on a
+stack of `cascode_bias_units` diode-connected mirror units fed from vdd through an rppd of
+`r_cascode_bias`. That gate depends on vdd and the resistor alone, so no loop of the bias has a
+state without current and no start-up circuit is needed. The feed sinks the current of a PMOS
+diode, whose copies feed the NMOS diodes of the inverter and buffer mirrors. The inverter mirror
+diode has `inverter_cascode_units` devices of its own size above it with their gate at vdd. At the
+slow and low-supply corners they work as a cascode whose source sits one VGS under vdd, and at the
+fast corners with the high supply they run in triode. Both ways they lower the diode's VDS towards
+the inverter's output level, which lies well under the diode's VGS at the slow corners. The
+block assumes a reference current within 10 % of `iref_ua` (the corners' `iref_scale` of 0.9 to
+1.1) and a source that works with the port between 0.30 V (x_ff_wcs_hot_low_iref_low) and 0.44 V
+(x_ss_bcs_cold_high_iref_high), at least 0.64 V under vdd at every corner. The op bench prints
+that headroom as `iref_headroom_v`, and the project's own row `iref_headroom` of
+`signoff/balun_lna.toml` holds it at 0.3 V or more. These levels come from the signoff run on the
+schematic of the present design point (doc/spec_corners.md), and doc/current_spread.md gives the
+block's figures with a PMOS mirror source in place of the ideal one.
 
 ## Benches
 
@@ -148,8 +173,11 @@ of the benches in doc/spec_corners.md, and the study stays as a second simulatio
 with and for the extracted balun_core, which signoff does not put into balun_lna. After a signoff run,
 `make study-core` compares the block with the schematic and with the extracted balun_core at four
 corners, and `make core-wiring` sums the extracted wiring capacitance on the collectors.
-`make study-spread` runs the op bench at ss_cold, tt and ff_hot for each stage of the bias mirrors
-and for changes of their sizes and topology, and writes doc/current_spread.md.
+`make study-spread` runs the op bench for each stage of the bias mirrors, for the design point with
+one part of its bias taken away or one size changed, and for the saturation of every stacked bias
+device at ss_cold, ff_hot_low and the high-reference crossings (astavi.bias.saturation_misses). It
+also runs the op, ac, sp and noise benches with the reference current from a PMOS mirror fed from
+vdd in place of the ideal source, and writes doc/current_spread.md.
 `make patched-runs` applies each patch of tests/draw/ and tests/misses/ to a copy of the project,
 runs every row there, and writes which rows catch it into doc/patched_runs.md. Those runs gate
 nothing. The faults that gate are the `[[fault]]` entries of `signoff/balun_lna.toml`.
@@ -183,9 +211,13 @@ built.
 - doc/first_sizing.md holds the budget report of the first sizing, which `make first-doc` copies
   from the run of `astavi size specs/balun_lna.toml`.
 - doc/refine.md holds the report of the refinement that wrote the design point, which
-  `make refine-doc` copies from the run of `astavi refine specs/balun_lna.toml`.
+  `make refine-doc` copies from the run of `astavi refine specs/balun_lna.toml`, with the worst
+  corner of each row beside that of the earlier point.
+- doc/refine_before_bias.md holds the report of the refinement before the bias change, which
+  doc/refine.md is compared with.
 - doc/bench_simulate.md holds the benchmark of batch runs against one process a candidate.
-- doc/current_spread.md holds the study of the supply-current spread over the corners.
+- doc/current_spread.md holds the study of the supply-current spread, the saturation of the bias
+  devices and the block with a reference source fed from vdd.
 - doc/op_corners.md holds the operating point at every corner, with the command that made it.
 - doc/spec_corners.md holds every row of the specification at every corner and the mismatch rows,
   from a signoff run, with the command that made it.

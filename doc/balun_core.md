@@ -32,14 +32,14 @@ built between Metal5 and TopMetal1, must not be placed over this cell.
 | Group | Devices | Arrangement |
 |---|---|---|
 | Arms | 8 + 8 npn13G2 (Nx = 1) and 4 dummies | two rows, D A B B A A B B A D over D B A A B B A A B D, every unit in one orientation |
-| Collector loads | 2 + 2 rppd units in series (w = 2 um, 400 ohm each) and 2 dummies | two rows, D A B D over B A, both chains drawn as mirror images |
+| Collector loads | 2 + 2 rppd units in series (w = 2 um, 472 ohm each) and 2 dummies | two rows, D A B D over B A, both chains drawn as mirror images |
 | Emitter sinks | 12 + 12 sg13_lv_nmos units (w = 8 um, l = 1 um, ng = 2) and 2 dummies | one row, D A B B A A B B ... A B B A D |
 
 Each dummy has every terminal on vss. The two sides of each group share one centroid. The
 collector wiring on Metal4 and Metal5 is drawn as a mirror image, so that the two collector poles
 match at 3 GHz. The collectors run on Metal5 in narrow tracks, one near each arm row and one in the
 3.5 um gap between the rows, to keep their capacitance to the substrate and to the emitters low.
-The cell is 95.56 um by 40.295 um, as `astavi layout` prints it, and its area is 3859 um2 in the
+The cell is 95.56 um by 41.4 um, as `astavi layout` prints it, and its area is 3964 um2 in the
 report of `signoff run signoff/balun_lna.toml`.
 
 ## Checks
@@ -66,17 +66,17 @@ point.
 
 | Corner | balun_core | S11 (dB) | Gain (dB) | Imbalance (dB) | Phase (deg) | NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | schematic | -12.87 | 21.87 | 0.032 | 1.62 | 3.53 |
-| tt | extracted | -13.17 | 21.05 | 0.037 | 1.75 | 3.56 |
-| ss_cold | schematic | -11.80 | 21.05 | 0.038 | 1.70 | 3.69 |
-| ss_cold | extracted | -12.04 | 20.20 | 0.034 | 1.84 | 3.72 |
-| ff_hot | schematic | -13.22 | 22.30 | 0.020 | 1.53 | 3.48 |
-| ff_hot | extracted | -13.54 | 21.54 | 0.046 | 1.65 | 3.50 |
-| ff_hot_low | schematic | -13.81 | 18.23 | 0.017 | 1.94 | 4.11 |
-| ff_hot_low | extracted | -14.24 | 17.45 | 0.050 | 2.15 | 4.16 |
+| tt | schematic | -13.24 | 22.17 | 0.035 | 1.63 | 3.65 |
+| tt | extracted | -13.61 | 21.35 | 0.038 | 1.84 | 3.67 |
+| ss_cold | schematic | -12.19 | 21.90 | 0.041 | 1.71 | 3.62 |
+| ss_cold | extracted | -12.49 | 21.06 | 0.032 | 1.93 | 3.65 |
+| ff_hot | schematic | -14.00 | 22.41 | 0.024 | 1.57 | 3.68 |
+| ff_hot | extracted | -14.42 | 21.62 | 0.048 | 1.75 | 3.71 |
+| ff_hot_low | schematic | -14.46 | 18.70 | 0.020 | 1.96 | 4.22 |
+| ff_hot_low | extracted | -14.97 | 17.88 | 0.052 | 2.24 | 4.27 |
 
-The wiring of the cell (134 fF in all, in the report of `signoff run signoff/balun_lna.toml`) takes
-about 0.8 dB of gain at 3 GHz and adds 0.1 to 0.2 degrees of phase imbalance in the table above.
+The wiring of the cell (135 fF in all, in the report of `signoff run signoff/balun_lna.toml`) takes
+about 0.8 dB of gain at 3 GHz and adds 0.1 to 0.3 degrees of phase imbalance in the table above.
 `make core-wiring` sums the wiring capacitance of the extracted netlist on the collectors.
 
 | Net | Wiring capacitance (fF) |
@@ -91,5 +91,5 @@ track of one arm row only. The extra capacitance sits on cb_c on purpose, becaus
 cb_c lowers the phase imbalance and on ce_c raises it. An earlier drawing of the cell with vss
 shields beside the collector buses, which is not kept, lost 1.8 dB at 3 GHz in `make study-core`
 (14.13 dB at ff_hot_low), so every change to the arm routing should be measured with
-`make core-wiring` and `make study-core`. At ff_hot_low the least gain is now 3.45 dB above the
+`make core-wiring` and `make study-core`. At ff_hot_low the least gain is now 3.88 dB above the
 specification's 14 dB, before the rest of the block is drawn.

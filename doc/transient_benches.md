@@ -97,13 +97,13 @@ point, tabulated by `make transient-table` (doc/transient_corners.md).
 
 | Row | Worst | Corner | Limit |
 |---|---|---|---|
-| gain_tran | 17.65 dB | x_ss_wcs_hot_low_iref_low | at least 14 dB |
-| gain_agreement | 0.0070 dB | x_ss_cold_iref_high | at most 0.2 dB |
-| vce_peak | 0.801 V | x_ss_cold_iref_high | at most 1.5 V |
-| iip3 (stretch) | -25.24 dBm | x_ss_cold_iref_high | at least -8 dBm |
+| gain_tran | 18.35 dB | x_ss_wcs_hot_low_iref_low | at least 14 dB |
+| gain_agreement | 0.0068 dB | x_ss_cold_iref_high | at most 0.2 dB |
+| vce_peak | 0.789 V | x_ss_cold_iref_high | at most 1.5 V |
+| iip3 (stretch) | -25.53 dBm | x_ss_cold_iref_high | at least -8 dBm |
 
-The transient gain reads 0.003 to 0.007 dB under the .ac and .sp gains at every corner. IIP3 lies
-between -25.2 and -21.4 dBm over the corners, 13 to 17 dB under the -8 dBm of the seed paper, and
+The three methods agree within 0.0022 to 0.0068 dB at every corner and frequency. IIP3 lies
+between -25.5 and -20.9 dBm over the corners, 13 to 18 dB under the -8 dBm of the seed paper, and
 the stretch row is missed at every corner. Where the block compresses first was not studied.
 These rows are met on the schematic only, because the whole block is not drawn yet. Note that
 the twotone bench probes v(xdut.cce), v(xdut.ece), v(xdut.ccb) and v(xdut.ecb), so the drawn

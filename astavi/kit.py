@@ -1,4 +1,5 @@
 """The kit's ngspice set-up and one ngspice run"""
+import math
 import os
 import re
 import shutil
@@ -22,6 +23,24 @@ PRINTED = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
 
 class KitError(Exception):
     pass
+
+
+def printed(text, required, where):
+    """Every 'name = number' that ngspice printed, each once; every required name must be there and finite"""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            if match[1] in found:
+                raise KitError(f"{where}: {match[1]} is printed twice")
+            found[match[1]] = float(match[2])
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise KitError(f"{where}: ngspice printed no {', '.join(missing)}")
+    bad = [name for name in required if not math.isfinite(found[name])]
+    if bad:
+        raise KitError(f"{where}: {', '.join(bad)} is not finite")
+    return found
 
 
 def root():

@@ -1,6 +1,7 @@
 """Refinement of balun_lna over every corner by differential evolution"""
 import copy
 import math
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +30,10 @@ VARIABLES = (
 
 # Steps that continuous sizes are rounded to, so the written point is the simulated one
 STEPS = {"rf": 1.0, "rc": 1.0, "rd": 1.0, "w": 0.01}
+
+# Headings of the report's tables of worst corners, with and without the wiring allowance
+WORST_HEADINGS = ("## Worst corner of each row, with the wiring allowance",
+                  "## Worst corner of each row, on the bare schematic")
 
 # Score of a candidate that lacks a figure or could not be drawn, below any real margin
 WORST = -1000.0
@@ -347,9 +352,9 @@ def report(spec, spec_path, first_path, corners, wiring, search, chosen, startin
     start_score = f"{starting.score:.4f}" if starting else "not evaluated"
     lines += ["", f"The first point scores {start_score} and the refined point {chosen.score:.4f}.", ""]
 
-    for title, runs, note in (("with the wiring allowance", final, "as the refinement scored it"),
-                              ("on the bare schematic", bare, "without the wiring allowance")):
-        lines += [f"## Worst corner of each row, {title}", "",
+    for heading, runs, note in zip(WORST_HEADINGS, (final, bare), ("as the refinement scored it",
+                                                                   "without the wiring allowance")):
+        lines += [heading, "",
                   f"The refined point ran again at every corner, {note}.", "",
                   "| row | limit | worst | corner | normalised margin | met |", "|---|---|---|---|---|---|"]
         for row in rows:
@@ -387,9 +392,6 @@ def main(args):
     return 0
 
 
-
-# Set the worst corners of an earlier refinement beside today's
-WORST_HEADINGS = ("## Worst corner of each row, with the wiring allowance", "## Worst corner of each row, on the bare schematic")
 
 
 def worst_tables(text, source):
@@ -442,7 +444,6 @@ def beside(before, report, before_source, report_source):
 
 def doc_main(argv=None):
     """python -m astavi.refine BEFORE REPORT OUT: write the report with the earlier worst corners beside it"""
-    import sys
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
         print("usage: python -m astavi.refine BEFORE REPORT OUT", file=sys.stderr)

@@ -705,19 +705,10 @@ def bench_deck(bench, corner, options, extra=""):
 
 def printed(text, names, where):
     """Named figures that ngspice printed, each exactly once, or raise SizingError"""
-    found = {}
-    for line in text.splitlines():
-        match = kit.PRINTED.match(line.strip())
-        if match:
-            if match[1] in found:
-                raise SizingError(f"{where}: {match[1]} is printed twice")
-            found[match[1]] = float(match[2])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SizingError(f"{where}: ngspice printed no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise SizingError(f"{where}: {', '.join(bad)} is not finite")
+    try:
+        found = kit.printed(text, names, where)
+    except kit.KitError as error:
+        raise SizingError(str(error)) from None
     return {name: found[name] for name in names}
 
 

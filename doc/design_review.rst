@@ -3,8 +3,9 @@ Design review of balun_lna
 
 The plan of balun_lna went through a design review before design work, and its findings R1 to
 R11 changed it. A second reading of the plan found the cases C1 and C2, and a review of the landed
-project in a clean clone with an empty HOME found D1 to D4. The bias change was reviewed twice: B1
-comes from the review of a cascoded reference, and B2 to B5 from one reviewer who got only the
+project in a clean clone with an empty HOME found D1 to D4. B1 comes from the review of a
+cascoded reference, which was not built, and B2 to B5 from one reviewer of the bias that was
+built. That reviewer got only the
 specification and the changed plan, rebuilt the block from the plan's sizes of the first sizing's
 point, and ran op, ac, noise, stability, power-up, supply-sweep, mismatch and on-chip source
 probes at the corners. That reviewer found no blocker, and found that no bias loop has a state
@@ -289,7 +290,7 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        refinement does not see which state it is in.
    * - B3
      - The inverter mirror diode keeps little VDS over VDSAT at the slow, high-reference
-       corners (80 mV at the reviewed point, 62 mV in the worst of the reviewer's 40 mismatch
+       corners (80 mV at the first sizing's point, 62 mV in the worst of the reviewer's 40 mismatch
        samples), and more inverter current eats it. Only the supply row guards it.
      - minor
      - Not built. The saturation check of the study names any bias device under its VDSAT.
@@ -298,7 +299,7 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
        astavi:sizing:refine.
    * - B4
      - The supply current at ff_hot spreads over mismatch (0.235 mA sigma in the reviewer's 40
-       samples of the reviewed point), mostly from the single-finger inverter mirror diode. The
+       samples of the first sizing's point), mostly from the single-finger inverter mirror diode. The
        first refinement on the new bias spent the current up to 9.59 mA at ff_hot, and over
        40 samples its supply current reached 10.10 mA (0.254 mA sigma, ``signoff sim
        signoff/balun_lna.toml op --corner ff_hot --schematic --samples 40`` on that point, whose

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from astavi import bias, config, design, kit, netlist, simulate  # noqa: E402
+from astavi import spec as spec_module  # noqa: E402
 
 CONFIG = "signoff/balun_lna.toml"
 SPEC = "specs/balun_lna.toml"
@@ -244,24 +245,11 @@ def op_deck(title, bench, corner, options, printed, bench_edits=()):
 
 
 def read_printed(text, required, where):
-    """Every 'name = number' that ngspice printed once; each required name must be there and finite
-
-    Unlike sizing.printed it keeps the figures that a case prints beyond the required ones.
-    """
-    found = {}
-    for line in text.splitlines():
-        match = kit.PRINTED.match(line.strip())
-        if match:
-            if match[1] in found:
-                raise StudyError(f"{where}: {match[1]} is printed twice")
-            found[match[1]] = float(match[2])
-    missing = [figure for figure in required if figure not in found]
-    if missing:
-        raise StudyError(f"{where}: ngspice printed no {', '.join(missing)}")
-    bad = [figure for figure in required if not math.isfinite(found[figure])]
-    if bad:
-        raise StudyError(f"{where}: {', '.join(bad)} is not finite")
-    return found
+    """Every figure that ngspice printed, each once, the required ones finite, or raise StudyError"""
+    try:
+        return kit.printed(text, required, where)
+    except kit.KitError as error:
+        raise StudyError(str(error)) from None
 
 
 def run(where, folder, cells_text, deck_text, required):
@@ -314,8 +302,7 @@ def spec_misses(figures, rows):
     for row_name, row in rows.items():
         if row.get("samples") or row.get("figure") not in figures:
             continue
-        value = figures[row["figure"]]
-        if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
+        if spec_module.margin(row, figures[row["figure"]]) < 0:
             missed.append(row_name)
     return missed
 

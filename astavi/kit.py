@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -80,10 +79,24 @@ def corner_lines(corner, options=""):
     return lines
 
 
+# ngspice built with OpenMP evaluates devices on num_threads threads, 2 unless set, and ignores
+# OMP_NUM_THREADS; the line below keeps each ngspice run on one thread
+ONE_THREAD = "set num_threads=1"
+
+
+def init_file(folder, kit=True):
+    """Write an ngspice init file into folder, the kit's unless kit is false, with the line that keeps ngspice on
+    one thread"""
+    text = (ngspice_folder() / ".spiceinit").read_text().rstrip("\n") + "\n\n" if kit else ""
+    path = Path(folder) / ".spiceinit"
+    path.write_text(text + "* astavi: one thread for each ngspice run\n" + ONE_THREAD + "\n")
+    return path
+
+
 def run_ngspice(folder, deck="deck.sp", log="run.log", timeout=600):
     """Run a deck in its folder with the kit's init file and one thread, keep stdout then stderr in log"""
     folder = Path(folder)
-    shutil.copy(ngspice_folder() / ".spiceinit", folder / ".spiceinit")
+    init_file(folder)
     environment = dict(os.environ, PDK_ROOT=str(root()), PDK=KIT, OMP_NUM_THREADS="1")
     try:
         run = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True,
@@ -96,3 +109,22 @@ def run_ngspice(folder, deck="deck.sp", log="run.log", timeout=600):
     # Keep the two streams apart, since notes on stderr would split the lines of stdout
     (folder / log).write_text(run.stdout.rstrip("\n") + "\n" + run.stderr)
     return run
+
+
+def run_deck(folder, cells_text, deck_text, where):
+    """Write cells.spice and deck.sp into folder and run the deck; raise KitError naming where if ngspice
+    fails, exits non-zero or prints an error"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells_text)
+    (folder / "deck.sp").write_text(deck_text)
+    try:
+        result = run_ngspice(folder, "deck.sp", "run.log")
+    except KitError as error:
+        raise KitError(f"{where}: {error}") from None
+    if result.returncode != 0:
+        raise KitError(f"{where}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
+    if errors:
+        raise KitError(f"{where}: ngspice reported '{errors[0]}', see {folder / 'run.log'}")
+    return result

@@ -234,7 +234,7 @@ def measure(folder, index, corner, section):
 def ngspice_batch(folder, deck_name="batch.sp", timeout=None):
     """Run a batch deck through spicelib in its folder with the kit's init file; return (log text, exit code)"""
     folder = Path(folder).resolve()
-    shutil.copy(kit.ngspice_folder() / ".spiceinit", folder / ".spiceinit")
+    kit.init_file(folder)
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulateError("ngspice is not on PATH")

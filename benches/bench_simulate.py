@@ -1,9 +1,4 @@
-"""Benchmark of batch runs against one ngspice process a candidate
-
-Runs the same candidates at the same corners twice on the same number of processes: as one
-batch process for each corner (astavi.simulate), and as one ngspice process for each candidate
-and corner. Prints the wall time of each and their ratio. It is a benchmark, not a test.
-"""
+"""Benchmark of batch runs against one ngspice process a candidate"""
 import argparse
 import sys
 import time
@@ -13,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from astavi import config, design, refine, simulate, spec  # noqa: E402
+from astavi import config, design, kit, refine, simulate, spec  # noqa: E402
 
 
 def candidates(count, base, loaded):
@@ -48,17 +43,29 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once in both modes")
     parser.add_argument("--mode", choices=("both", "batch", "single"), default="both")
     parser.add_argument("--out", default="build/bench_simulate")
+    parser.add_argument("--threads", type=int, default=1, help="OpenMP threads of each ngspice process")
+    parser.add_argument("--all-corners", action="store_true", help="every corner of the configuration")
     args = parser.parse_args(argv)
+    if args.threads < 1:
+        parser.error("--threads must be at least 1")
+
+    # Time ngspice on more threads by a changed line of the init file, in this process only
+    kit.ONE_THREAD = f"set num_threads={args.threads}"
 
     configuration = ROOT / "signoff" / "balun_lna.toml"
     known = config.by_name(configuration)
-    corners = [known[name] for name in args.corners]
+    names = list(known) if args.all_corners else args.corners
+    missing = [name for name in names if name not in known]
+    if missing:
+        parser.error(f"no corner {', '.join(missing)} in {configuration}")
+    corners = [known[name] for name in names]
     options = config.read_toml(configuration).get("spice", {}).get("options", "")
     loaded = spec.load(ROOT / "specs" / "balun_lna.toml")
     designs = candidates(args.candidates, design.load(ROOT / "designs" / "balun_lna.toml"), loaded)
     benches, out = ROOT / "benches", Path(args.out)
     simulate.environment()
-    print(f"bench-simulate: {len(designs)} candidates at {', '.join(args.corners)}, {args.jobs} processes at once")
+    print(f"bench-simulate: {len(designs)} candidates at {', '.join(names)}, {args.jobs} processes at once, "
+          f"{args.threads} threads each")
 
     # Time the batch, one process for each corner
     times, failures = {}, 0

@@ -3,13 +3,13 @@ import cmath
 import math
 import os
 import re
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
 from astavi import equations
+from astavi import kit as kit_module
 from astavi.equations import EquationError
 from conftest import have
 
@@ -92,8 +92,8 @@ def run_ngspice(folder, title, body, control, kit=False):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if kit:
         assert os.path.isfile(SPICEINIT), f"{SPICEINIT}: the kit's ngspice init file is missing"
-        shutil.copy(SPICEINIT, folder)
         environment.update(PDK_ROOT=os.path.dirname(KIT), PDK=os.path.basename(KIT))
+    kit_module.init_file(folder, kit)
     print(f"running ngspice -b deck.sp in {folder} ({title})")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
                          text=True, timeout=120)

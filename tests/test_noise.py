@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from astavi import noise
+from astavi import kit, noise
 from conftest import ROOT, have, number
 
 CASES = ROOT / "tests" / "cases"
@@ -96,6 +96,7 @@ def band(points=11, low=noise.BAND_HZ[0], high=noise.BAND_HZ[1]):
 def run_ngspice(deck):
     """Run a deck in batch mode in its own folder with one thread, and read its noise.raw"""
     print(f"running ngspice -b {deck.name} in {deck.parent}")
+    kit.init_file(deck.parent, kit=False)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
                          timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert run.returncode == 0, run.stdout + run.stderr

@@ -1,5 +1,6 @@
 """Tests of the batch runs: tags, failed candidates, broken logs and the parametric netlist"""
 import copy
+import csv
 import math
 import os
 import shutil
@@ -8,7 +9,7 @@ import sys
 
 import pytest
 
-from astavi import config, design, netlist, refine, simulate, spec
+from astavi import config, design, kit, netlist, refine, simulate, spec
 from conftest import DESIGN, ROOT, have
 
 pytestmark = pytest.mark.skipif(not have("ngspice"), reason="ngspice is needed")
@@ -247,3 +248,75 @@ def test_candidate_without_the_iref_headroom_is_incomplete(tmp_path):
     print(run.problems)
     assert "op: no iref_headroom_v printed" in run.problems
     assert "op.iref_headroom_v" not in run.figures and not run.complete
+
+
+# Largest change of a figure that a change of the decks or the runner may make, by the figure's unit
+MOVE_DB, MOVE_DEG, MOVE_SHARE = 0.01, 0.01, 0.001
+
+
+def moved(name, before, after):
+    """True when a figure moved past its bound: 0.01 dB, 0.01 deg or 0.1 % of the earlier value"""
+    if name.endswith("_db"):
+        return abs(after - before) > MOVE_DB
+    if name.endswith("_deg"):
+        return abs(after - before) > MOVE_DEG
+    return abs(after - before) > MOVE_SHARE * abs(before)
+
+
+def test_moved_just_past_each_bound():
+    assert not moved("sp.s11_max_db", -12.0, -12.0099) and moved("sp.s11_max_db", -12.0, -12.0101)
+    assert not moved("sp.phase_imbalance_deg", 1.0, 1.0099) and moved("sp.phase_imbalance_deg", 1.01, 1.0)
+    assert not moved("op.idd_ma", 8.0, 8.0079) and moved("op.idd_ma", 8.0, 7.9919)
+
+
+def test_init_file_keeps_ngspice_on_one_thread(tmp_path):
+    kit_text = (kit.ngspice_folder() / ".spiceinit").read_text()
+    written = kit.init_file(tmp_path).read_text()
+    print(written[-200:])
+    assert written.startswith(kit_text.rstrip("\n")) and written.splitlines()[-1] == kit.ONE_THREAD
+    assert kit.init_file(tmp_path, kit=False).read_text().splitlines()[-1] == kit.ONE_THREAD
+
+
+def test_one_thread_keeps_the_figures_of_two_threads(tmp_path):
+    """The batch runs of one point on one thread give the figures that two threads gave before"""
+    folder = CASES / "one_thread"
+    before = {}
+    with open(folder / "figures_two_threads.csv") as handle:
+        for row in csv.DictReader(handle):
+            assert row["figure"] != "problem", row
+            before[(row["corner"], row["figure"])] = float(row["value"])
+    names = sorted({corner for corner, _ in before})
+    print(f"running {folder / 'design.toml'} at {', '.join(names)}")
+    runs = simulate.simulate([design.load(folder / "design.toml")], corners(*names), tmp_path, BENCHES, options(),
+                             jobs=3)
+    compared = 0
+    for (corner, name), value in before.items():
+        run = runs[(0, corner)]
+        assert not run.problems, run.problems
+        after = run.figures[name]
+        print(f"{corner} {name}: {value:.6g} before, {after:.6g} now")
+        assert not moved(name, value, after), f"{corner} {name} moved from {value} to {after}"
+        compared += 1
+    assert compared == sum(len(names) for names in simulate.FIGURES.values()) * len(names)
+
+
+@pytest.mark.xfail(strict=True, reason="a candidate's figures depend on the batch that it runs in: where a size differs "
+                                       "between the candidates, the resistor lengths are exact expressions and the "
+                                       "mirror arrays one instance with m, while a point alone gets lengths rounded "
+                                       "to 1 nm and repeated instances. Run alone and beside another point at "
+                                       "x_ss_cold_iref_high, this point's VCE moved by 0.13 mV, and the first "
+                                       "sizing's point moved S11 by 0.005 dB")
+def test_figures_of_a_point_do_not_depend_on_its_batch(tmp_path):
+    point = design.load(CASES / "one_thread" / "design.toml")
+    other = copy.deepcopy(point)
+    other["balun"]["rc"] = round(point["balun"]["rc"] * 1.1)
+    other["bias"]["pmos_inverter_units"] = point["bias"]["pmos_inverter_units"] + 1
+    at = corners("x_ss_cold_iref_high")
+    alone = simulate.simulate([point], at, tmp_path / "alone", BENCHES, options(), jobs=1)[(0, "x_ss_cold_iref_high")]
+    paired = simulate.simulate([point, other], at, tmp_path / "pair", BENCHES, options(), jobs=1)[
+        (0, "x_ss_cold_iref_high")]
+    assert alone.complete and paired.complete
+    for name, value in sorted(alone.figures.items()):
+        print(f"{name}: alone {value:.6g}, beside another point {paired.figures[name]:.6g}")
+    assert all(abs(paired.figures[name] - value) <= 2e-5 * max(1.0, abs(value))
+               for name, value in alone.figures.items())

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from astavi import config, tables
+from astavi import config, kit, tables
 from conftest import ROOT, run_astavi
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -58,7 +58,7 @@ def row_at(folder, device, **keys):
 def spice(folder, body, names):
     """Run a deck in its own folder with the kit's init file and return the printed scalars by name"""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder)
+    kit.init_file(folder)
     (folder / "deck.sp").write_text(body)
     environment = dict(os.environ, PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,

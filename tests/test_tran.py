@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from functools import partial
 
-from astavi import tran
+from astavi import kit, tran
 from conftest import (ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control, field,
                       have, number, rewrite, run_post, run_post_script)
 
@@ -699,6 +699,7 @@ def test_ngspice_run_gives_the_hand_figures(tmp_path, monkeypatch):
 
     # Run the deck as the bench runs
     shutil.copy(DIVIDER, tmp_path / DIVIDER.name)
+    kit.init_file(tmp_path, kit=False)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", DIVIDER.name], cwd=tmp_path, env=environment, capture_output=True,

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from functools import partial
 
-from astavi import noise, twotone
+from astavi import kit, noise, twotone
 from conftest import (DESIGN, ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control,
                       field, have, number, project_copy, rewrite, run_post, run_post_script, simulate)
 
@@ -706,6 +706,7 @@ def cubic_run(tmp_path_factory):
         pytest.skip("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("cubic")
     shutil.copy(CUBIC, folder / CUBIC.name)
+    kit.init_file(folder, kit=False)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", CUBIC.name], cwd=folder, env=environment, capture_output=True, text=True,

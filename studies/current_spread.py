@@ -254,18 +254,10 @@ def read_printed(text, required, where):
 
 def run(where, folder, cells_text, deck_text, required):
     """One op run in its own folder, its printed figures, or raise StudyError naming it"""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells_text)
-    (folder / "deck.sp").write_text(deck_text)
     try:
-        result = kit.run_ngspice(folder, "deck.sp", "run.log")
+        result = kit.run_deck(folder, cells_text, deck_text, where)
     except kit.KitError as error:
-        raise StudyError(f"{where}: {error}") from None
-    if result.returncode != 0:
-        raise StudyError(f"{where}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
-    if errors:
-        raise StudyError(f"{where}: ngspice reported '{errors[0]}', see {folder / 'run.log'}")
+        raise StudyError(str(error)) from None
     return read_printed(result.stdout, required, f"{where} ({folder / 'run.log'})")
 
 

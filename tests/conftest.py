@@ -1,5 +1,6 @@
 """Shared fixtures of the tests"""
 import contextlib
+import importlib.util
 import io
 import os
 import re
@@ -177,3 +178,11 @@ def tables_folder(tmp_path_factory):
     print(f"astavi tables took {time.monotonic() - start:.1f} s")
     assert result.returncode == 0, result.stderr
     return out
+
+
+def load_study(name):
+    """The module of studies/NAME.py, which is a script and not part of the package"""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "studies" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,21 +1,13 @@
 """Tests of the saturation check and the current-spread study"""
-import importlib.util
 import math
 
 import pytest
 
 from astavi import bias, config, design, netlist, simulate
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, ROOT, load_study
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("current_spread", ROOT / "studies" / "current_spread.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-STUDY = load_study()
+STUDY = load_study("current_spread")
 
 
 @pytest.fixture

@@ -6,8 +6,9 @@ VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
+JOBS ?= 8
 
-.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc refine refine-doc bench-simulate study-spread study-twotone op-corners op-table spec-table transient-table studies study-core study-table core-wiring patched-runs patches clean
+.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc refine refine-bench refine-bench-doc refine-doc bench-simulate study-spread study-vmax study-twotone op-corners op-table spec-table transient-table studies study-core study-table core-wiring patched-runs patches clean
 
 all: build signoff
 
@@ -47,7 +48,17 @@ first-doc: first
 
 # Refine the first sizing over every corner of the sign-off into the design point
 refine: first
-	$(VENV)/bin/python -m astavi.cli refine specs/balun_lna.toml --first build/balun_lna/first.toml --out build/balun_lna --design $(DESIGN)
+	$(VENV)/bin/python -m astavi.cli refine specs/balun_lna.toml --first build/balun_lna/first.toml --out build/balun_lna --design $(DESIGN) --jobs $(JOBS)
+
+# Refine the first sizing into build/refine_bench without touching the design point, for the benchmark
+refine-bench: first
+	$(VENV)/bin/python -m astavi.cli refine specs/balun_lna.toml --first build/balun_lna/first.toml --out build/refine_bench --design build/refine_bench/design.toml --jobs $(JOBS)
+
+# Copy the working-set search's report (make refine-bench) into the docs and set it beside the search at
+# every corner of the report TODAY, made by the command TODAY_RUN, in doc/refine.md
+refine-bench-doc:
+	sed '1s/.*/# Refinement of balun_lna by the working-set search/' build/refine_bench/refine.md > doc/refine_working_set.md
+	$(PYTHON) -m astavi.refine bench doc/refine.md $(TODAY) build/refine_bench/refine.md "$(TODAY_RUN)" "astavi refine specs/balun_lna.toml --first build/balun_lna/first.toml --jobs $(JOBS) (make refine-bench)"
 
 # Copy the refinement report into the docs, with the worst corners before the bias change beside it
 refine-doc:
@@ -56,6 +67,10 @@ refine-doc:
 # Study the supply-current spread of the design point over the corners into the docs
 study-spread: venv
 	$(VENV)/bin/python studies/current_spread.py $(DESIGN) doc/current_spread.md
+
+# Study the rppd voltages of the design point against the vmax of the kit's resistor model into the docs
+study-vmax: venv
+	$(VENV)/bin/python studies/rppd_vmax.py $(DESIGN) doc/rppd_vmax.md
 
 # Study how the two-tone bench converges with its time step and settling time into the docs
 study-twotone: venv
@@ -93,9 +108,10 @@ transient-table:
 studies:
 	mkdir -p build/studies
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	printf '\n* astavi: one thread for each ngspice run\nset num_threads=1\n' >> build/studies/.spiceinit
 	for deck in studies/*.sp; do \
 		echo "== $$deck"; \
-		(cd build/studies && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../$$deck > $$(basename $$deck .sp).log 2>&1) || exit 1; \
+		(cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$(basename $$deck .sp).log 2>&1) || exit 1; \
 		grep -E "^[a-z_]+ = " build/studies/$$(basename $$deck .sp).log || exit 1; \
 	done
 

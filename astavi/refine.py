@@ -1,13 +1,13 @@
 """Refinement of balun_lna over every corner by differential evolution"""
 import copy
 import math
+import re
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import differential_evolution
 
 from . import config as config_module
 from . import design as design_module
@@ -48,12 +48,14 @@ class RefineError(Exception):
 
 @dataclass
 class Evaluation:
-    """One candidate: its generation, vector, design point, runs by corner and score"""
+    """One candidate: its generation, vector, design point, runs by corner, score at the working set, and its
+    score at every corner once a full check has run it there"""
     generation: int
     vector: tuple
     design: dict
     runs: dict
     score: float
+    full: float = None
 
 
 def target(row, spec):
@@ -171,57 +173,207 @@ def drawable(design):
     return None
 
 
-class Search:
-    """The objective of the differential evolution: one batch a generation over every corner"""
+def bounding(spec, runs):
+    """Names of the corners that hold the worst figure of each row in runs, in the order of the rows"""
+    found = []
+    for row in spec_module.simulated_rows(spec):
+        corner, _ = worst_corner(spec, row, runs)
+        if corner not in found:
+            found.append(corner)
+    return found
 
-    def __init__(self, spec, base, corners, folder, benches, options, wiring, jobs, log):
+
+def working_set(spec, current, checked, order, size):
+    """The working set after a full check: the corners of the set now and each checked candidate's bounding corners
+
+    checked holds the runs at every corner of each checked candidate, the best first. When the
+    corners are more than size, the bounding corners of the best candidate stay first, so no row of
+    it is left without its worst corner, and the rest fill the set by the least normalised margin of
+    any row over the checked candidates.
+    """
+    joined = list(current)
+    for runs in checked:
+        joined += [name for name in bounding(spec, runs) if name not in joined]
+    if len(joined) > size:
+        least = {name: min(margin for runs in checked for (_, corner), margin in margins(spec, runs).items()
+                            if corner == name) for name in joined}
+        watching = set(bounding(spec, checked[0]))
+        joined = sorted(joined, key=lambda name: (name not in watching, least[name], order.index(name)))[:size]
+    return sorted(joined, key=order.index)
+
+
+class Search:
+    """Differential evolution (best1bin) at a working set of corners, with full checks of the best candidates"""
+
+    def __init__(self, spec, base, corners, folder, benches, options, wiring, jobs, log, runner=None):
         self.spec, self.base, self.corners = spec, base, corners
         self.folder, self.benches, self.options = Path(folder), benches, options
         self.wiring, self.jobs, self.log = wiring, jobs, log
+        self.runner = runner or simulate.simulate
         self.finger_w = spec["sizing"]["finger_w"]
-        self.evaluations = []
-        self.generations = []
+        refine = spec["refine"]
+        self.interval, self.checked = refine["check_interval"], refine["checked_candidates"]
+        self.size = min(refine["working_corners"], len(corners))
+        self.order = [corner["name"] for corner in corners]
+        self.by_name = {corner["name"]: corner for corner in corners}
+        self.working = []
+        self.evaluations, self.generations, self.checks = [], [], []
+        self.batches = 0
 
-    def __call__(self, population):
-        """Scores of the columns of population (variables by candidates), negated for the minimiser"""
-        population = np.asarray(population, dtype=float).reshape(len(VARIABLES), -1)
-        generation = len(self.generations)
+    def fill(self, evaluations, names, label):
+        """Run each drawable evaluation at the corners of names that it lacks, as one batch"""
+        lacking = [item for item in evaluations
+                   if drawable(item.design) is None and any(name not in item.runs for name in names)]
+        if not lacking:
+            return 0
+        corners = [self.by_name[name] for name in names if any(name not in item.runs for item in lacking)]
+        folder = self.folder / f"batch{self.batches}_{label}"
+        found = self.runner([item.design for item in lacking], corners, folder, self.benches, self.options,
+                            self.wiring, self.jobs)
+        self.batches += 1
+        for number, item in enumerate(lacking):
+            for corner in corners:
+                item.runs.setdefault(corner["name"], found[(number, corner["name"])])
+
+        # Drop the waves of a batch whose runs all gave every figure, since the noise data of one candidate
+        # at one corner holds about 1.3 MB; a batch with a problem keeps them
+        if all(run.complete for run in found.values()):
+            for path in [*folder.glob("*/run*/c*/*.raw"), *folder.glob("*/run*/c*/*.dat")]:
+                path.unlink()
+        return len(lacking) * len(corners)
+
+    def rescore(self, evaluations):
+        """Score each evaluation at the working set; one that cannot be drawn or lacks a run scores WORST"""
+        for item in evaluations:
+            runs = {name: item.runs[name] for name in self.working if name in item.runs}
+            complete = len(runs) == len(self.working) and drawable(item.design) is None
+            item.score = score(self.spec, runs) if complete else WORST
+
+    def evaluate(self, vectors, generation):
+        """Evaluations of vectors at the working set"""
+        made = []
+        for values in vectors:
+            design = candidate(values, self.base, self.finger_w)
+            made.append(Evaluation(generation, tuple(vector(design)), design, {}, WORST))
+        self.fill(made, self.working, f"generation{generation}")
+        self.rescore(made)
+        self.evaluations += made
+        return made
+
+    def check(self, population, generation):
+        """Run the best candidates so far at every corner, let their bounding corners join the set, and run the
+        population at the corners that joined"""
         started = time.monotonic()
-        designs = [candidate(column, self.base, self.finger_w) for column in population.T]
-        reasons = [drawable(design) for design in designs]
-        runnable = [index for index, reason in enumerate(reasons) if reason is None]
-        runs = {}
-        if runnable:
-            found = simulate.simulate([designs[index] for index in runnable], self.corners,
-                                      self.folder / f"generation{generation}", self.benches, self.options,
-                                      self.wiring, self.jobs)
-            for number, index in enumerate(runnable):
-                runs[index] = {corner["name"]: found[(number, corner["name"])] for corner in self.corners}
-        scores = []
-        for index, design in enumerate(designs):
-            value = score(self.spec, runs[index]) if index in runs else WORST
-            scores.append(value)
-            self.evaluations.append(Evaluation(generation, tuple(vector(design)), design, runs.get(index, {}), value))
+        # Check the best candidates that no full check has run yet, each vector once
+        ranked = sorted(self.evaluations, key=lambda item: (-clean(item.score), self.evaluations.index(item)))
+        seen = {item.vector for item in self.evaluations if item.full is not None}
+        chosen = []
+        for item in ranked:
+            if item.vector not in seen and drawable(item.design) is None and item.score != WORST:
+                chosen.append(item)
+                seen.add(item.vector)
+            if len(chosen) == self.checked:
+                break
+        self.fill(chosen, self.order, f"check{generation}")
+        for item in chosen:
+            item.full = score(self.spec, {name: item.runs[name] for name in self.order})
+        chosen.sort(key=lambda item: -clean(item.full))
+
+        # Let the bounding corners join, those of the best candidate checked so far kept first
+        checked = [item for item in self.evaluations if item.full is not None]
+        leader = checked[best([item.full for item in checked])]
+        before = list(self.working)
+        self.working = working_set(self.spec, before, [{name: item.runs[name] for name in self.order}
+                                                      for item in [leader] + [item for item in chosen
+                                                                              if item is not leader]],
+                                   self.order, self.size)
+        joined = [name for name in self.working if name not in before]
+        filled = self.fill(population, self.working, f"catchup{generation}") if joined else 0
+        self.rescore(self.evaluations)
         seconds = time.monotonic() - started
-        top = max(evaluation.score for evaluation in self.evaluations)
-        self.generations.append({"generation": generation, "evaluations": len(designs), "undrawable": len(designs)
-                                 - len(runnable), "seconds": seconds, "best": max(scores), "best_so_far": top})
-        self.log(f"astavi refine: generation {generation}: {len(designs)} candidates in {seconds:.1f} s, "
-                 f"best {max(scores):.4f}, best so far {top:.4f}")
-        return -np.array([clean(value) for value in scores])
+        self.checks.append({"generation": generation, "checked": len(chosen), "scores": [item.full for item in chosen],
+                            "joined": joined, "working": list(self.working), "caught_up": filled,
+                            "seconds": seconds})
+        self.log(f"astavi refine: full check after generation {generation}: {len(chosen)} candidates at "
+                 f"{len(self.order)} corners, scores at every corner "
+                 + ", ".join(f"{item.full:.4f}" for item in chosen)
+                 + f"; joined {', '.join(joined) or 'none'}; working set {', '.join(self.working)} "
+                 f"({seconds:.1f} s)")
+
+    def record(self, generation, made, started):
+        drawn = sum(drawable(item.design) is None for item in made)
+        best_now = max(clean(item.score) for item in made)
+        top = max(clean(item.score) for item in self.evaluations)
+        seconds = time.monotonic() - started
+        self.generations.append({"generation": generation, "evaluations": len(made), "undrawable": len(made) - drawn,
+                                 "corners": len(self.working), "seconds": seconds, "best": best_now,
+                                 "best_so_far": top})
+        self.log(f"astavi refine: generation {generation}: {len(made)} candidates at {len(self.working)} corners in "
+                 f"{seconds:.1f} s, best {best_now:.4f}, best so far {top:.4f}")
+
+    def run(self, first, generations, seed):
+        """Evolve the first generation for generations; return the fully checked evaluation of the best score at
+        every corner"""
+        rng = np.random.default_rng([seed, 1])
+        lows, highs = np.array(bounds(), dtype=float).T
+        whole = np.array([item[4] for item in VARIABLES])
+
+        # Start the working set from the first point's run at every corner
+        started = time.monotonic()
+        start = self.evaluate([first[0]], 0)[0]
+        self.working = list(self.order)
+        self.fill([start], self.order, "first")
+        start.full = score(self.spec, {name: start.runs[name] for name in self.order})
+        self.working = working_set(self.spec, [], [{name: start.runs[name] for name in self.order}], self.order,
+                                   self.size)
+        self.first_working = list(self.working)
+        self.log(f"astavi refine: the first point scores {start.full:.4f} at every corner; working set "
+                 f"{', '.join(self.working)}")
+        population = [start] + self.evaluate(first[1:], 0)
+        self.rescore(population)
+        self.record(0, population, started)
+
+        for generation in range(1, generations + 1):
+            started = time.monotonic()
+            vectors = np.array([item.vector for item in population], dtype=float)
+            best_index = best([item.score for item in population])
+            factor = rng.uniform(0.5, 1.0)
+            trials = []
+            for index in range(len(population)):
+                others = [n for n in range(len(population)) if n != index]
+                first_pick, second_pick = rng.choice(others, 2, replace=False)
+                mask = rng.random(len(VARIABLES)) < 0.7
+                mask[rng.integers(len(VARIABLES))] = True
+                trial = vectors[index].copy()
+                trial[mask] = (vectors[best_index] + factor * (vectors[first_pick] - vectors[second_pick]))[mask]
+                outside = (trial < lows) | (trial > highs)
+                trial[outside] = rng.uniform(lows[outside], highs[outside])
+                trial[whole] = np.round(trial[whole])
+                trials.append(trial)
+            made = self.evaluate(trials, generation)
+            population = [new if clean(new.score) >= clean(old.score) else old for old, new in zip(population, made)]
+            self.record(generation, made, started)
+            if generation % self.interval == 0 or generation == generations:
+                self.check(population, generation)
+
+        checked = [item for item in self.evaluations if item.full is not None]
+        return checked[best([item.full for item in checked])]
 
 
 def settings(spec, budget=None, population=None):
     """Population, generations and seed of a run within its budget of candidate evaluations"""
     refine = spec["refine"]
     budget = refine["budget"] if budget is None else budget
-    population = refine["population"] if population is None else population
-    multiplier = max(1, population // len(VARIABLES))
-    size = multiplier * len(VARIABLES)
+    size = refine["population"] if population is None else population
+    if size < 4:
+        raise RefineError(f"a population of {size} is too small for best1bin, which draws two others than the best")
     generations = budget // size - 1
     if generations < 1:
         raise RefineError(f"a budget of {budget} evaluations holds less than two generations of {size} candidates")
-    return multiplier, size, generations, refine["seed"]
+    if refine["checked_candidates"] > size:
+        raise RefineError(f"[refine] checked_candidates = {refine['checked_candidates']} is more than the "
+                          f"population of {size}")
+    return size, generations, refine["seed"]
 
 
 def run(spec_path, first_path, config, out, design_path, budget=None, population=None, corner_names=None, jobs=6,
@@ -232,6 +384,9 @@ def run(spec_path, first_path, config, out, design_path, budget=None, population
     base = design_module.load(first_path)
     corners = config_module.read(config)
     options = config_module.read_toml(config).get("spice", {}).get("options", "")
+    if spec["refine"]["working_corners"] > len(corners):
+        raise RefineError(f"[refine] working_corners = {spec['refine']['working_corners']} is more than the "
+                          f"{len(corners)} corners of {config}")
     if corner_names:
         known = {corner["name"]: corner for corner in corners}
         missing = [name for name in corner_names if name not in known]
@@ -243,23 +398,20 @@ def run(spec_path, first_path, config, out, design_path, budget=None, population
         if not low <= value <= high:
             raise RefineError(f"the first point's [{section}] {name} = {value} lies outside the searched "
                               f"{low} to {high}")
-    multiplier, size, generations, seed = settings(spec, budget, population)
+    size, generations, seed = settings(spec, budget, population)
     wiring = simulate.wiring_allowance(spec["sizing"])
     benches = Path(config).resolve().parent.parent / "benches"
     out = Path(out)
     search = Search(spec, base, corners, out / "refine", benches, options, wiring, jobs, log)
+    refine = spec["refine"]
     log(f"astavi refine: {len(VARIABLES)} sizes, population {size}, {generations} generations after the first, "
-        f"seed {seed}, {len(corners)} corners")
+        f"seed {seed}, {len(corners)} corners, a working set of at most {search.size}, "
+        f"{refine['checked_candidates']} candidates checked at every corner each {refine['check_interval']} "
+        f"generations and at the end")
     started = time.monotonic()
-    population = first_generation(start, size, spec["refine"]["spread"], seed)
-    differential_evolution(search, bounds(), strategy="best1bin", maxiter=generations, popsize=multiplier,
-                           tol=0, atol=0, mutation=(0.5, 1.0), recombination=0.7, seed=seed, polish=False,
-                           init=population, integrality=[whole for *_, whole in VARIABLES], vectorized=True,
-                           updating="deferred")
+    chosen = search.run(first_generation(start, size, refine["spread"], seed), generations, seed)
     seconds = time.monotonic() - started
-    scores = [evaluation.score for evaluation in search.evaluations]
-    chosen = search.evaluations[best(scores)]
-    starting = next((evaluation for evaluation in search.evaluations if list(evaluation.vector) == start), None)
+    starting = search.evaluations[0]
 
     # Simulate the chosen point again with and without the wiring, each figure required
     final = {run.corner: run for run in
@@ -290,7 +442,7 @@ def run(spec_path, first_path, config, out, design_path, budget=None, population
     misses = row_misses(spec, final)
     report_path = out / "refine.md"
     report_path.write_text(report(spec, spec_path, first_path, corners, wiring, search, chosen, starting, final,
-                                  bare, seconds, (multiplier, size, generations, seed), misses, lacking))
+                                  bare, seconds, (size, generations, seed), misses, lacking))
     log(f"astavi refine: wrote {design_path} and {report_path}")
     return chosen, starting, misses, lacking
 
@@ -315,42 +467,60 @@ def limit_text(row):
 
 def report(spec, spec_path, first_path, corners, wiring, search, chosen, starting, final, bare, seconds, plan,
            misses, lacking):
-    multiplier, size, generations, seed = plan
+    size, generations, seed = plan
+    refine = spec["refine"]
     rows = spec_module.simulated_rows(spec)
     lines = [
         "# Refinement of balun_lna",
         "",
         f"`astavi refine {spec_path}` searched {len(VARIABLES)} sizes of the first point ({first_path}) by",
-        f"differential evolution (scipy, best1bin, population {size}, {generations} generations after the first,",
-        f"seed {seed}, vectorised, no polishing). The first generation is the first point and {size - 1} points drawn",
-        f"around it with a relative spread of {spec['refine']['spread']:g}. Each candidate ran the op, ac, sp and noise benches at",
-        f"{len(corners)} corners, one ngspice process for each corner and generation. Its score is the least",
-        "normalised margin over the rows below at every corner, each margin divided by the size of its limit.",
+        f"differential evolution (best1bin, population {size}, {generations} generations after the first, seed {seed},",
+        "mutation factor drawn from 0.5 to 1 each generation, crossover 0.7). The first generation is the first point",
+        f"and {size - 1} points drawn around it with a relative spread of {refine['spread']:g}. Each candidate ran the op, ac, sp",
+        "and noise benches at a working set of corners, one ngspice process for each corner and batch. The set starts",
+        "as the corners that hold the worst figure of each row for the first point, run at every corner. After every",
+        f"{refine['check_interval']} generations and at the end, the {refine['checked_candidates']} best candidates "
+        f"so far ran at all {len(corners)} corners, each corner",
+        "where one of them holds the worst figure of a row joined the set, and the population ran at the corners",
+        f"that joined. The set holds at most {search.size} corners, those of least margin when more qualify.",
+        "A candidate's score is the least normalised margin over the rows below at the corners of the set,",
+        "each margin divided by the size of its limit. The refined point is the candidate of the best score at",
+        "every corner among those that a full check ran there.",
         "A candidate that misses a row's own limit scores below -1, under every candidate that meets all rows.",
         f"The S11 row is scored against {target(spec_module.row(spec, 'sp.s11_max_db'), spec):g} dB, which keeps "
-        f"{spec['refine']['s11_margin_db']:g} dB for the input wiring of the whole layout, and the supply current "
+        f"{refine['s11_margin_db']:g} dB for the input wiring of the whole layout, and the supply current "
         f"against {target(spec_module.row(spec, 'op.idd_ma'), spec):g} mA,",
-        f"which keeps {spec['refine']['supply_margin_ma']:g} mA for the spread of the supply current over mismatch.",
+        f"which keeps {refine['supply_margin_ma']:g} mA for the spread of the supply current over mismatch.",
         "",
         "Every candidate carries the wiring allowance of the specification's [sizing], a capacitor to vss of",
         "each net: " + ", ".join(f"{net} {value:g} fF" for net, value in wiring.items()) + ".",
         "",
-        f"{len(search.evaluations)} candidates were evaluated in {seconds:.0f} s.",
+        f"{len(search.evaluations)} candidates were evaluated in {seconds:.0f} s, with "
+        f"{sum(len(item.runs) for item in search.evaluations)} runs of a candidate at a corner.",
         "",
         "## Generations",
         "",
-        "| generation | candidates | not drawable | time (s) | best score | best so far |",
-        "|---|---|---|---|---|---|",
+        "| generation | candidates | not drawable | corners | time (s) | best score | best so far |",
+        "|---|---|---|---|---|---|---|",
     ]
     for item in search.generations:
-        lines.append(f"| {item['generation']} | {item['evaluations']} | {item['undrawable']} | {item['seconds']:.1f} | "
-                     f"{item['best']:.4f} | {item['best_so_far']:.4f} |")
+        lines.append(f"| {item['generation']} | {item['evaluations']} | {item['undrawable']} | {item['corners']} | "
+                     f"{item['seconds']:.1f} | {item['best']:.4f} | {item['best_so_far']:.4f} |")
+    lines += ["", "## Full checks", "",
+              "| after generation | candidates | scores at every corner | joined | working set | population runs "
+              "at joined corners | time (s) |", "|---|---|---|---|---|---|---|"]
+    lines.append(f"| first point | 1 | {starting.full:.4f} | - | " + ", ".join(search.first_working) + " | - | - |")
+    for item in search.checks:
+        lines.append(f"| {item['generation']} | {item['checked']} | "
+                     + ", ".join(f"{value:.4f}" for value in item["scores"])
+                     + f" | {', '.join(item['joined']) or 'none'} | {', '.join(item['working'])} | "
+                     f"{item['caught_up']} | {item['seconds']:.1f} |")
     lines += ["", "## Sizes", "", "| size | first point | refined |", "|---|---|---|"]
-    first = starting.vector if starting else [math.nan] * len(VARIABLES)
+    first = starting.vector
     for (section, name, *_), old, new in zip(VARIABLES, first, chosen.vector):
         lines.append(f"| [{section}] {name} | {old:g} | {new:g} |")
-    start_score = f"{starting.score:.4f}" if starting else "not evaluated"
-    lines += ["", f"The first point scores {start_score} and the refined point {chosen.score:.4f}.", ""]
+    lines += ["", f"The first point scores {starting.full:.4f} and the refined point {chosen.full:.4f}. Both "
+              "scores are taken at every corner.", ""]
 
     for heading, runs, note in zip(WORST_HEADINGS, (final, bare), ("as the refinement scored it",
                                                                    "without the wiring allowance")):
@@ -428,23 +598,88 @@ def beside(before, report, before_source, report_source):
              "feed cascode, the triode device above the inverter mirror diode and the 8 um / 1 um PMOS unit",
              "(its report is in the document \"Refinement of balun_lna before the bias change\"). The change is",
              "today's figure less the earlier one. A row that only one of the runs scored shows a dash.", ""]
+    lines += side_by_side(old, new, "| row | before | corner before | now | corner now | change |")
+    return report.rstrip("\n") + "\n" + "\n".join(lines)
+
+
+def side_by_side(old, new, header):
+    """Lines of both worst-corner tables, each row's earlier and later worst corner and the change"""
+    lines = []
     for heading in WORST_HEADINGS:
-        lines += [f"### {heading[3:]}", "", "| row | before | corner before | now | corner now | change |",
-                  "|---|---|---|---|---|---|"]
-        names = list(new[heading]) + [name for name in old[heading] if name not in new[heading]]
-        for name in names:
+        lines += [f"### {heading[3:]}", "", header, "|---|---|---|---|---|---|"]
+        for name in list(new[heading]) + [name for name in old[heading] if name not in new[heading]]:
             then, now = old[heading].get(name), new[heading].get(name)
             cells = [f"{then[0]:.4g}", then[1]] if then else ["-", "-"]
             cells += [f"{now[0]:.4g}", now[1]] if now else ["-", "-"]
             cells.append(f"{now[0] - then[0]:+.4g}" if then and now else "-")
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         lines.append("")
-    return report.rstrip("\n") + "\n" + "\n".join(lines)
+    return lines
+
+
+def headline(text, source):
+    """(candidates, seconds, corners, first score, refined score) of a refinement report, or raise RefineError"""
+    evaluated = re.search(r"^(\d+) candidates were evaluated in (\d+) s", text, re.M)
+    scores = re.search(r"The first point scores (\S+) and the refined point (\S+?)\.(\s|$)", text)
+    lines = text.splitlines()
+    heading = "## Figures at every corner, with the wiring allowance"
+    if not evaluated or not scores or heading not in lines:
+        raise RefineError(f"{source}: no count of candidates, time, scores or table of figures at every corner")
+    start = lines.index(heading) + 1
+    table = []
+    for line in lines[start:]:
+        if line.startswith("## "):
+            break
+        if line.startswith("|"):
+            table.append(line)
+    try:
+        first, refined = float(scores[1]), float(scores[2])
+    except ValueError:
+        raise RefineError(f"{source}: unreadable scores '{scores[0]}'") from None
+    if not all(map(math.isfinite, (first, refined))):
+        raise RefineError(f"{source}: unreadable scores '{scores[0]}'")
+    if len(table) < 3:
+        raise RefineError(f"{source}: no corners in the table of figures at every corner")
+    return int(evaluated[1]), int(evaluated[2]), len(table) - 2, first, refined
+
+
+def benchmark(today, new, today_source, new_source, today_run, new_run):
+    """A section that sets the new search's report beside today's: time, candidates, scores, worst corners"""
+    old_line, new_line = headline(today, today_source), headline(new, new_source)
+    old, now = worst_tables(today, today_source), worst_tables(new, new_source)
+    lines = ["", "## The refinement at every corner beside the working-set search", "",
+             f"Both runs started from the same first point with the same seed and budget. The search at every "
+             f"corner is `{today_run}`, and the working-set search is `{new_run}`. The scores of both are taken "
+             "at every corner.", "",
+             "| search | wall time (s) | candidates | runs of a candidate at a corner | first point's score | "
+             "refined point's score |", "|---|---|---|---|---|---|"]
+    runs = re.search(r"with (\d+) runs of a candidate at a corner", new)
+    for name, (count, seconds, corners, first, refined), counted in (
+            ("every corner", old_line, None), ("working set", new_line, runs)):
+        total = int(counted[1]) if counted else count * corners
+        lines.append(f"| {name} | {seconds} | {count} | {total} | {first:.4f} | {refined:.4f} |")
+    lines += ["", f"The working-set search took {new_line[1] / old_line[1]:.2f} of the time of the search at every "
+              f"corner, and its refined point scores {new_line[4] - old_line[4]:+.4f} against the other's.", ""]
+
+    # Name the rows whose worst figure the working-set search's point makes worse, by the sense of each limit
+    sense = {match[1]: match[2] for match in re.finditer(r"^\| (\w+) \| at (most|least) ", new, re.M)}
+    heading = WORST_HEADINGS[0]
+    worse = [name for name in now[heading] if name in old[heading] and name in sense
+             and (now[heading][name][0] > old[heading][name][0] if sense[name] == "most"
+                  else now[heading][name][0] < old[heading][name][0])]
+    if worse:
+        lines += ["With the wiring allowance, the working-set search's point is worse than the other's at the "
+                  "worst corner of " + ", ".join(worse) + ". The score is the least normalised margin, so a "
+                  "row that does not bind can give margin to the rows that do.", ""]
+    lines += side_by_side(old, now, "| row | every corner | corner | working set | corner | change |")
+    return "\n".join(lines)
 
 
 def doc_main(argv=None):
     """python -m astavi.refine BEFORE REPORT OUT: write the report with the earlier worst corners beside it"""
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["bench"]:
+        return bench_main(argv[1:])
     if len(argv) != 3:
         print("usage: python -m astavi.refine BEFORE REPORT OUT", file=sys.stderr)
         return 2
@@ -457,6 +692,26 @@ def doc_main(argv=None):
         return 1
     paths[2].write_text(text)
     print(f"astavi refine: wrote {paths[2]}")
+    return 0
+
+
+def bench_main(argv):
+    """python -m astavi.refine bench DOC TODAY NEW TODAY_RUN NEW_RUN: append the benchmark section to DOC"""
+    if len(argv) != 5:
+        print("usage: python -m astavi.refine bench DOC TODAY NEW TODAY_RUN NEW_RUN", file=sys.stderr)
+        return 2
+    doc, today, new = (Path(item) for item in argv[:3])
+    try:
+        text = benchmark(today.read_text(), new.read_text(), today, new, argv[3], argv[4])
+        body = doc.read_text()
+    except (OSError, RefineError) as error:
+        print(f"astavi refine: {error}", file=sys.stderr)
+        return 1
+    marker = "\n## The refinement at every corner beside the working-set search\n"
+    if marker in body:
+        body = body[:body.index(marker)]
+    doc.write_text(body.rstrip("\n") + "\n" + text.rstrip("\n") + "\n")
+    print(f"astavi refine: wrote the benchmark into {doc}")
     return 0
 
 

@@ -36,8 +36,11 @@ REFINE = {
     "population": (5, 1000),
     "seed": (0, 2**31 - 1),
     "spread": (0.01, 1.0),
+    "check_interval": (1, 1000),
+    "working_corners": (1, 1000),
+    "checked_candidates": (1, 1000),
 }
-REFINE_WHOLE = ("budget", "population", "seed")
+REFINE_WHOLE = ("budget", "population", "seed", "check_interval", "working_corners", "checked_candidates")
 
 
 class SpecError(Exception):
@@ -106,7 +109,10 @@ def load(path):
         raise SpecError(f"{path}: [sizing] corners must name corners of the specification, not {chosen!r}")
     if len(set(chosen)) != len(chosen):
         raise SpecError(f"{path}: [sizing] corners names a corner twice")
-    section(spec, "refine", REFINE, REFINE_WHOLE, path)
+    refine = section(spec, "refine", REFINE, REFINE_WHOLE, path)
+    if refine["checked_candidates"] > refine["population"]:
+        raise SpecError(f"{path}: [refine] checked_candidates = {refine['checked_candidates']} is more than the "
+                        f"population of {refine['population']}")
     return spec
 
 

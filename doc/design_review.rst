@@ -11,9 +11,13 @@ point, and ran op, ac, noise, stability, power-up, supply-sweep, mismatch and on
 probes at the corners. That reviewer found no blocker, and found that no bias loop has a state
 without current (the power-up transients at ss_cold, ff_hot and a cold fast crossing settle on the
 operating point with iref first and with vdd first) and that the new bias devices add less than
-4e-6 dB of noise figure. This table gives each finding in short, its
+4e-6 dB of noise figure. E1 to E16 come from one reviewer of the refinement's search at a working
+set of corners, who got only the specification and the changed plan (The tool), read both, reasoned
+with a small numerical model of its own and ran no ngspice. This table gives each finding in short, its
 severity, the fix or the reason for none, and the test or run that now covers it. Where nothing
-covers it yet, the row names the pending row of ``signoff/pending`` that holds it open.
+covers it yet, the row names the pending row of ``signoff/pending`` that holds it open. A finding
+on the refinement's own search that was not built says Open and is held in the pending row
+astavi:sizing:refine.
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +325,110 @@ covers it yet, the row names the pending row of ``signoff/pending`` that holds i
      - ``make study-spread`` gives 1.483 at the design point, with the emitter sinks at 1.253
        and the buffer copy at 1.150 (doc/current_spread.md). It stays open in the pending row
        astavi:sizing:refine.
+
+   * - E1
+     - The plan did not say whether the search scores with the wiring allowance. Without it, the
+       tightest rows are not those of the allowance, and the refined point can miss NF once the
+       wiring is added.
+     - serious
+     - Every candidate, every full check and the first of the final runs carry the allowance of
+       ``[sizing]``. The run without it is for the report. A missed row is printed and listed in the
+       report, and the command's exit code still says only whether a figure is missing.
+     - The report of ``make refine-bench`` (doc/refine_working_set.md) names the allowance and gives
+       the worst corner of each row with and without it.
+   * - E2
+     - The transient, mismatch and two-tone rows never run in the search, and the search can shrink
+       matched devices, which costs mismatch margin unseen.
+     - serious
+     - Not built. signoff judges those rows on the design point, which this work did not change.
+     - Open. signoff run on the design point in CI.
+   * - E3
+     - One candidate that stops ngspice could spoil the rest of its corner's batch.
+     - serious
+     - Already in the runner: a candidate that stops ngspice fails alone, and the candidates after
+       it run again in a new process.
+     - ``test_stop_inside_a_candidate_runs_the_rest_again`` (tests/test_simulate.py).
+   * - E4
+     - The batch deck with alterparam may not be the circuit of the netlist.
+     - serious
+     - Confirmed in part. Where a size differs between the candidates, resistor lengths are exact
+       expressions and mirror arrays one instance with m, while a point alone gets lengths rounded
+       to 1 nm and repeated instances. The final runs of the refined point run it alone, as the
+       netlist that signoff reads. The batch is not changed.
+     - Listed miss ``test_figures_of_a_point_do_not_depend_on_its_batch`` (tests/test_simulate.py).
+       The first sizing's point scored -1.0185 alone and -1.0190 in a batch.
+   * - E5
+     - An init file that holds only the thread setting would drop the kit's OSDI models.
+     - serious
+     - The init file is the kit's file with ``set num_threads=1`` after it (astavi.kit.init_file).
+     - ``test_init_file_keeps_ngspice_on_one_thread`` and
+       ``test_one_thread_keeps_the_figures_of_two_threads`` (tests/test_simulate.py), every figure
+       of three corners equal to the two-thread runs.
+   * - E6
+     - The specification holds 6 corners and the configuration 23, and the worst figures sit at the
+       crossings.
+     - serious
+     - Already so: the refinement reads the corners of signoff/balun_lna.toml and prints their
+       count, and a working set larger than them is refused.
+     - ``test_a_working_set_larger_than_the_corners_is_refused`` (tests/test_refine.py).
+   * - E7
+     - The cap on the set could drop the only worst corner of a loose row.
+     - minor
+     - A full set keeps the bounding corners of the best candidate checked so far first, then fills
+       by least margin. Every candidate is scored again from its stored runs after each check.
+     - ``test_a_full_set_keeps_the_worst_corner_of_each_row_of_the_best_candidate``
+       (tests/test_refine.py).
+   * - E8
+     - Only the worst corner of a row joins, so a near tie stays unwatched, and a corner found at
+       the last check can only cause a fallback.
+     - minor
+     - Not built.
+     - Open.
+   * - E9
+     - A full check could run again candidates that an earlier check ran at every corner.
+     - minor
+     - A full check runs the best candidates that no check has run yet.
+     - ``test_a_full_check_runs_only_candidates_not_yet_checked`` (tests/test_refine.py).
+   * - E10
+     - The final choice settles near ties by one row only, and a point that misses a row is still
+       written.
+     - minor
+     - Not built. The report gives the misses of the refined point.
+     - Open.
+   * - E11
+     - A corner where no candidate converges gives every candidate the worst score, and the search
+       loses its signal.
+     - minor
+     - Not built. A missing figure scores as the worst margin (R9).
+     - Open.
+   * - E12
+     - The budget counts candidates, not runs or time, and a small set leaves cores idle.
+     - minor
+     - The report counts the runs of a candidate at a corner, and doc/bench_simulate.md gives the
+       measured times. Splitting a corner's batch was not built.
+     - doc/bench_simulate.md (The refinement).
+   * - E13
+     - 15 generations of 20 are short for ten sizes, so the seed can move the result as much as the
+       parasitics that the closing loop tracks.
+     - serious
+     - Not built. For the closing loop on extracted parasitics.
+     - Open.
+   * - E14
+     - Parasitics added as fixed capacitors go stale when the search moves the sizes far.
+     - serious
+     - Not built. For the closing loop on extracted parasitics.
+     - Open.
+   * - E15
+     - Deleting the waves of complete batches could lose the waves of the refined point.
+     - minor
+     - The final runs of the refined point run outside the search's batches and keep their waves.
+       Only the search's complete batches lose theirs.
+     - ``test_waves_are_dropped_only_when_every_run_is_complete`` (tests/test_refine.py).
+   * - E16
+     - The normalisation of the margins was not stated.
+     - minor
+     - The report states it: each margin is divided by the size of its limit.
+     - The report of ``astavi refine``.
 
 Other findings
 --------------

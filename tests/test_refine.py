@@ -143,7 +143,15 @@ def test_budget_too_small_for_two_generations():
     loaded = spec.load(SPEC)
     with pytest.raises(refine.RefineError, match="less than two generations"):
         refine.settings(loaded, budget=15, population=10)
-    assert refine.settings(loaded, budget=30, population=10)[1:3] == (10, 2)
+    assert refine.settings(loaded, budget=30, population=10)[:2] == (10, 2)
+    with pytest.raises(refine.RefineError, match="too small for best1bin"):
+        refine.settings(loaded, budget=30, population=3)
+
+    # Refuse more candidates to check at every corner than a generation holds
+    five = dict(loaded, refine=dict(loaded["refine"], checked_candidates=5))
+    assert refine.settings(five, budget=100, population=5)[0] == 5
+    with pytest.raises(refine.RefineError, match="checked_candidates = 5 is more than the population of 4"):
+        refine.settings(five, budget=100, population=4)
 
 
 def test_design_text_reads_back():
@@ -257,3 +265,184 @@ def test_beside_command_fails_on_a_missing_report_and_writes_nothing(tmp_path, c
     print(capsys.readouterr().err)
     assert not out.exists()
     assert refine.doc_main([str(good), str(good), str(out)]) == 0 and out.is_file()
+
+
+def test_working_set_names_the_worst_corner_of_each_row_in_both_orders():
+    loaded = spec.load(SPEC)
+    noise = spec.row(loaded, "noise.nf_max_db")
+    order = ["tt", "ss_cold", "ff_hot"]
+    for worse, better in (("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")):
+        runs = runs_of({"tt": {}, worse: {"noise.nf_max_db": noise["max"] - 0.1},
+                        better: {"noise.nf_max_db": noise["max"] - 0.2}})
+        found = refine.working_set(loaded, [], [runs], order, 3)
+        print(f"noise figure worst at {worse}: working set {found}")
+        assert worse in found and better not in found
+
+
+def test_working_set_keeps_the_least_margins_when_full():
+    loaded = spec.load(SPEC)
+    noise, s11 = spec.row(loaded, "noise.nf_max_db"), spec.row(loaded, "sp.s11_max_db")
+    runs = runs_of({"tt": {}, "ss_cold": {"noise.nf_max_db": noise["max"] - 0.05},
+                    "ff_hot": {"sp.s11_max_db": s11["max"] - 5.0}})
+    found = refine.working_set(loaded, [], [runs], ["tt", "ss_cold", "ff_hot"], 1)
+    print(f"a set of one corner: {found}")
+    assert found == ["ss_cold"]
+
+
+class Figures:
+    """A stand-in for the batch runs: figures of each candidate at each corner from its RD
+
+    Every figure is well inside its row but the noise figure, which binds the score. It grows fast with RD at
+    the corner named hidden and falls slowly with RD elsewhere, so a candidate with RD above about 319 ohm
+    scores better than the first point (300 ohm) at the other corners and holds its worst figure at hidden.
+    """
+
+    def __init__(self, loaded, hidden):
+        self.noise = spec.row(loaded, "noise.nf_max_db")
+        self.hidden, self.calls = hidden, []
+
+    def __call__(self, designs, corners, folder, benches, options="", wiring=None, jobs=4, runner=None):
+        self.calls.append((len(designs), [corner["name"] for corner in corners]))
+        found = {}
+        for index, design in enumerate(designs):
+            rd = design["buffer"]["rd"]
+            for corner in corners:
+                name = corner["name"]
+                if name == self.hidden:
+                    noise = self.noise["max"] - 0.3 + (rd - 300.0) / 100.0
+                else:
+                    noise = self.noise["max"] - 0.1 - (rd - 300.0) / 2000.0 - 0.01 * corners.index(corner)
+                found[(index, name)] = simulate.Run(index, name, dict(GOOD, **{"noise.nf_max_db": noise}))
+        return found
+
+
+def fake_search(folder, interval):
+    """A search over three corners and the corner hidden, at a set of two, with Figures in place of ngspice"""
+    loaded = spec.load(SPEC)
+    loaded["refine"].update(check_interval=interval, working_corners=2, checked_candidates=2)
+    corners = [{"name": name} for name in ("tt", "ss_cold", "ff_hot", "hidden")]
+    base = design.load(DESIGN)
+    base["buffer"]["rd"] = 300.0
+    return refine.Search(loaded, base, corners, folder, None, "", None, 1, print, runner=Figures(loaded, "hidden"))
+
+
+def test_a_corner_outside_the_set_joins_at_the_next_full_check(tmp_path):
+    search = fake_search(tmp_path, 2)
+    chosen = search.run(refine.first_generation(refine.vector(search.base), 8, 0.1, 1), 4, 1)
+    print(f"working set after the first point {search.first_working}; checks {search.checks}")
+    assert "hidden" not in search.first_working
+    joined = [check for check in search.checks if "hidden" in check["joined"]]
+    assert joined, "the hidden corner never joined the working set"
+    assert joined[0]["caught_up"] > 0
+    at = joined[0]["generation"]
+    later = [check for check in search.checks if check["generation"] > at]
+    assert all("hidden" in check["working"] for check in later)
+    print(f"chosen RD {chosen.design['buffer']['rd']}, score at every corner {chosen.full:.4f}")
+    assert chosen.full == max(item.full for item in search.evaluations if item.full is not None)
+
+
+def test_a_working_set_larger_than_the_corners_is_refused(tmp_path):
+    config = ROOT / "signoff" / "balun_lna.toml"
+    count = len(refine.config_module.read(config))
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text().replace("working_corners = 8 ", f"working_corners = {count + 1} "))
+    print(f"a working set of {count + 1} against {count} corners")
+    with pytest.raises(refine.RefineError, match=f"more than the {count} corners"):
+        refine.run(path, DESIGN, config, tmp_path / "out", tmp_path / "design.toml")
+    assert not (tmp_path / "out").exists()
+
+
+def test_waves_are_dropped_only_when_every_run_is_complete(tmp_path):
+    loaded = spec.load(SPEC)
+    corners = [{"name": "tt"}, {"name": "ss_cold"}]
+    for broken in (False, True):
+        folder = tmp_path / f"broken_{broken}"
+
+        def writing(designs, corners, batch, *args):
+            found = {}
+            for index in range(len(designs)):
+                for corner in corners:
+                    where = batch / corner["name"] / "run1" / f"c{index}"
+                    where.mkdir(parents=True)
+                    (where / "noise.raw").write_text("noise")
+                    (where / "band.dat").write_text("band")
+                    run = simulate.Run(index, corner["name"], dict(GOOD))
+                    if broken and corner["name"] == "ss_cold":
+                        run.problems.append("sp: no band.dat")
+                    found[(index, corner["name"])] = run
+            (batch / "tt" / "run1" / "batch.log").write_text("log")
+            return found
+
+        search = refine.Search(loaded, design.load(DESIGN), corners, folder, None, "", None, 1, print,
+                               runner=writing)
+        item = refine.Evaluation(0, tuple(refine.vector(search.base)), search.base, {}, refine.WORST)
+        search.fill([item], ["tt", "ss_cold"], "test")
+        left = sorted(path.name for path in folder.rglob("*") if path.is_file())
+        print(f"a batch with a problem: {broken}; files left {left}")
+        assert "batch.log" in left
+        assert ("noise.raw" in left) == broken and ("band.dat" in left) == broken
+
+
+def full_report(rows, seconds, candidates, first, refined, runs=None):
+    """A report with the headline lines, the table at every corner and both worst-corner tables"""
+    counted = f", with {runs} runs of a candidate at a corner." if runs else "."
+    return (report_of(rows) + f"\n{candidates} candidates were evaluated in {seconds} s{counted}\n\n"
+            f"The first point scores {first} and the refined point {refined}. Both scores are taken at every "
+            "corner.\n\n## Figures at every corner, with the wiring allowance\n\n| corner | s11 |\n|---|---|\n"
+            "| tt | -12.000 |\n| ss_cold | -11.500 |\n")
+
+
+def test_benchmark_sets_time_scores_and_worst_corners_side_by_side():
+    today = full_report({"s11": (-11.3, "x_ss_cold_iref_high")}, 3000, 320, -1.019, 0.0158)
+    new = full_report({"s11": (-11.5, "tt")}, 600, 320, -1.019, 0.0201, runs=2400)
+    text = refine.benchmark(today, new, "today.md", "new.md", "astavi refine A", "astavi refine B")
+    print(text)
+    assert "| every corner | 3000 | 320 | 640 | -1.0190 | 0.0158 |" in text
+    assert "| working set | 600 | 320 | 2400 | -1.0190 | 0.0201 |" in text
+    assert "took 0.20 of the time" in text and "scores +0.0043 against" in text
+    assert "| s11 | -11.3 | x_ss_cold_iref_high | -11.5 | tt | -0.2 |" in text
+    assert "is worse than the other's" not in text
+
+    # Give the change with the other sign when the reports are swapped
+    back = refine.benchmark(new, today, "new.md", "today.md", "B", "A")
+    assert "took 5.00 of the time" in back and "scores -0.0043 against" in back
+    assert "is worse than the other's at the worst corner of s11." in back
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("candidates were evaluated", "were run"), "no count of candidates"),
+    (lambda text: text.replace("refined point 0.0158", "refined point nan"), "unreadable scores"),
+    (lambda text: text.replace("| tt | -12.000 |\n| ss_cold | -11.500 |\n", ""), "no corners"),
+])
+def test_benchmark_refuses_a_garbled_report(damage, message):
+    good = full_report({"s11": (-11.3, "x_ss_cold_iref_high")}, 3000, 320, -1.019, 0.0158)
+    with pytest.raises(refine.RefineError, match=message) as error:
+        refine.benchmark(damage(good), good, "today.md", "new.md", "A", "B")
+    print(error.value)
+
+
+def test_a_full_set_keeps_the_worst_corner_of_each_row_of_the_best_candidate():
+    """A loose row's only worst corner stays in a full set when it belongs to the best candidate"""
+    loaded = spec.load(SPEC)
+    noise, stability = spec.row(loaded, "noise.nf_max_db"), spec.row(loaded, "sp.mu_min")
+    best_runs = runs_of({"tt": {"noise.nf_max_db": noise["max"] - 0.05},
+                         "ss_cold": {"sp.mu_min": stability["min"] + 0.5}, "ff_hot": {}})
+    other = runs_of({"tt": {}, "ss_cold": {}, "ff_hot": {"noise.nf_max_db": noise["max"] - 0.02}})
+    order = ["tt", "ss_cold", "ff_hot"]
+    found = refine.working_set(loaded, [], [best_runs, other], order, 2)
+    print(f"a set of two corners: {found}")
+    assert found == ["tt", "ss_cold"]
+
+    # Keep the tighter corner instead when the order of the candidates says the other one is best
+    found = refine.working_set(loaded, [], [other, best_runs], order, 2)
+    print(f"with the other candidate first: {found}")
+    assert "ff_hot" in found
+
+
+def test_a_full_check_runs_only_candidates_not_yet_checked(tmp_path):
+    search = fake_search(tmp_path, 1)
+    search.run(refine.first_generation(refine.vector(search.base), 6, 0.1, 2), 3, 2)
+    checked = [item.vector for item in search.evaluations if item.full is not None]
+    print(f"{len(checked)} candidates checked at every corner, {len(set(checked))} of them distinct")
+    assert len(checked) == len(set(checked))
+    assert sum(check["checked"] for check in search.checks) + 1 == len(checked)

@@ -89,6 +89,10 @@ def test_kit_not_on_this_machine_fails(tmp_path):
     ("seed = 20261222 ", "", "seed must be a number"),
     ("\n[refine]\n", "\n[refined]\n", "section .refine. is missing"),
     ("spread = 0.05 ", "spread = 0 ", "outside"),
+    ("check_interval = 4 ", "check_interval = 0 ", "outside"),
+    ("check_interval = 4 ", "check_interval = 2.5 ", "whole number"),
+    ("working_corners = 8 ", "", "working_corners must be a number"),
+    ("checked_candidates = 3 ", "checked_candidates = 21 ", "more than the population of 20"),
 ])
 def test_bad_field_fails(tmp_path, old, new, message):
     print(f"editing {old.strip()!r} to {new.strip()!r}")
@@ -113,3 +117,4 @@ def test_row_of_a_figure_is_unique():
     assert spec.row(loaded, "sp.gain_imbalance_db")["name"] == "gain_imbalance"
     with pytest.raises(spec.SpecError):
         spec.row(loaded, "sp.nothing")
+

@@ -64,12 +64,19 @@ copies the report to doc/first_sizing.md.
 
 `astavi refine` starts from the first sizing and searches ten sizes (the inverter's NMOS and PMOS
 fingers, its current through the PMOS mirror units, RF, RC, the arm current through the emitter-sink
-units, the buffer current through its PMOS mirror units, the buffer width, RD and Cc = Cb) with
-scipy's differential evolution, vectorised, with a fixed seed and a budget counted in candidate
-evaluations (the specification's `[refine]`). Each candidate runs the op, ac, sp and noise benches
-at every corner of `signoff/balun_lna.toml`, the crossings included, with the wiring allowance of
-`[sizing]` on the input, the collectors and the buffer gates. Its score is the least margin over
-those rows, each divided by the size of its limit. S11 is scored 1 dB inside its limit to leave
+units, the buffer current through its PMOS mirror units, the buffer width, RD and Cc = Cb) by
+differential evolution (best1bin), with a fixed seed and a budget counted in candidate evaluations
+(the specification's `[refine]`). Each candidate runs the op, ac, sp and noise benches, with the
+wiring allowance of `[sizing]` on the input, the collectors and the buffer gates, at a working set
+of the corners of `signoff/balun_lna.toml`. The set starts as the corners that hold the worst
+figure of each row when the first point runs at every corner, the crossings included. Every
+`check_interval` generations and at the end, the `checked_candidates` best candidates so far run at
+every corner. A corner where one of them holds the worst figure of a row joins the set (at most
+`working_corners` corners, those of least margin), and the population runs at the corners that
+joined, so every candidate is scored at the same corners. The refined point is the candidate of the
+best score at every corner among those that a full check ran there. A candidate's score is the
+least margin over the rows at the corners of the set, each divided by the size of its limit.
+S11 is scored 1 dB inside its limit to leave
 room for the input wiring of the whole layout, and the supply current 0.75 mA inside its limit
 (`supply_margin_ma`), three times the spread that 40 mismatch samples of the op bench gave at
 ff_hot (0.254 mA sigma, from `signoff sim signoff/balun_lna.toml op --corner ff_hot --schematic
@@ -77,7 +84,7 @@ ff_hot (0.254 mA sigma, from `signoff sim signoff/balun_lna.toml op --corner ff_
 9.59 mA and reached 10.10 mA in one sample). A candidate that misses a row's own limit scores
 below -1, so it ranks below every candidate that meets all the rows. The command writes the best point to
 `designs/balun_lna.toml`, whose first line says that astavi refine wrote it, and a report of each
-generation, the final figures at every corner and the worst corner of each row. It exits non-zero
+generation and full check, the final figures at every corner and the worst corner of each row. It exits non-zero
 when the final point lacks any figure. `make refine-doc` copies the report to doc/refine.md and sets
 the worst corner of each row beside that of the refinement before the bias change
 (doc/refine_before_bias.md).
@@ -92,6 +99,12 @@ corner. A candidate that stops ngspice fails alone, and the candidates after it 
 process. A missing, duplicated, non-finite or out-of-range figure leaves the candidate without a
 score, which counts as the worst. `make bench-simulate` times 48 candidates at three corners as a
 batch and as one process for each candidate.
+
+ngspice, as built with OpenMP on this machine, evaluates the devices on two threads unless its
+variable `num_threads` says otherwise, and it does not read OMP_NUM_THREADS. Every deck that the
+project runs therefore gets an init file with `set num_threads=1` after the kit's own lines
+(astavi.kit.init_file), so that each ngspice run takes one core. The `signoff` command runs its
+own decks with its own set-up.
 
 The design point `designs/balun_lna.toml` holds every size of the block. Each array of matched
 devices is a count of repeated unit instances in its own field, and the netlister repeats the
@@ -178,6 +191,9 @@ one part of its bias taken away or one size changed, and for the saturation of e
 device at ss_cold, ff_hot_low and the high-reference crossings (astavi.bias.saturation_misses). It
 also runs the op, ac, sp and noise benches with the reference current from a PMOS mirror fed from
 vdd in place of the ideal source, and writes doc/current_spread.md.
+`make study-vmax` runs the op bench and the batch of the design point at every corner, compares the
+voltage of every rppd against its substrate terminal with the vmax of the kit's r3_cmc model, counts
+the vmax warnings of the logs, and writes doc/rppd_vmax.md.
 `make patched-runs` applies each patch of tests/draw/ and tests/misses/ to a copy of the project,
 runs every row there, and writes which rows catch it into doc/patched_runs.md. Those runs gate
 nothing. The faults that gate are the `[[fault]]` entries of `signoff/balun_lna.toml`.
@@ -195,7 +211,7 @@ count, a MOS length under 0.13 um or a cap_cmim side outside 1.14 to 75 um, and 
 ## Packages
 
 This release imports `klayout` (from PyPI, to read GDS in the tests), `numpy` (for the sp, noise,
-tran and twotone measurements), `scipy` (the differential evolution of the refinement), `spicelib` (which
+tran and twotone measurements and the differential evolution of the refinement), `spicelib` (which
 starts the batch runs of ngspice) and, in the tests only, `pytest`, `scikit-rf`, which reads the written
 Touchstone files back and checks the mixed-mode transform, and `setuptools`. Setuptools
 finds every package under astavi/, so an install that is not editable holds them all
@@ -212,10 +228,18 @@ built.
   from the run of `astavi size specs/balun_lna.toml`.
 - doc/refine.md holds the report of the refinement that wrote the design point, which
   `make refine-doc` copies from the run of `astavi refine specs/balun_lna.toml`, with the worst
-  corner of each row beside that of the earlier point.
+  corner of each row beside that of the earlier point. Its last section, which
+  `make refine-bench-doc` writes, sets a run of that search at every corner beside the
+  working-set search from the same first point, seed and budget.
+- doc/refine_working_set.md holds the report of the working-set search of that benchmark
+  (`make refine-bench`). Its point was not written into the design point.
 - doc/refine_before_bias.md holds the report of the refinement before the bias change, which
   doc/refine.md is compared with.
-- doc/bench_simulate.md holds the benchmark of batch runs against one process a candidate.
+- doc/bench_simulate.md holds the benchmark of batch runs against one process a candidate, the
+  time of ngspice on one and two threads, where a hot crossing spends its time, and the wall time
+  of the refinement at every corner and at the working set.
+- doc/rppd_vmax.md holds the rppd voltages of the design point against the vmax of the kit's
+  resistor model.
 - doc/current_spread.md holds the study of the supply-current spread, the saturation of the bias
   devices and the block with a reference source fed from vdd.
 - doc/op_corners.md holds the operating point at every corner, with the command that made it.

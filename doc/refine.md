@@ -158,3 +158,46 @@ today's figure less the earlier one. A row that only one of the runs scored show
 | supply_current | 9.799 | ff_hot | 9.091 | ff_hot | -0.708 |
 | vce_dc | 0.6494 | x_ss_bcs_cold_low_iref_low | 0.6174 | x_ss_bcs_cold_low_iref_low | -0.032 |
 | iref_headroom | - | - | 0.6386 | x_ss_bcs_cold_low_iref_high | - |
+
+## The refinement at every corner beside the working-set search
+
+Both runs started from the same first point with the same seed and budget. The search at every corner is `astavi refine specs/balun_lna.toml --first build/balun_lna/first.toml --jobs 8 at commit c36f564`, and the working-set search is `astavi refine specs/balun_lna.toml --first build/balun_lna/first.toml --jobs 8 (make refine-bench)`. The scores of both are taken at every corner.
+
+| search | wall time (s) | candidates | runs of a candidate at a corner | first point's score | refined point's score |
+|---|---|---|---|---|---|
+| every corner | 3131 | 320 | 7360 | -1.0190 | 0.0158 |
+| working set | 278 | 320 | 2755 | -1.0185 | 0.0204 |
+
+The working-set search took 0.09 of the time of the search at every corner, and its refined point scores +0.0046 against the other's.
+
+With the wiring allowance, the working-set search's point is worse than the other's at the worst corner of gain_ac, gain_sp, phase_imbalance, stability, vce_dc. The score is the least normalised margin, so a row that does not bind can give margin to the rows that do.
+
+### Worst corner of each row, with the wiring allowance
+
+| row | every corner | corner | working set | corner | change |
+|---|---|---|---|---|---|
+| s11 | -11.3 | x_ss_cold_iref_high | -11.36 | x_ss_cold_iref_high | -0.06 |
+| gain_ac | 15.12 | x_ss_wcs_hot_low_iref_low | 14.54 | x_ss_wcs_hot_low_iref_low | -0.58 |
+| gain_sp | 15.12 | x_ss_wcs_hot_low_iref_low | 14.54 | x_ss_wcs_hot_low_iref_low | -0.58 |
+| noise_figure | 4.426 | ff_hot_low | 4.403 | ff_hot_low | -0.023 |
+| gain_imbalance | 0.08527 | x_ff_wcs_hot_low_iref_high | 0.08166 | x_ff_wcs_hot_low_iref_high | -0.00361 |
+| phase_imbalance | 2.551 | x_ss_wcs_hot_low_iref_low | 2.721 | x_ss_wcs_hot_low_iref_low | +0.17 |
+| stability | 1.282 | ss_cold | 1.274 | ss_cold | -0.008 |
+| supply_current | 9.091 | ff_hot | 9.046 | ff_hot | -0.045 |
+| vce_dc | 0.6174 | x_ss_bcs_cold_low_iref_low | 0.6391 | x_ss_bcs_cold_low_iref_low | +0.0217 |
+| iref_headroom | 0.6386 | x_ss_bcs_cold_low_iref_high | 0.6386 | x_ss_bcs_cold_low_iref_high | +0 |
+
+### Worst corner of each row, on the bare schematic
+
+| row | every corner | corner | working set | corner | change |
+|---|---|---|---|---|---|
+| s11 | -11.58 | x_ss_cold_iref_high | -11.67 | x_ss_cold_iref_high | -0.09 |
+| gain_ac | 18.36 | x_ss_wcs_hot_low_iref_low | 17.78 | x_ss_wcs_hot_low_iref_low | -0.58 |
+| gain_sp | 18.36 | x_ss_wcs_hot_low_iref_low | 17.78 | x_ss_wcs_hot_low_iref_low | -0.58 |
+| noise_figure | 4.222 | ff_hot_low | 4.172 | ff_hot_low | -0.05 |
+| gain_imbalance | 0.08841 | x_ff_wcs_hot_low_iref_high | 0.08439 | x_ff_wcs_hot_low_iref_high | -0.00402 |
+| phase_imbalance | 2.513 | x_ss_wcs_hot_low_iref_low | 2.689 | x_ss_wcs_hot_low_iref_low | +0.176 |
+| stability | 1.281 | ss_cold | 1.273 | ss_cold | -0.008 |
+| supply_current | 9.091 | ff_hot | 9.046 | ff_hot | -0.045 |
+| vce_dc | 0.6174 | x_ss_bcs_cold_low_iref_low | 0.6391 | x_ss_bcs_cold_low_iref_low | +0.0217 |
+| iref_headroom | 0.6386 | x_ss_bcs_cold_low_iref_high | 0.6386 | x_ss_bcs_cold_low_iref_high | +0 |

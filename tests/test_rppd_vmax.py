@@ -185,7 +185,7 @@ def test_every_rppd_of_the_design_point_is_found_with_its_nodes():
 
 
 def test_the_warnings_of_a_log_are_counted_by_their_place():
-    counted = STUDY.warnings((CASES / "batch.log").read_text())
+    counted = STUDY.warnings((CASES / "batch_log.txt").read_text())
     print(counted)
     assert counted["total"] == 6
     assert counted["before"] == 4

@@ -107,8 +107,7 @@ transient-table:
 # Run the study decks, one ngspice process each, with the kit's init file
 studies:
 	mkdir -p build/studies
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
-	printf '\n* astavi: one thread for each ngspice run\nset num_threads=1\n' >> build/studies/.spiceinit
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -c "from astavi import kit; kit.init_file('build/studies')"
 	for deck in studies/*.sp; do \
 		echo "== $$deck"; \
 		(cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$(basename $$deck .sp).log 2>&1) || exit 1; \

@@ -195,8 +195,9 @@ def working_set(spec, current, checked, order, size):
     for runs in checked:
         joined += [name for name in bounding(spec, runs) if name not in joined]
     if len(joined) > size:
-        least = {name: min(margin for runs in checked for (_, corner), margin in margins(spec, runs).items()
-                            if corner == name) for name in joined}
+        found = [margins(spec, runs) for runs in checked]
+        least = {name: min(margin for table in found for (_, corner), margin in table.items() if corner == name)
+                 for name in joined}
         watching = set(bounding(spec, checked[0]))
         joined = sorted(joined, key=lambda name: (name not in watching, least[name], order.index(name)))[:size]
     return sorted(joined, key=order.index)
@@ -216,9 +217,13 @@ class Search:
         self.size = min(refine["working_corners"], len(corners))
         self.order = [corner["name"] for corner in corners]
         self.by_name = {corner["name"]: corner for corner in corners}
-        self.working = []
+        self.working, self.first_working = [], []
         self.evaluations, self.generations, self.checks = [], [], []
         self.batches = 0
+
+    def everywhere(self, item):
+        """The runs of an evaluation at every corner, in the order of the corners"""
+        return {name: item.runs[name] for name in self.order}
 
     def fill(self, evaluations, names, label):
         """Run each drawable evaluation at the corners of names that it lacks, as one batch"""
@@ -265,7 +270,8 @@ class Search:
         population at the corners that joined"""
         started = time.monotonic()
         # Check the best candidates that no full check has run yet, each vector once
-        ranked = sorted(self.evaluations, key=lambda item: (-clean(item.score), self.evaluations.index(item)))
+        ranked = [item for _, item in sorted(enumerate(self.evaluations),
+                                             key=lambda pair: (-clean(pair[1].score), pair[0]))]
         seen = {item.vector for item in self.evaluations if item.full is not None}
         chosen = []
         for item in ranked:
@@ -276,16 +282,15 @@ class Search:
                 break
         self.fill(chosen, self.order, f"check{generation}")
         for item in chosen:
-            item.full = score(self.spec, {name: item.runs[name] for name in self.order})
+            item.full = score(self.spec, self.everywhere(item))
         chosen.sort(key=lambda item: -clean(item.full))
 
         # Let the bounding corners join, those of the best candidate checked so far kept first
         checked = [item for item in self.evaluations if item.full is not None]
         leader = checked[best([item.full for item in checked])]
         before = list(self.working)
-        self.working = working_set(self.spec, before, [{name: item.runs[name] for name in self.order}
-                                                      for item in [leader] + [item for item in chosen
-                                                                              if item is not leader]],
+        self.working = working_set(self.spec, before, [self.everywhere(item) for item in
+                                                      [leader] + [item for item in chosen if item is not leader]],
                                    self.order, self.size)
         joined = [name for name in self.working if name not in before]
         filled = self.fill(population, self.working, f"catchup{generation}") if joined else 0
@@ -320,12 +325,10 @@ class Search:
 
         # Start the working set from the first point's run at every corner
         started = time.monotonic()
-        start = self.evaluate([first[0]], 0)[0]
         self.working = list(self.order)
-        self.fill([start], self.order, "first")
-        start.full = score(self.spec, {name: start.runs[name] for name in self.order})
-        self.working = working_set(self.spec, [], [{name: start.runs[name] for name in self.order}], self.order,
-                                   self.size)
+        start = self.evaluate([first[0]], 0)[0]
+        start.full = score(self.spec, self.everywhere(start))
+        self.working = working_set(self.spec, [], [self.everywhere(start)], self.order, self.size)
         self.first_working = list(self.working)
         self.log(f"astavi refine: the first point scores {start.full:.4f} at every corner; working set "
                  f"{', '.join(self.working)}")
@@ -482,7 +485,8 @@ def report(spec, spec_path, first_path, corners, wiring, search, chosen, startin
         f"{refine['check_interval']} generations and at the end, the {refine['checked_candidates']} best candidates "
         f"so far ran at all {len(corners)} corners, each corner",
         "where one of them holds the worst figure of a row joined the set, and the population ran at the corners",
-        f"that joined. The set holds at most {search.size} corners, those of least margin when more qualify.",
+        f"that joined. The set holds at most {search.size} corners. When more qualify, the bounding corners of the best",
+        "candidate checked so far stay first, then those of least margin.",
         "A candidate's score is the least normalised margin over the rows below at the corners of the set,",
         "each margin divided by the size of its limit. The refined point is the candidate of the best score at",
         "every corner among those that a full check ran there.",
@@ -583,9 +587,10 @@ def worst_tables(text, source):
                 value = float(cells[2])
             except (ValueError, IndexError):
                 raise RefineError(f"{source}: unreadable line '{line}' under '{heading}'") from None
-            if not math.isfinite(value) or len(cells) != 6 or cells[0] in rows:
+            sense = cells[1].split()[1] if cells[1].startswith(("at most ", "at least ")) else None
+            if not math.isfinite(value) or len(cells) != 6 or cells[0] in rows or sense is None:
                 raise RefineError(f"{source}: unreadable line '{line}' under '{heading}'")
-            rows[cells[0]] = (value, cells[3])
+            rows[cells[0]] = (value, cells[3], sense)
         found[heading] = rows
     return found
 
@@ -662,11 +667,9 @@ def benchmark(today, new, today_source, new_source, today_run, new_run):
               f"corner, and its refined point scores {new_line[4] - old_line[4]:+.4f} against the other's.", ""]
 
     # Name the rows whose worst figure the working-set search's point makes worse, by the sense of each limit
-    sense = {match[1]: match[2] for match in re.finditer(r"^\| (\w+) \| at (most|least) ", new, re.M)}
     heading = WORST_HEADINGS[0]
-    worse = [name for name in now[heading] if name in old[heading] and name in sense
-             and (now[heading][name][0] > old[heading][name][0] if sense[name] == "most"
-                  else now[heading][name][0] < old[heading][name][0])]
+    worse = [name for name, (value, _, sense) in now[heading].items() if name in old[heading]
+             and (value > old[heading][name][0] if sense == "most" else value < old[heading][name][0])]
     if worse:
         lines += ["With the wiring allowance, the working-set search's point is worse than the other's at the "
                   "worst corner of " + ", ".join(worse) + ". The score is the least normalised margin, so a "

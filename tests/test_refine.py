@@ -249,6 +249,7 @@ def test_beside_gives_today_less_the_earlier_figure():
     (lambda text: text.replace("| -10.9 |", "| nan |", 1), "unreadable line"),
     (lambda text: text.replace("| -10.9 |", "| about -11 |", 1), "unreadable line"),
     (lambda text: text.replace("| row | limit | worst | corner |", "| row | worst |"), "no table of worst corners"),
+    (lambda text: text.replace("| at most 1 |", "| below 1 |", 1), "unreadable line"),
 ])
 def test_beside_refuses_a_garbled_report(damage, message):
     good = report_of({"s11": (-10.9, "x_ss_cold_iref_high")})

@@ -70,9 +70,10 @@ differential evolution (best1bin), with a fixed seed and a budget counted in can
 wiring allowance of `[sizing]` on the input, the collectors and the buffer gates, at a working set
 of the corners of `signoff/balun_lna.toml`. The set starts as the corners that hold the worst
 figure of each row when the first point runs at every corner, the crossings included. Every
-`check_interval` generations and at the end, the `checked_candidates` best candidates so far run at
-every corner. A corner where one of them holds the worst figure of a row joins the set (at most
-`working_corners` corners, those of least margin), and the population runs at the corners that
+`check_interval` generations and at the end, the `checked_candidates` best candidates that no check
+has run yet run at every corner. A corner where one of them holds the worst figure of a row joins
+the set (at most `working_corners` corners, the best checked candidate's worst corners first, then
+those of least margin), and the population runs at the corners that
 joined, so every candidate is scored at the same corners. The refined point is the candidate of the
 best score at every corner among those that a full check ran there. A candidate's score is the
 least margin over the rows at the corners of the set, each divided by the size of its limit.

@@ -107,7 +107,7 @@ the seed, budget and population of the specification's `[refine]`, eight process
 |---|---|---|---|---|---|
 | at every corner, `astavi refine ... --jobs 8` at commit c36f564 | 2 | 3131 | 3196 | 7360 | 0.0158 |
 | the same with `set num_threads=1` added to its init file | 1 | 635 | 648 | 7360 | 0.0158 |
-| working set, `make refine-bench` | 1 | 278 | 289 | 2755 | 0.0204 |
+| working set, `make refine-bench` | 1 | 282 | 294 | 2755 | 0.0204 |
 
 The whole command's time is the elapsed time of `/usr/bin/time -v`, which includes the final runs
 at every corner with and without the wiring allowance. The first two runs gave the same sizes and

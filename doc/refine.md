@@ -166,7 +166,7 @@ Both runs started from the same first point with the same seed and budget. The s
 | search | wall time (s) | candidates | runs of a candidate at a corner | first point's score | refined point's score |
 |---|---|---|---|---|---|
 | every corner | 3131 | 320 | 7360 | -1.0190 | 0.0158 |
-| working set | 278 | 320 | 2755 | -1.0185 | 0.0204 |
+| working set | 282 | 320 | 2755 | -1.0185 | 0.0204 |
 
 The working-set search took 0.09 of the time of the search at every corner, and its refined point scores +0.0046 against the other's.
 

@@ -8,7 +8,8 @@ and noise benches at a working set of corners, one ngspice process for each corn
 as the corners that hold the worst figure of each row for the first point, run at every corner. After every
 4 generations and at the end, the 3 best candidates so far ran at all 23 corners, each corner
 where one of them holds the worst figure of a row joined the set, and the population ran at the corners
-that joined. The set holds at most 8 corners, those of least margin when more qualify.
+that joined. The set holds at most 8 corners. When more qualify, the bounding corners of the best
+candidate checked so far stay first, then those of least margin.
 A candidate's score is the least normalised margin over the rows below at the corners of the set,
 each margin divided by the size of its limit. The refined point is the candidate of the best score at
 every corner among those that a full check ran there.
@@ -19,38 +20,38 @@ which keeps 0.75 mA for the spread of the supply current over mismatch.
 Every candidate carries the wiring allowance of the specification's [sizing], a capacitor to vss of
 each net: in 20 fF, cce 30 fF, ccb 30 fF, gce 30 fF, gcb 30 fF.
 
-320 candidates were evaluated in 278 s, with 2755 runs of a candidate at a corner.
+320 candidates were evaluated in 282 s, with 2755 runs of a candidate at a corner.
 
 ## Generations
 
 | generation | candidates | not drawable | corners | time (s) | best score | best so far |
 |---|---|---|---|---|---|---|
-| 0 | 20 | 0 | 8 | 17.3 | -0.0285 | -0.0285 |
+| 0 | 20 | 0 | 8 | 18.7 | -0.0285 | -0.0285 |
 | 1 | 20 | 0 | 8 | 13.2 | -0.0194 | -0.0194 |
-| 2 | 20 | 0 | 8 | 14.3 | -0.0188 | -0.0188 |
-| 3 | 20 | 0 | 8 | 16.0 | -0.0088 | -0.0088 |
-| 4 | 20 | 0 | 8 | 16.1 | -0.0012 | -0.0012 |
-| 5 | 20 | 0 | 8 | 16.7 | 0.0204 | 0.0204 |
-| 6 | 20 | 0 | 8 | 15.8 | 0.0090 | 0.0204 |
-| 7 | 20 | 0 | 8 | 18.4 | 0.0084 | 0.0204 |
-| 8 | 20 | 0 | 8 | 15.1 | 0.0040 | 0.0204 |
-| 9 | 20 | 0 | 8 | 14.1 | 0.0054 | 0.0204 |
-| 10 | 20 | 0 | 8 | 15.7 | 0.0117 | 0.0204 |
-| 11 | 20 | 0 | 8 | 17.1 | 0.0088 | 0.0204 |
-| 12 | 20 | 0 | 8 | 15.1 | 0.0096 | 0.0204 |
-| 13 | 20 | 0 | 8 | 16.7 | 0.0191 | 0.0204 |
-| 14 | 20 | 0 | 8 | 19.4 | 0.0091 | 0.0204 |
-| 15 | 20 | 0 | 8 | 17.6 | 0.0132 | 0.0204 |
+| 2 | 20 | 0 | 8 | 14.0 | -0.0188 | -0.0188 |
+| 3 | 20 | 0 | 8 | 12.8 | -0.0088 | -0.0088 |
+| 4 | 20 | 0 | 8 | 14.4 | -0.0012 | -0.0012 |
+| 5 | 20 | 0 | 8 | 14.6 | 0.0204 | 0.0204 |
+| 6 | 20 | 0 | 8 | 17.7 | 0.0090 | 0.0204 |
+| 7 | 20 | 0 | 8 | 20.6 | 0.0084 | 0.0204 |
+| 8 | 20 | 0 | 8 | 23.9 | 0.0040 | 0.0204 |
+| 9 | 20 | 0 | 8 | 16.3 | 0.0054 | 0.0204 |
+| 10 | 20 | 0 | 8 | 18.2 | 0.0117 | 0.0204 |
+| 11 | 20 | 0 | 8 | 18.3 | 0.0088 | 0.0204 |
+| 12 | 20 | 0 | 8 | 14.8 | 0.0096 | 0.0204 |
+| 13 | 20 | 0 | 8 | 15.7 | 0.0191 | 0.0204 |
+| 14 | 20 | 0 | 8 | 15.2 | 0.0091 | 0.0204 |
+| 15 | 20 | 0 | 8 | 16.0 | 0.0132 | 0.0204 |
 
 ## Full checks
 
 | after generation | candidates | scores at every corner | joined | working set | population runs at joined corners | time (s) |
 |---|---|---|---|---|---|---|
 | first point | 1 | -1.0185 | - | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | - | - |
-| 4 | 3 | -0.0012, -0.0015, -0.0088 | none | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | 0 | 4.9 |
-| 8 | 3 | 0.0204, 0.0140, 0.0116 | none | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | 0 | 4.5 |
-| 12 | 3 | 0.0117, 0.0096, 0.0090 | none | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | 0 | 5.0 |
-| 15 | 3 | 0.0191, 0.0132, 0.0129 | none | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | 0 | 4.6 |
+| 4 | 3 | -0.0012, -0.0015, -0.0088 | none | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | 0 | 3.8 |
+| 8 | 3 | 0.0204, 0.0140, 0.0116 | none | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | 0 | 4.7 |
+| 12 | 3 | 0.0117, 0.0096, 0.0090 | none | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | 0 | 4.5 |
+| 15 | 3 | 0.0191, 0.0132, 0.0129 | none | ss_cold, ff_hot, ff_hot_low, x_ss_bcs_cold_low_iref_low, x_ss_bcs_cold_low_iref_high, x_ff_wcs_hot_low_iref_high, x_ss_wcs_hot_low_iref_low, x_ss_cold_iref_high | 0 | 4.9 |
 
 ## Sizes
 

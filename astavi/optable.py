@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import config as config_module
+from . import devices
 
 COLUMNS = [
     ("idd_ma", "idd (mA)", "{:.2f}"),
@@ -59,10 +60,17 @@ def parse(corner, text, bench="op", required=None):
 
 
 def run(config, corner):
+    """The op bench's figures at one corner on the schematic, with those of the bias devices"""
     command = ["signoff", "sim", config, "op", "--corner", corner, "--schematic"]
     print("running " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    return parse(corner, result.stdout)
+    figures = parse(corner, result.stdout, required=[name for name, _, _ in COLUMNS
+                                                     if name not in devices.FIGURES])
+    try:
+        figures.update(devices.run(config, corner, "build/netlist", Path("build/devices") / corner))
+    except devices.DevicesError as error:
+        raise OpError(f"{corner}: {error}") from None
+    return figures
 
 
 def table(config):

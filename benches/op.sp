@@ -26,19 +26,15 @@ end
 let ce_cb_ratio = (v(vdd) - v(xdut.cce))/(v(vdd) - v(xdut.ccb))
 let vds_sink_ce_v = v(xdut.ece)
 let vds_sink_cb_v = v(xdut.ecb)
-let vdsat_sink_ce_v = @n.xdut.xcore.xmsce1.nsg13_lv_nmos[vdss]
-let vdsat_sink_cb_v = @n.xdut.xcore.xmscb1.nsg13_lv_nmos[vdss]
 let v_inverter_out_v = v(xdut.o1)
-let vdsat_inverter_v = @n.xdut.xmin.nsg13_lv_nmos[vdss]
 let v_base_v = v(xdut.vb)
 let iref_headroom_v = v(vdd) - v(iref)
 let v_cascode_gate_v = v(xdut.ncas)
 
-* Compare the current per um of each copy with its diode's, in percent
-let buffer_copy_excess_pct = 100*(@n.xdut.xmbce1.nsg13_lv_nmos[ids]/@n.xdut.xmbce1.nsg13_lv_nmos[w]/(@n.xdut.xmbd.nsg13_lv_nmos[ids]/@n.xdut.xmbd.nsg13_lv_nmos[w]) - 1)
-let feed_copy_excess_pct = 100*(@n.xdut.xmfeed1.nsg13_lv_nmos[ids]/@n.xdut.xmfeed1.nsg13_lv_nmos[w]/(@n.xdut.xmref1.nsg13_lv_nmos[ids]/@n.xdut.xmref1.nsg13_lv_nmos[w]) - 1)
-print idd_ma vce_max_v vce_ce_v vce_cb_v ce_cb_ratio vds_sink_ce_v vds_sink_cb_v vdsat_sink_ce_v vdsat_sink_cb_v v_inverter_out_v vdsat_inverter_v v_base_v
-print buffer_copy_excess_pct feed_copy_excess_pct iref_ua
+* Print only figures of nodes and sources, since signoff renumbers the devices of an extracted netlist;
+* astavi.devices prints those of the bias devices on the schematic
+print idd_ma vce_max_v vce_ce_v vce_cb_v ce_cb_ratio vds_sink_ce_v vds_sink_cb_v v_inverter_out_v v_base_v
+print iref_ua
 print iref_headroom_v v_cascode_gate_v
 .endc
 .end

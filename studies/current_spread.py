@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from astavi import bias, config, design, kit, netlist, simulate  # noqa: E402
+from astavi import bias, config, design, devices, kit, netlist, simulate  # noqa: E402
 from astavi import spec as spec_module  # noqa: E402
 
 CONFIG = "signoff/balun_lna.toml"
@@ -49,6 +49,10 @@ SERVES = {"fc": "feed", "cs1": "feed", "cs2": "feed", "ic": "id"}
 
 # Op bench figures that every run must print, and those of the design point's own runs
 OP_FIGURES = ("idd_ma", "vds_sink_ce_v", "vdsat_sink_ce_v", "iref_headroom_v", "iref_ua", "v_inverter_out_v")
+
+# Print the CE sink's VDSAT, which the op bench leaves to astavi.devices since it probes a device by name
+SINK_VDSAT = [f"let {name} = {expression}" for name, expression in devices.LINES if name == "vdsat_sink_ce_v"] \
+    + ["print vdsat_sink_ce_v"]
 BASE_FIGURES = OP_FIGURES + ("v_cascode_gate_v",)
 
 # The ideal reference of every bench, and the units of each side of the PMOS mirror that replaces it
@@ -649,11 +653,11 @@ def main(argv=None):
     shared = [f"{label}_{figure}" for label in SHARED for figure in ("ids", "vds")]
     jobs = {}
     for corner in base_corners:
-        jobs[("base", corner)] = (built["base"][1], OP_BENCH, prints(STACKED + ("in", "bce")), (),
+        jobs[("base", corner)] = (built["base"][1], OP_BENCH, prints(STACKED + ("in", "bce")) + SINK_VDSAT, (),
                                   BASE_FIGURES + tuple(shared))
     for case, _, _, _, _ in CASES[1:]:
         for corner in CASE_CORNERS:
-            jobs[(case, corner)] = (built[case][1], OP_BENCH, prints(SHARED), built[case][2],
+            jobs[(case, corner)] = (built[case][1], OP_BENCH, prints(SHARED) + SINK_VDSAT, built[case][2],
                                     OP_FIGURES + tuple(shared))
     source_prints = {"ideal": [], "mirror": ["* Print the VDS and VDSAT of the source's copy and the VDS of its diode",
                                              f"let src_vds = @n.xmsc1.{PMOS}[vds]",

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from astavi import design, netlist, optable
+from astavi import design, devices, netlist, optable
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,12 +160,23 @@ def project_copy(folder, design_path):
 
 
 def simulate(folder, bench="op", corner="tt", required=None):
-    """Run one bench at one corner on the schematic of a copy, without mismatch samples"""
+    """Run one bench at one corner on the schematic of a copy, without mismatch samples
+
+    The op bench's figures come with those of the bias devices, which astavi.devices prints.
+    """
     command = ["signoff", "sim", "signoff/balun_lna.toml", bench, "--corner", corner, "--schematic",
                "--samples", "0"]
     print(f"running {' '.join(command)} in {folder}")
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
-    return optable.parse(corner, run.stdout, bench=bench, required=required)
+    if bench != "op":
+        return optable.parse(corner, run.stdout, bench=bench, required=required)
+    wanted = None if required is None else [name for name in required if name not in devices.FIGURES]
+    if wanted is None:
+        wanted = [name for name, _, _ in optable.COLUMNS if name not in devices.FIGURES]
+    figures = optable.parse(corner, run.stdout, bench=bench, required=wanted)
+    figures.update(devices.run(Path(folder) / "signoff" / "balun_lna.toml", corner, Path(folder) / "build" / "netlist",
+                               Path(folder) / "build" / "devices" / corner, Path(folder) / "benches" / "op.sp"))
+    return figures
 
 
 @pytest.fixture(scope="session")

@@ -181,6 +181,11 @@ def block(design, out=None):
     out.nmos("mid", "nid", "ninv", "vss", *inverter_diode)
     out.nmos("mbd", "nbuf", "nbuf", "vss", bias["buffer_diode_w"], buffer["l"], bias["buffer_diode_ng"])
 
+    out.comment("dummies at the ends of the drawn bias rows")
+    out.pmos("mpdum", "vdd", "vdd", "vdd", *pmos, bias["pmos_dummies"])
+    out.nmos("mndum", "vss", "vss", "vss", *mirror, bias["mirror_dummies"])
+    out.nmos("mddum", "vss", "vss", "vss", *inverter_diode, bias["diode_dummies"])
+
     out.comment("push-pull inverter with rppd feedback, NMOS gate AC-coupled and mirror-biased")
     out.pmos("mip", "o1", "in", "vdd", inverter["wp"], inverter["l"], inverter["ngp"])
     out.nmos("min", "o1", "gn", "vss", inverter["wn"], inverter["l"], inverter["ngn"])
@@ -188,6 +193,9 @@ def block(design, out=None):
     out.rppd("rgn", "gn", "ninv", bias["r_gate_inverter"], resistor["w_bias"])
     out.rppd("rf", "in", "o1", inverter["rf"], resistor["w_signal"])
 
+    # Give each cap_cmim its top plate first, as the drawn block has it. At 3 GHz both plates of a coupling
+    # capacitor are one node, so the bottom plate's capacitance to the substrate costs about the same on
+    # either side, and the extraction counts it
     out.comment("balun core and its coupling, bypass and base bias")
     out.lines.append("xcore cce ccb bce vb ece ecb iref vdd vss balun_core")
     out.cmim("cce", "o1", "bce", unit_pf, balun["c_base_ce_units"])
@@ -204,6 +212,7 @@ def block(design, out=None):
         out.rppd(f"rg{arm}", gate, "nbuf", bias["r_gate_buffer"], resistor["w_bias"])
         out.nmos(f"mb{arm}", drain, gate, "vss", buffer["w"], buffer["l"], buffer["ng"], buffer[f"{arm}_units"])
         out.rppd(f"rd{arm}", "vdd", drain, buffer["rd"], buffer["rd_w"])
+        out.nmos(f"mb{arm}dum", "vss", "vss", "vss", buffer["w"], buffer["l"], buffer["ng"], buffer["dummies"])
     out.lines.append(".ends balun_lna")
     return out.lines
 

@@ -38,6 +38,10 @@ HBT_DUMMIES = 4
 RC_DUMMIES = 2
 SINK_DUMMIES = 2
 
+# Dummies at the row ends of the drawn bias rows and of each buffer
+ROW_DUMMIES = {"pmos_dummies": 2, "mirror_dummies": 2, "diode_dummies": 2}
+BUFFER_DUMMIES = 2
+
 # Grid of the design choices that the sizing scans
 INVERTER_GM_ID = tuple(np.arange(5.0, 14.01, 0.5))
 BUFFER_GM_ID = tuple(np.arange(6.0, 16.01, 1.0))
@@ -629,7 +633,8 @@ def design_text(spec, point, source):
         "bias": {"ref_units": REF_UNITS, "feed_units": FEED_UNITS, "pmos_diode_units": PMOS_DIODE_UNITS,
                  "pmos_inverter_units": point.pmos_inverter_units, "pmos_buffer_units": point.pmos_buffer_units,
                  "inverter_diode_w": um(point.inverter_diode_w), "inverter_diode_ng": 1,
-                 "buffer_diode_w": um(point.buffer_diode_w), "buffer_diode_ng": 1, **CASCODES, **BIAS},
+                 "buffer_diode_w": um(point.buffer_diode_w), "buffer_diode_ng": 1, **CASCODES, **BIAS,
+                 **ROW_DUMMIES},
         "inverter": {"wn": um(point.wn), "ngn": point.ngn, "wp": um(point.wp), "ngp": point.ngp,
                      "l": sizing["inverter_l"], "rf": point.rf, "c_gate_units": C_GATE_UNITS},
         "balun": {"ce_units": sizing["hbt_units"], "cb_units": sizing["hbt_units"], "nx": 1,
@@ -639,7 +644,8 @@ def design_text(spec, point, source):
                   "sink_dummies": SINK_DUMMIES},
         "buffer": {"ce_units": sizing["buffer_units"], "cb_units": sizing["buffer_units"], "w": um(point.buffer_w),
                    "ng": point.buffer_ng, "l": sizing["buffer_l"], "rd": point.rd, "rd_w": RD_W,
-                   "c_couple_units": point.buffer_cap_units, "c_couple_unit_pf": BUFFER_CAP_UNIT_PF},
+                   "c_couple_units": point.buffer_cap_units, "c_couple_unit_pf": BUFFER_CAP_UNIT_PF,
+                   "dummies": BUFFER_DUMMIES},
         "ports": {"outp": "cb", "outn": "ce"},
         "capacitor": {"unit_pf": CAP_UNIT_PF},
         "resistor": {"w_bias": W_BIAS, "w_signal": W_SIGNAL},

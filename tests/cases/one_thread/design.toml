@@ -40,6 +40,9 @@ r_base_ce = 20000
 r_base_supply = 5000    # rppd from vdd to the decoupled base node
 r_gate_buffer = 10000
 c_base_units = 4        # cap_cmim units on the base node
+pmos_dummies = 2
+mirror_dummies = 2
+diode_dummies = 2
 
 [inverter]
 wn = 108.0
@@ -76,6 +79,7 @@ rd = 475.0
 rd_w = 4.0
 c_couple_units = 1      # cap_cmim units from each collector to its buffer gate
 c_couple_unit_pf = 2.0
+dummies = 2
 
 [ports]
 outp = "cb"             # the non-inverting output is the CB side in the drawn block

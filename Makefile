@@ -8,7 +8,7 @@ CORNERS = tt ss_cold ff_hot ff_hot_low sf fs
 PDK_ROOT ?= /opt/pdk
 JOBS ?= 8
 
-.PHONY: all build netlist layout check-layout signoff test venv tables first first-doc refine refine-bench refine-bench-doc refine-doc bench-simulate study-spread study-vmax study-twotone op-corners op-table spec-table transient-table studies study-core study-table core-wiring patched-runs patches clean
+.PHONY: all build netlist layout lef layout-picture check-layout check-current check-resistance current-table resistance-table schematic-values signoff test venv tables first first-doc refine refine-bench refine-bench-doc refine-doc bench-simulate study-spread study-vmax study-twotone op-corners op-table spec-table transient-table studies study-core study-table core-wiring patched-runs patches clean
 
 all: build signoff
 
@@ -27,12 +27,39 @@ netlist:
 layout:
 	$(PYTHON) -m astavi.cli layout $(DESIGN)
 
-# Check the guard ring and the matched groups of the drawn cell
+# Write the LEF abstract of the drawn block, from the GDS that make layout drew
+lef:
+	$(PYTHON) -m astavi.cli lef build/gds/balun_lna.gds --out build/lef/balun_lna.lef
+
+# Check the guard ring and matched groups of the drawn cells, and the mirrored output paths of the block
 check-layout: layout
 	$(PYTHON) -m astavi.checks.layout build/gds/balun_core.gds $(DESIGN)
+	$(PYTHON) -m astavi.checks.layout build/gds/balun_lna.gds $(DESIGN)
+
+# Draw the picture of the block's floorplan for its document
+layout-picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r astavi/layout/picture.py \
+		-rd gds=build/gds/balun_lna.gds -rd png=doc/balun_lna.png -rd width=1200 -rd height=760
+
+# Check the wires that carry bias current against the kit's current densities at ff_hot
+check-current: netlist layout
+	$(PYTHON) -m astavi.checks.current build/gds $(DESIGN)
+
+# Check the resistance of the input and output wires, which the extraction without wire resistance leaves out
+check-resistance: layout
+	$(PYTHON) -m astavi.checks.resistance build/gds/balun_lna.wires.json
+
+# Write the table of the input and output wires' resistance into the block's document
+resistance-table: layout
+	$(PYTHON) -m astavi.checks.resistance build/gds/balun_lna.wires.json --into doc/balun_lna.md
+
+# Write the table of the bias wires into the block's document
+current-table: netlist layout
+	$(PYTHON) -m astavi.checks.current build/gds $(DESIGN) --into doc/balun_lna.md
 
 build: venv
 	$(MAKE) netlist layout PYTHON=$(VENV)/bin/python
+	$(MAKE) lef PYTHON=$(VENV)/bin/python
 
 # Sweep the kit's models into the gm/ID and gm/IC tables
 tables: venv
@@ -96,9 +123,22 @@ op-corners: netlist
 op-table: netlist
 	$(PYTHON) -m astavi.optable $(CONFIG) doc/op_corners.md
 
-# Write the spec table of every corner into the docs, after a signoff run
+# Benches that make schematic-values runs on the schematic
+SCHEMATIC_BENCHES = op ac sp tran noise twotone
+
+# Simulate every bench on the schematic at every corner and merge their values for the spec table
+schematic-values: netlist
+	mkdir -p build/schematic
+	for bench in $(SCHEMATIC_BENCHES); do signoff sim $(CONFIG) $$bench --schematic -j $(JOBS) || exit 1; done
+	$(PYTHON) -m astavi.spectable --merge build/schematic/values.csv $(foreach bench,$(SCHEMATIC_BENCHES),build/signoff/balun_lna.sim.$(bench)/spec/values.csv)
+
+# Write the spec table of every corner into the docs, the schematic beside the extracted block, after a
+# signoff run and make schematic-values
 spec-table:
-	$(PYTHON) -m astavi.spectable $(CONFIG) build/signoff/balun_lna/spec/values.csv doc/spec_corners.md
+	$(PYTHON) -m astavi.spectable $(CONFIG) build/signoff/balun_lna/spec/values.csv doc/spec_corners.md \
+		--also build/schematic/values.csv \
+		--name '`signoff sim $(CONFIG) BENCH --schematic` for every bench, merged by `make schematic-values`' \
+		--netlist build/signoff/balun_lna/netlists/balun_lna.spice --spec specs/balun_lna.toml
 
 # Write the tran and twotone figures of every corner into the docs, after a signoff run
 transient-table:

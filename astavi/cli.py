@@ -8,7 +8,7 @@ from . import config as config_module
 from . import design as design_module
 from . import kit, netlist, refine, simulate, sizing, tables
 from . import spec as spec_module
-from .layout import LayoutError, build
+from .layout import LayoutError, build, lef
 
 
 def command_netlist(args):
@@ -21,6 +21,11 @@ def command_netlist(args):
 def command_layout(args):
     for path in build(args.design, Path(args.out)):
         print(f"astavi layout: wrote {path}")
+
+
+def command_lef(args):
+    path = lef.write(args.gds, Path(args.out), "balun_lna", lef.block_pins())
+    print(f"astavi lef: wrote {path}")
 
 
 def command_tables(args):
@@ -52,6 +57,10 @@ def main(argv=None):
     step.add_argument("design")
     step.add_argument("--out", default="build/gds")
     step.set_defaults(run=command_layout)
+    step = steps.add_parser("lef", help="write the LEF abstract of the drawn balun_lna")
+    step.add_argument("gds")
+    step.add_argument("--out", default="build/lef/balun_lna.lef")
+    step.set_defaults(run=command_lef)
     step = steps.add_parser("tables", help="sweep the kit's models and write gm/ID and gm/IC tables")
     step.add_argument("--config", default="signoff/balun_lna.toml")
     step.add_argument("--corners", nargs="+", default=list(tables.DEFAULT_CORNERS))

@@ -13,7 +13,11 @@ without current (the power-up transients at ss_cold, ff_hot and a cold fast cros
 operating point with iref first and with vdd first) and that the new bias devices add less than
 4e-6 dB of noise figure. E1 to E16 come from one reviewer of the refinement's search at a working
 set of corners, who got only the specification and the changed plan (The tool), read both, reasoned
-with a small numerical model of its own and ran no ngspice. This table gives each finding in short, its
+with a small numerical model of its own and ran no ngspice. F1 to F9 come from one reviewer of the
+plan's Layout section as changed for the whole block, who got only the specification and that
+changed plan, read both, read the kit's Magic extraction file, its KLayout LVS and DRC decks and its
+layout-rule and process documents, and ran small ngspice probes with the kit's MOS and HBT models
+and ideal passives. This table gives each finding in short, its
 severity, the fix or the reason for none, and the test or run that now covers it. Where nothing
 covers it yet, the row names the pending row of ``signoff/pending`` that holds it open. A finding
 on the refinement's own search that was not built says Open and is held in the pending row
@@ -429,6 +433,81 @@ astavi:sizing:refine.
      - minor
      - The report states it: each margin is divided by the size of its limit.
      - The report of ``astavi refine``.
+
+   * - F1
+     - balun_core is placed turned by 270 degrees. The kit's KLayout LVS reads an npn13G2's emitter
+       width from its x-extent and its length from its y-extent, so every turned unit extracts with
+       we and le exchanged, and klayout-pex, which runs that LVS first, would stop.
+     - blocker
+     - Open. signoff's Magic and netgen LVS matches the turned units. The kit's KLayout LVS needs a
+       balun_core drawn with its axis horizontal and its units unturned, which is held in the
+       pending row astavi:extraction:kpex.
+     - ``test_npn13g2_units_keep_an_orientation_that_the_kits_lvs_reads`` (tests/test_layout_block.py),
+       a listed miss.
+   * - F2
+     - The bias reaches the inverter and the buffers as gate voltages over rails that carry current.
+       One mV between a diode's source and its copy's moves the copy's current by 0.84 % (probe),
+       and the margins of the supply-current, gain-imbalance and noise rows leave a few mV.
+     - blocker
+     - The rails carry TopMetal1 over their Metal3 (18 against 88 mOhm per square), joined every
+       20 um where no other wire crosses. No Kelvin return or diode beside each copy is drawn, and
+       the extraction without wire resistance does not show the drops. Open in the pending row
+       astavi:extraction:rc.
+     - None yet.
+   * - F3
+     - The CE emitter's AC ground runs through the vss plates of Cb and their straps. 1 ohm there
+       gives 0.085 dB of gain imbalance and 3 ohm 0.27 dB (probe).
+     - serious
+     - Each column of the vss capacitor rows has a 10 um Metal5 strap to the inner vss rail, and
+       the rail carries TopMetal1. Magic's resistance extraction of an earlier drawing, with 4 um
+       straps and no overlay, gave 3.3 ohm from the vss port to those plates. The strap is not tied
+       to the inverter's and the sinks' ground apart from the rails. Open in astavi:extraction:rc.
+     - None yet.
+   * - F4
+     - The collector nets inside balun_core are neither mirror images nor checked: each Metal5
+       collector track crosses the other arm's lower wiring. 1 fF more on one collector costs
+       0.054 dB and 0.19 degrees at 3 GHz (probe).
+     - serious
+     - None in this change. The block's layout check compares the output paths outside
+       balun_core only. signoff's extraction gives both collectors' capacitances, which
+       doc/spec_corners.md lists beside the refinement's allowance.
+     - ``make spec-table`` after ``signoff run``.
+   * - F5
+     - At 3 GHz both plates of Cg and of each buffer coupling capacitor are one RF node, so the
+       plate orientation saves nothing there, and the refinement's allowances do not count the
+       bottom plates (about 14 fF for 2 pF and 62 fF for 10 pF).
+     - serious
+     - The netlist and the block's document (doc/balun_lna.md) state the orientation as a choice
+       of wiring (one Metal5 plane for each net that six or seven capacitors share). The extracted
+       capacitance of every signal net stands beside the allowance in doc/spec_corners.md; the
+       refinement that closes on the extracted capacitances follows this change.
+     - ``make spec-table`` after ``signoff run``.
+   * - F6
+     - Well ties outside the guard ring are not planned, and the kit's default deck checks only
+       LU.b (NMOS to a p-tap within 20 um).
+     - minor
+     - Every transistor row and both inverter transistors have a tap strip beside them, an n-tap in
+       the NWell of the PMOS row and the inverter's PMOS, within 5 um of every device.
+     - ``signoff run`` (drc with the kit's default deck). The maximal deck is not run.
+   * - F7
+     - The current-density check looks at widths only, while each Via1 to Via4 cut carries at most
+       0.4 mA.
+     - minor
+     - The wire tables give the via cuts of the inverter's straps and vdd bridge, the buffers'
+       straps and the drain loads, and the check compares them with the per-cut limits.
+     - ``make check-current``; tests/test_current.py.
+   * - F8
+     - A guard ring of several ptap1 cells may fail the kit's KLayout LVS, which merges it into one
+       tap and compares its area and perimeter.
+     - minor
+     - Open with F1 in astavi:extraction:kpex.
+     - None yet.
+   * - F9
+     - No vdd to vss decoupling is drawn, and an extraction without inductance judges stability
+       against an ideal supply at the label.
+     - minor
+     - Open. No decoupling capacitor and no bench with supply inductance.
+     - None yet.
 
 Other findings
 --------------

@@ -144,6 +144,14 @@ def assert_refused(result, message, prefix):
     assert err.startswith(prefix) and re.search(message, err), err
 
 
+def read_gds(path):
+    """The layout of a GDS file, read with KLayout's database"""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
 def have(tool):
     return shutil.which(tool) is not None
 

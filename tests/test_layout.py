@@ -6,13 +6,7 @@ import pytest
 
 from astavi import design, netlist
 from astavi.layout import GROUP_PROPERTY, LAYERS, METALS, LayoutError, build
-from conftest import DESIGN, expected_counts, run_astavi, with_fields
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
+from conftest import DESIGN, expected_counts, read_gds, run_astavi, with_fields
 
 
 def device_counts(layout):
@@ -27,9 +21,9 @@ def device_counts(layout):
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     print(f"drawing balun_core from {DESIGN}")
-    paths = build(DESIGN, folder)
+    paths = build(DESIGN, folder, cells=("balun_core",))
     assert paths == [folder / "balun_core.gds"]
-    return read(paths[0])
+    return read_gds(paths[0])
 
 
 def test_top_cell_is_balun_core(drawn):
@@ -93,7 +87,7 @@ def test_other_cb_units_give_other_npn13g2_counts(tmp_path, drawn):
     cb = drawn_cb // 4 if drawn_cb >= 4 else drawn_cb + 3
     path = with_fields(tmp_path, {("balun", "cb_units"): str(cb)})
     print(f"drawing balun_core from {path} with cb_units = {cb}, not {drawn_cb}")
-    counts = device_counts(read(build(path, tmp_path / "gds")[0]))
+    counts = device_counts(read_gds(build(path, tmp_path / "gds", cells=("balun_core",))[0]))
     print(f"devices: {dict(counts)}")
     expected = collections.Counter(expected_counts(design.load(path)))
     assert counts == expected + collections.Counter(ptap1=counts["ptap1"])

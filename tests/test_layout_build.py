@@ -69,7 +69,7 @@ def test_each_run_gets_its_own_temporary_folder(stand_in, tmp_path, monkeypatch)
     outer, record = stand_in
     monkeypatch.setenv("KLAYOUT_HOLD", "1")
     print("two stand-in builds at once, each holding its temporary folder for 1 s")
-    paths = at_once(2, lambda n: build(DESIGN, tmp_path / f"gds{n}"))
+    paths = at_once(2, lambda n: build(DESIGN, tmp_path / f"gds{n}", cells=("balun_core",)))
     assert [path.read_text() for [path] in paths] == ["stand-in GDS"] * 2
 
     found = runs(record)
@@ -102,7 +102,7 @@ def test_two_builds_at_once_agree(tmp_path):
     first = None
     for number in range(1, 4):
         print(f"round {number}: drawing balun_core twice at once from {DESIGN}")
-        paths = at_once(2, lambda n: build(DESIGN, tmp_path / f"round{number}" / f"gds{n}"))
+        paths = at_once(2, lambda n: build(DESIGN, tmp_path / f"round{number}" / f"gds{n}", cells=("balun_core",)))
         for [path] in paths:
             layout = db.Layout()
             layout.read(str(path))

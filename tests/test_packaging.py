@@ -52,8 +52,8 @@ def test_built_package_imports_every_module(tmp_path):
     print(f"{len(copies)} of {len(sources)} source files built")
     assert copies == sources
 
-    # Leave out the KLayout scripts, which klayout runs and nothing imports
-    scripts = [f"astavi.layout.{cell}" for cell in CELLS]
+    # Leave out the KLayout scripts, which klayout runs with the variables of -rd and nothing imports
+    scripts = [f"astavi.layout.{name}" for name in (*CELLS, "picture")]
     paths = sysconfig.get_paths()
     path = ":".join([str(built), paths["purelib"], paths["platlib"]])
     result = subprocess.run([sys.executable, "-S", "-c", IMPORT, str(built), *scripts], cwd=tmp_path,

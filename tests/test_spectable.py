@@ -1,6 +1,8 @@
 """Tests of the specification table"""
+import hashlib
 import math
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -13,6 +15,8 @@ from conftest import ROOT
 
 CONFIG = ROOT / "signoff" / "balun_lna.toml"
 DOC = ROOT / "doc" / "spec_corners.md"
+SPEC = ROOT / "specs" / "balun_lna.toml"
+PAIR = ROOT / "tests" / "cases" / "spectable_pair"
 
 LIMITS_TEXT = """kind = "analog"
 kit = "ihp-sg13g2"
@@ -227,6 +231,7 @@ def test_both_netlists_get_a_section(small):
     text = spectable.page(small["config"], small["values"], small["out"])
     print([line for line in text.splitlines() if line.startswith("#")])
     assert "## Corner rows on the schematic" in text and "## Corner rows on the extracted netlists" in text
+    assert "## Schematic and extraction side by side" in text
     assert "netlist column of values.csv says schematic or extracted" in flat(text)
 
 
@@ -274,7 +279,8 @@ BAD = [
     ("wrong unit", lambda lines: replace(lines, "loss", "tt", 3, "dBm"), "is in 'dBm', but the limits give 'dB'"),
     ("unit on a unitless row", lambda lines: replace(lines, "mu", "tt", 3, "x"), "is in 'x', but the limits give ''"),
     ("no unit", lambda lines: replace(lines, "vce", "tt", 3, ""), "is in '', but the limits give 'V'"),
-    ("unknown netlist", lambda lines: replace(lines, "loss", "tt", 4, "layout"), "netlist 'layout' is not one of"),
+    ("unknown netlist", lambda lines: replace(lines, "loss", "tt", 4, "configured"),
+     "netlist 'configured' is not one of schematic, extracted, layout"),
 ]
 
 
@@ -384,5 +390,382 @@ def test_doc_names_its_generator():
     head = DOC.read_text().split("\n\n")[1]
     print(head)
     assert re.search(r"`python3 -m astavi\.spectable signoff/balun_lna\.toml "
-                     r"build/signoff/balun_lna/spec/values\.csv doc/spec_corners\.md`", head)
+                     r"build/signoff/balun_lna/spec/values\.csv doc/spec_corners\.md[ `]", head)
     assert "`signoff run signoff/balun_lna.toml`" in flat(head)
+
+
+# Set the schematic and the extracted netlists side by side
+
+PAIR_CONFIG = """include = "{limits}"
+name = "pair"
+
+[[corner]]
+name = "hot"
+process = "ff"
+vdd = 1.32
+temp = 85
+params = {{iref_scale = 1.1}}
+"""
+
+SIDE = "Schematic and extraction side by side"
+NETS = "Extracted capacitance of the signal nets"
+
+
+@pytest.fixture
+def pair(tmp_path):
+    """The pair's configuration, copies of its schematic and extracted values, and an output path"""
+    config = tmp_path / "pair.toml"
+    config.write_text(PAIR_CONFIG.format(limits=PAIR / "limits.toml"))
+    found = {"config": config, "rows": config_module.rows(config), "out": tmp_path / "out.md"}
+    for kind in ("schematic", "extracted"):
+        found[kind] = tmp_path / f"{kind}.csv"
+        found[kind].write_text((PAIR / f"{kind}.csv").read_text())
+    return found
+
+
+def read_csv(path):
+    return [line.split(",") for line in path.read_text().splitlines()[1:]]
+
+
+def section(text, title):
+    """The body of a section of a page, up to the next section"""
+    body = text.split(f"## {title}\n\n", 1)[1]
+    return body.split("\n## ", 1)[0].rstrip("\n")
+
+
+def side_cells(text, name):
+    """The cells of a row's line in the side-by-side table"""
+    line = next(line for line in section(text, SIDE).splitlines() if re.match(rf"\| {name}( |\s*\|)", line))
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def pair_main(pair, capsys, *options, first="extracted", second="schematic"):
+    argv = [str(pair["config"]), str(pair[first]), str(pair["out"]), "--also", str(pair[second]),
+            *map(str, options)]
+    print("running spectable " + " ".join(argv))
+    code = spectable.main(argv)
+    out, err = capsys.readouterr()
+    print(out + err)
+    return code, err
+
+
+@pytest.mark.parametrize("first, second", [("extracted", "schematic"), ("schematic", "extracted")])
+def test_side_by_side_matches_the_hand_written_table(pair, capsys, first, second):
+    code, err = pair_main(pair, capsys, first=first, second=second)
+    assert code == 0, err
+    found = section(pair["out"].read_text(), SIDE)
+    expected = (PAIR / "side_by_side.md").read_text().rstrip("\n")
+    print(found)
+    assert found == expected
+
+
+@pytest.mark.parametrize("name", ["gain", "loss", "imbalance_mc"])
+@pytest.mark.parametrize("kind", ["schematic", "extracted"])
+@pytest.mark.parametrize("first_worse", [True, False])
+def test_worst_of_each_netlist_in_both_orders(pair, name, kind, first_worse):
+    row = pair["rows"][name]
+    worse, better = inside(row, 0.2), inside(row, 0.45)
+    lines = read_csv(pair[kind])
+    places = [line[1] for line in lines if line[0] == name]
+    assert len(places) == 2
+    set_value(lines, name, places[0], worse if first_worse else better)
+    set_value(lines, name, places[1], better if first_worse else worse)
+    write(pair[kind], lines)
+    expected = places[0] if first_worse else places[1]
+    print(f"{name} on the {kind}: {worse} at {expected} is worse than {better}")
+
+    # Take the worst of each file as the test sees it
+    pick = max if "max" in row else min
+    worsts = {other: pick(float(line[2]) for line in read_csv(pair[other]) if line[0] == name)
+              for other in ("schematic", "extracted")}
+    cells = side_cells(spectable.page(pair["config"], pair["extracted"], pair["out"], also=pair["schematic"]),
+                       name)
+    print(cells)
+    index = 2 if kind == "schematic" else 4
+    assert cells[index:index + 2] == [f"{worse:.2f}", expected]
+    assert cells[6] == f"{worsts['extracted'] - worsts['schematic']:+.2f}"
+
+
+@pytest.mark.parametrize("name", ["gain", "loss"])
+@pytest.mark.parametrize("offset, marked", [(1e-3, True), (0.0, False), (-1e-3, False)])
+def test_extracted_worst_just_past_the_limit(pair, name, offset, marked):
+    row = pair["rows"][name]
+    bound = row["max"] if "max" in row else row["min"]
+    value = bound + offset if "max" in row else bound - offset
+    print(f"{name} after extraction at {value} against {'max' if 'max' in row else 'min'} {bound}: marked {marked}")
+    lines = set_value(read_csv(pair["extracted"]), name, "tt", value)
+    write(pair["extracted"], set_value(lines, name, "hot", inside(row, 1.0)))
+    cells = side_cells(spectable.page(pair["config"], pair["extracted"], pair["out"], also=pair["schematic"]),
+                       name)
+    print(cells)
+    assert cells[5] == "tt"
+    assert cells[4].startswith("**") == marked
+    assert cells[7] == ("**no (miss)**" if marked else "yes")
+
+
+def test_layout_is_read_as_extracted(pair, capsys):
+    # signoff writes layout in the netlist column for the values of an extracted netlist
+    write(pair["extracted"], [line[:4] + ["layout"] for line in read_csv(pair["extracted"])])
+    code, err = pair_main(pair, capsys)
+    assert code == 0, err
+    text = pair["out"].read_text()
+    assert section(text, SIDE) == (PAIR / "side_by_side.md").read_text().rstrip("\n")
+    assert "the netlist column of the first file says layout on every line" in flat(text.split("\n\n")[1])
+
+
+def test_layout_and_extracted_of_one_place_fail(small, capsys):
+    lines = good_lines(small)
+    write(small["values"], lines + [lines[0][:4] + ["extracted"], lines[0][:4] + ["layout"]])
+    code, err = run_main(small, capsys)
+    assert code != 0
+    assert f"{lines[0][0]} at {lines[0][1]} on the extracted is given twice (first on line {len(lines) + 2})" in err
+
+
+def test_one_netlist_only_is_said(pair):
+    # Split the schematic values in two, so that both files hold schematic values only
+    lines = read_csv(pair["schematic"])
+    write(pair["schematic"], [line for line in lines if line[0] != "vce"])
+    write(pair["extracted"], [line for line in lines if line[0] == "vce"])
+    text = spectable.page(pair["config"], pair["schematic"], pair["out"], also=pair["extracted"])
+    found = flat(section(text, SIDE))
+    print(found)
+    assert "No row has values on both the schematic and the extracted netlists, so none is compared here." in found
+    assert "The rows gain, loss, imbalance_mc, ip3 and vce have values on the schematic only" in found
+
+
+def test_intro_names_both_runs(pair, capsys):
+    name = "`signoff sim pair.toml BENCH --schematic` of every bench"
+    code, err = pair_main(pair, capsys, "--name", name)
+    assert code == 0, err
+    text = pair["out"].read_text()
+    intro = text.split("\n\n")[1]
+    print(intro)
+    digests = {kind: hashlib.sha256(pair[kind].read_bytes()).hexdigest()[:16] for kind in ("schematic", "extracted")}
+    assert (f"whose SHA-256 begins {digests['extracted']}, and the values.csv of {name}, whose SHA-256 begins "
+            f"{digests['schematic']}.") in flat(intro)
+    assert ("the netlist column of the first file says extracted on every line and that of the second says "
+            "schematic on every line") in flat(intro)
+
+    # Fence the command past the name's backticks, on one line
+    command = shlex.join(["python3", "-m", "astavi.spectable", str(pair["config"]), str(pair["extracted"]),
+                          str(pair["out"]), "--also", str(pair["schematic"]), "--name", name])
+    assert f"``{command}``" in intro.splitlines()
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--name", "runs"], "--name names the run of --also"),
+    (["--netlist", "x.spice"], "--netlist and --spec go together"),
+    (["--spec", "x.toml"], "--netlist and --spec go together"),
+])
+def test_options_without_their_partner_fail(small, capsys, argv, message):
+    code = spectable.main([str(small["config"]), str(small["values"]), str(small["out"]), *argv])
+    err = capsys.readouterr().err
+    print(err)
+    assert code == 2 and message in err
+    assert not small["out"].exists()
+
+
+def test_line_in_both_files_fails(pair, capsys):
+    extracted = read_csv(pair["extracted"])
+    added = [line for line in read_csv(pair["schematic"]) if line[0] == "gain"]
+    write(pair["extracted"], extracted + added)
+    first = len(extracted) + 2
+    second = 2 + read_csv(pair["schematic"]).index(added[0])
+    code, err = pair_main(pair, capsys)
+    assert code != 0
+    assert (f"gain at {added[0][1]} on the schematic is given in both {pair['extracted']} (line {first}) and "
+            f"{pair['schematic']} (line {second})") in err
+    assert not pair["out"].exists()
+
+
+BAD_SECOND = [
+    ("missing file", None, "no such file"),
+    ("empty file", "", "the file is empty"),
+    ("wrong header", "row,corner,value,unit,netlist\ngain,tt,18.5,dB,schematic\n", "the header is"),
+    ("word", lambda lines: replace(lines, "gain", "tt", 2, "x"), "not a finite number"),
+    ("missing corner", lambda lines: drop(lines, "gain", "hot"), "gain on the schematic has 1 corners but misses hot"),
+    ("missing sample", lambda lines: drop(lines, "imbalance_mc", "tt sample 2"), "has 1 samples, not its 2"),
+    ("unknown netlist", lambda lines: replace(lines, "gain", "tt", 4, "plain"), "netlist 'plain' is not one of"),
+]
+
+
+@pytest.mark.parametrize("case, change, message", BAD_SECOND, ids=[case for case, _, _ in BAD_SECOND])
+def test_garbled_second_file_fails(pair, capsys, case, change, message):
+    print(f"case {case}: expecting {message!r}")
+    if change is None:
+        pair["schematic"].unlink()
+    elif isinstance(change, str):
+        pair["schematic"].write_text(change)
+    else:
+        write(pair["schematic"], change(read_csv(pair["schematic"])))
+    code, err = pair_main(pair, capsys)
+    assert code != 0
+    assert message in err and str(pair["schematic"]) in err
+    assert not pair["out"].exists()
+
+
+def test_garbled_stretch_fails(pair, capsys, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((PAIR / "limits.toml").read_text().replace("stretch = true", 'stretch = "yes"'))
+    pair["config"].write_text(PAIR_CONFIG.format(limits=limits))
+    code, err = pair_main(pair, capsys)
+    assert code != 0 and "row ip3 has stretch = 'yes', not true or false" in err
+
+
+# Set the extracted wiring beside the allowance
+
+# Sums of wiring.spice: in 12 + 3 = 15 fF (its own 5 fF left out), o1 3 + 40 = 43, cce 4 + 20 + 3.5 = 27.5,
+# ccb 4 + 21 + 3.5 = 28.5, gce 3.5 + 10 + 1 = 14.5, gcb 3.5 + 11 = 14.5, outp 15, outn 16 + 1 = 17, cce to ccb 4
+HAND = {"in": 15.0, "o1": 43.0, "cce": 27.5, "ccb": 28.5, "gce": 14.5, "gcb": 14.5, "outp": 15.0, "outn": 17.0}
+BETWEEN = 4.0
+
+# The [sizing] field that loads each net, where one does
+FIELDS = {"in": "input_wiring_ff", "cce": "collector_wiring_ff", "ccb": "collector_wiring_ff",
+          "gce": "buffer_gate_wiring_ff", "gcb": "buffer_gate_wiring_ff"}
+
+
+def net_cells(text):
+    """The cells of each net's line in the net table, by net"""
+    lines = [line for line in section(text, NETS).splitlines() if line.startswith("| ")][1:]
+    return {cells[0]: cells for cells in ([cell.strip() for cell in line.strip("|").split("|")] for line in lines)}
+
+
+def expected_nets(spec):
+    sizing = tomllib.loads(spec.read_text())["sizing"]
+    found = {}
+    for net, femto in HAND.items():
+        if net in FIELDS:
+            allowance = sizing[FIELDS[net]]
+            found[net] = [net, f"{femto:.2f}", f"{allowance:.2f} ({FIELDS[net]})", f"{femto - allowance:+.2f}"]
+        else:
+            found[net] = [net, f"{femto:.2f}", "no allowance", "not compared"]
+    return found
+
+
+@pytest.mark.parametrize("spec", [PAIR / "sizing.toml", SPEC], ids=["small", "balun_lna"])
+def test_net_sums_match_a_hand_calculation(pair, capsys, spec):
+    code, err = pair_main(pair, capsys, "--netlist", PAIR / "wiring.spice", "--spec", spec)
+    assert code == 0, err
+    text = pair["out"].read_text()
+    print(section(text, NETS))
+    cells = net_cells(text)
+    assert list(cells) == list(HAND)
+    assert cells == expected_nets(spec)
+    assert f"Between cce and ccb the netlist holds {BETWEEN:.2f} fF" in section(text, NETS)
+    digest = hashlib.sha256((PAIR / "wiring.spice").read_bytes()).hexdigest()[:16]
+    assert f"whose SHA-256 begins {digest}" in section(text, NETS)
+
+
+def test_net_section_without_a_second_file(small, capsys):
+    write(small["values"], good_lines(small))
+    code = spectable.main([str(small["config"]), str(small["values"]), str(small["out"]),
+                           "--netlist", str(PAIR / "wiring.spice"), "--spec", str(PAIR / "sizing.toml")])
+    print(capsys.readouterr())
+    assert code == 0
+    text = small["out"].read_text()
+    assert net_cells(text) == expected_nets(PAIR / "sizing.toml")
+    assert f"## {SIDE}" not in text
+
+
+@pytest.mark.parametrize("net", list(HAND))
+def test_missing_net_fails(pair, capsys, tmp_path, net):
+    netlist = tmp_path / "wiring.spice"
+    netlist.write_text("\n".join(line for line in (PAIR / "wiring.spice").read_text().splitlines()
+                                 if not (line.startswith("C") and net in line.split()[1:3])) + "\n")
+    code, err = pair_main(pair, capsys, "--netlist", netlist, "--spec", PAIR / "sizing.toml")
+    assert code != 0
+    assert f"{netlist}: no capacitor on {net}" in err
+    assert not pair["out"].exists()
+
+
+BAD_SPEC = [
+    ("missing file", None, "no such specification"),
+    ("not TOML", "[sizing\n", "not a readable TOML file"),
+    ("no sizing", "[block]\nname = 'balun_lna'\n", "no [sizing] table"),
+    ("missing field", "[sizing]\ninput_wiring_ff = 20\ncollector_wiring_ff = 30\n",
+     "buffer_gate_wiring_ff = None, not a capacitance"),
+    ("word", "[sizing]\ninput_wiring_ff = '20'\ncollector_wiring_ff = 30\nbuffer_gate_wiring_ff = 25\n",
+     "input_wiring_ff = '20', not a capacitance"),
+    ("negative", "[sizing]\ninput_wiring_ff = 20\ncollector_wiring_ff = -30\nbuffer_gate_wiring_ff = 25\n",
+     "collector_wiring_ff = -30, not a capacitance"),
+    ("true", "[sizing]\ninput_wiring_ff = 20\ncollector_wiring_ff = 30\nbuffer_gate_wiring_ff = true\n",
+     "buffer_gate_wiring_ff = True, not a capacitance"),
+]
+
+
+@pytest.mark.parametrize("case, text, message", BAD_SPEC, ids=[case for case, _, _ in BAD_SPEC])
+def test_garbled_spec_fails(pair, capsys, tmp_path, case, text, message):
+    print(f"case {case}: expecting {message!r}")
+    spec = tmp_path / "spec.toml"
+    if text is not None:
+        spec.write_text(text)
+    code, err = pair_main(pair, capsys, "--netlist", PAIR / "wiring.spice", "--spec", spec)
+    assert code != 0 and message in err
+    assert not pair["out"].exists()
+
+
+def test_missing_or_garbled_netlist_fails(pair, capsys, tmp_path):
+    netlist = tmp_path / "wiring.spice"
+    for text, message in [(None, "no such netlist"), ("Cw0 in vss 2x\n", "unreadable value")]:
+        print(f"netlist {text!r}: expecting {message!r}")
+        if text is not None:
+            netlist.write_text(text)
+        code, err = pair_main(pair, capsys, "--netlist", netlist, "--spec", PAIR / "sizing.toml")
+        assert code != 0 and message in err and str(netlist) in err
+        assert not pair["out"].exists()
+
+
+def test_command_line_with_every_option(pair, tmp_path):
+    command = [sys.executable, "-m", "astavi.spectable", str(pair["config"]), str(pair["extracted"]),
+               str(pair["out"]), "--also", str(pair["schematic"]), "--name", "the schematic runs",
+               "--netlist", str(PAIR / "wiring.spice"), "--spec", "specs/balun_lna.toml"]
+    print("running " + " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    text = pair["out"].read_text()
+    assert section(text, SIDE) == (PAIR / "side_by_side.md").read_text().rstrip("\n")
+    assert net_cells(text) == expected_nets(SPEC)
+
+
+# Merge the values of several runs
+
+def test_merge_keeps_one_header_and_every_line(pair, capsys, tmp_path):
+    # Give the schematic file the line ends that signoff writes
+    pair["schematic"].write_bytes(pair["schematic"].read_bytes().replace(b"\n", b"\r\n"))
+    merged = tmp_path / "merged.csv"
+    code = spectable.main(["--merge", str(merged), str(pair["schematic"]), str(pair["extracted"])])
+    print(capsys.readouterr().out)
+    assert code == 0
+    lines = merged.read_text().splitlines()
+    print(f"{len(lines)} lines merged")
+    assert lines[0] == ",".join(spectable.HEADER)
+    assert [line.split(",") for line in lines[1:]] == read_csv(pair["schematic"]) + read_csv(pair["extracted"])
+
+    # Read the merged file as the pair
+    text = spectable.page(pair["config"], merged, pair["out"])
+    assert section(text, SIDE) == (PAIR / "side_by_side.md").read_text().rstrip("\n")
+
+
+@pytest.mark.parametrize("case, message", [("same file twice", "is given twice (first on line 2 of"),
+                                           ("garbled file", "the header is"),
+                                           ("missing file", "no such file"),
+                                           ("output read", "the merged file can't also be read")])
+def test_merge_fails_on_bad_input(pair, capsys, tmp_path, case, message):
+    print(f"case {case}: expecting {message!r}")
+    merged = tmp_path / "merged.csv"
+    paths = [pair["schematic"], pair["extracted"]]
+    if case == "same file twice":
+        paths = [pair["schematic"], pair["schematic"]]
+    elif case == "garbled file":
+        pair["extracted"].write_text("row,corner,value,unit,netlist\n")
+    elif case == "missing file":
+        pair["extracted"].unlink()
+    else:
+        merged = pair["extracted"]
+    before = merged.read_text() if merged.exists() else None
+    code = spectable.main(["--merge", str(merged), *map(str, paths)])
+    err = capsys.readouterr().err
+    print(err)
+    assert code != 0 and message in err
+    assert (merged.read_text() if merged.exists() else None) == before

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 
 # Cells that have a generator, each a KLayout script beside this file
-CELLS = ("balun_core",)
+CELLS = ("balun_core", "balun_lna")
 
 # GDS attribute of a matched unit's instance, valued "GROUP SIDE" (GDS keeps numbered attributes only)
 GROUP_PROPERTY = 41
@@ -21,9 +21,10 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "topmetal1": (126, 0),
+    "topmetal1": (126, 0), "topvia1": (125, 0), "topvia2": (133, 0), "topmetal2": (134, 0), "mim": (36, 0),
+    "vmim": (129, 0),
 }
-METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1")
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
 
 # Add the pin and text purposes of each metal on its own number, such as "metal1.pin" and "metal1.text"
 PURPOSES = {"pin": 2, "text": 25}
@@ -44,8 +45,11 @@ def kit_folder():
     return folder
 
 
-def build(design_path, out_folder):
-    """Draw every generated cell of a design point; return the GDS paths written"""
+def build(design_path, out_folder, cells=CELLS):
+    """Draw the generated cells of a design point, in the order of CELLS; return the GDS paths written
+
+    balun_lna places the balun_core that the same folder holds, so it is drawn after it.
+    """
     design_path = Path(design_path).resolve()
     design_module.load(design_path)
     klayout = shutil.which("klayout")
@@ -56,7 +60,7 @@ def build(design_path, out_folder):
     out_folder.mkdir(parents=True, exist_ok=True)
 
     written = []
-    for cell in CELLS:
+    for cell in [cell for cell in CELLS if cell in cells]:
         # Remove the old GDS first, so that a run that writes nothing can't pass on a stale file
         path = out_folder / f"{cell}.gds"
         path.unlink(missing_ok=True)

@@ -1,4 +1,5 @@
 """balun_core layout"""
+import json
 import sys
 from pathlib import Path
 
@@ -18,7 +19,10 @@ RING_JOINT = 300       # Activ between the sides of the ring at each corner
 SIDE_GAP = 1500        # from any device to the inside of the ring
 ROW_GAP = 800          # between the sink row and the arm array
 ARM_GAP = 3500         # between the two rows of the arm array, where the far collector track runs
-TRUNK = 300            # width of the Metal4 trunks; 0.6 mA on 0.2 to 0.3 um, for the 0.3 mA of an arm
+TRUNK = 300            # width of the Metal4 collector trunks; 0.6 mA on 0.2 to 0.3 um, for the 0.3 mA of an arm
+# Widths of the Metal4 trunks by terminal: the collectors stay narrow for their capacitance, and the emitters
+# and bases are wide for their resistance, which degenerates each arm once the wires are extracted with it
+TRUNKS = {"c": TRUNK, "b": 1000, "e": 1000}
 LANDING = 800          # length of the Metal3 pads where an emitter trunk meets its sink bus, for two cuts
 TRUNK_CLEAR = 600      # from a trunk to the stubs of a unit
 NPN_STUB = 350         # half width of the base stubs of an npn13G2, two cuts of each via
@@ -264,7 +268,7 @@ class Balun:
         least, last, right = LANDING + 1000, -(LANDING + 1000) // 2, {}
         for name, want in sorted(wanted.items(), key=lambda item: item[1]):
             spot = max(want, last + least)
-            while any(abs(abs(spot) - abs(unit)) < NPN_STUB + TRUNK_CLEAR + TRUNK // 2 for unit in units):
+            while any(abs(abs(spot) - abs(unit)) < NPN_STUB + TRUNK_CLEAR + TRUNKS[name] // 2 for unit in units):
                 spot += 50
             right[name] = last = spot
         side = 1 if ends["ce"] > 0 else -1
@@ -373,8 +377,8 @@ class Balun:
             for (terminal, arm), xs in spans.items():
                 metal, bottom, top = rows[terminal][arm]
                 spots = [self.middle + spot for spot in self.trunks[f"{arm}_{terminal}"]]
-                left = min(min(xs) - reach[terminal], min(spots) - TRUNK // 2)
-                right = max(max(xs) + reach[terminal], max(spots) + TRUNK // 2)
+                left = min(min(xs) - reach[terminal], min(spots) - TRUNKS[terminal] // 2)
+                right = max(max(xs) + reach[terminal], max(spots) + TRUNKS[terminal] // 2)
                 canvas.box(metal, left, y + bottom, right, y + top)
             self.arm_tracks.append(rows)
 
@@ -436,6 +440,12 @@ class Balun:
         # Join the gates on Metal1 and run the Metal2 buses
         canvas.box("metal1", min(gates) + fingers[0][0], bar_bottom + 20, max(gates) + fingers[-1][2], bar_top - 20)
         canvas.label("metal1", "nb", (min(gates) + max(gates)) // 2 + fingers[0][0], (bar_bottom + bar_top) // 2)
+
+        # Take the gates out over the ring's right side on Metal2, where the block feeds them
+        end = max(gates) + fingers[-1][2]
+        canvas.cuts("via1", (end - 600, bar_bottom + 20, end, bar_top - 20), 50, 35)
+        canvas.box("metal2", end - 600, bar_bottom + 5, self.width, bar_top - 5)
+        canvas.label("metal2", "nb", self.width - 150, (bar_bottom + bar_top) // 2)
         left = min(x0 + active[0], self.middle - self.trunk_reach)
         right = max(x0 + (len(self.sinks) - 1) * self.mos_pitch + active[2], self.middle + self.trunk_reach)
         for net in ("ce", "cb"):
@@ -523,7 +533,8 @@ class Balun:
             arm, terminal = net.split("_")
             for spot in spots:
                 # Land no wider than the trunk, so that Metal4 stays its own mirror image; one cut carries 0.4 mA
-                left, right = self.middle + spot - TRUNK // 2, self.middle + spot + TRUNK // 2
+                width = TRUNKS[terminal]
+                left, right = self.middle + spot - width // 2, self.middle + spot + width // 2
                 heights[net, spot] = []
                 for row, rows in enumerate(self.arm_tracks):
                     metal, bottom, top = rows[terminal][arm]
@@ -548,8 +559,9 @@ class Balun:
             _, terminal = net.split("_")
             reach = [y for (other, _), ys in heights.items() if other.endswith(terminal) for y in ys]
             bottom, top = min(reach), max(reach)
+            width = TRUNKS[terminal]
             for spot in spots:
-                canvas.box("metal4", self.middle + spot - TRUNK // 2, bottom, self.middle + spot + TRUNK // 2, top)
+                canvas.box("metal4", self.middle + spot - width // 2, bottom, self.middle + spot + width // 2, top)
             canvas.label("metal4", net, self.middle + spots[0], (bottom + top) // 2)
 
     def draw(self):
@@ -563,6 +575,33 @@ class Balun:
         return self.canvas
 
 
+    def wires(self):
+        """The wires that carry an arm's bias current, for the current-density check"""
+        balun = self.balun
+        rows = []
+        for arm in ("ce", "cb"):
+            units = balun[f"{arm}_units"]
+            rows += [
+                {"wire": f"{arm} collector trunk", "net": f"{arm}_c", "metal": "metal4", "width_um": TRUNK / 1000,
+                 "branch": f"arm_{arm}", "share": 1.0},
+                {"wire": f"{arm} emitter trunk", "net": f"{arm}_e", "metal": "metal4", "width_um": TRUNKS["e"] / 1000,
+                 "branch": f"arm_{arm}", "share": 1.0},
+                {"wire": f"{arm} sink bus", "net": f"{arm}_e", "metal": "metal2", "width_um": SINK_BUS / 1000,
+                 "branch": f"arm_{arm}", "share": 1.0},
+                {"wire": f"{arm} collector stub of one unit", "net": f"{arm}_c", "metal": "metal2",
+                 "width_um": 2 * COLLECTOR_STUB / 1000, "branch": f"arm_{arm}", "share": 1 / units},
+                {"wire": f"{arm} load link track", "net": f"{arm}_c", "metal": "metal3", "width_um": 0.5,
+                 "branch": f"arm_{arm}", "share": 1.0},
+            ]
+        # Count the loads' vdd track, which feeds both arms, and the sinks' vss bus, which returns both arms'
+        # current to the ring at its two ends
+        rows.append({"wire": "vdd track of the loads", "net": "vdd", "metal": "metal3", "width_um": 0.8,
+                     "branch": "arms", "share": 1.0})
+        rows.append({"wire": "vss bus of the sinks, to one end", "net": "vss", "metal": "metal2",
+                     "width_um": SINK_BUS / 1000, "branch": "arms", "share": 0.5})
+        return {"cell": CELL, "wires": rows}
+
+
 def main():
     point = design_module.load(design)  # noqa: F821 (given by klayout -rd)
     balun = Balun(point)
@@ -570,6 +609,7 @@ def main():
     path = Path(out)  # noqa: F821
     path.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(path)
+    path.with_suffix(".wires.json").write_text(json.dumps(balun.wires(), indent=1) + "\n")
     counts = ", ".join(f"{count} {kind}" for kind, count in balun.counts.items())
     print(f"balun_core: {counts}, {balun.width / 1000:g} x {balun.height / 1000:g} um, wrote {path}")
 

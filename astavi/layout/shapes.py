@@ -4,13 +4,17 @@ import pya
 from astavi.layout import GROUP_PROPERTY, LAYERS
 
 # Metals that the via stacks join, from the bottom up
-METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
 VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3",
-        ("metal4", "metal5"): "via4"}
+        ("metal4", "metal5"): "via4", ("metal5", "topmetal1"): "topvia1", ("topmetal1", "topmetal2"): "topvia2"}
 
 # Cut sizes and spaces in nm; arrays past 3 by 3 cuts (4 by 4 for contacts) need the wider space
 CUT = {"cont": (160, 180, 200, 4), "via1": (190, 220, 290, 3), "via2": (190, 220, 290, 3),
-       "via3": (190, 220, 290, 3), "via4": (190, 220, 290, 3)}
+       "via3": (190, 220, 290, 3), "via4": (190, 220, 290, 3), "topvia1": (420, 420, 420, 1000),
+       "topvia2": (900, 1060, 1060, 1000)}
+
+# Least enclosure of a cut by the metals around it (TV1.d and TV2.c, TV2.d), which a stack keeps
+ENCLOSURE = {"topvia1": 420, "topvia2": 500}
 
 
 class Canvas:
@@ -26,6 +30,9 @@ class Canvas:
             raise RuntimeError("the library SG13_dev is not loaded; is KLAYOUT_PATH the kit's klayout folder?")
         self.devices = {}
 
+        # Draw through this transformation, so that one routine can draw a half and its mirror image
+        self.trans = pya.Trans()
+
     def layer(self, name):
         number, datatype = LAYERS[name]
         return self.layout.layer(number, datatype)
@@ -33,11 +40,12 @@ class Canvas:
     def box(self, name, left, bottom, right, top):
         if right <= left or top <= bottom:
             raise ValueError(f"empty {name} box ({left}, {bottom}, {right}, {top})")
-        self.top.shapes(self.layer(name)).insert(pya.Box(left, bottom, right, top))
+        self.top.shapes(self.layer(name)).insert(pya.Box(left, bottom, right, top).transformed(self.trans))
         return (left, bottom, right, top)
 
     def label(self, metal, text, x, y):
-        self.top.shapes(self.layer(f"{metal}.text")).insert(pya.Text(text, pya.Trans(x, y)))
+        point = self.trans * pya.Point(x, y)
+        self.top.shapes(self.layer(f"{metal}.text")).insert(pya.Text(text, pya.Trans(point.x, point.y)))
 
     def device(self, kind, parameters):
         """A PCell variant of SG13_dev, made once for each set of parameters"""
@@ -49,9 +57,9 @@ class Canvas:
             self.devices[key] = cell
         return self.devices[key]
 
-    def place(self, cell, x, y, group=None):
+    def place(self, cell, x, y, group=None, rotation=0):
         """Place a cell; a matched unit carries its group and side, such as ("arm", "ce"), for the layout check"""
-        instance = pya.CellInstArray(cell.cell_index(), pya.Trans(x, y))
+        instance = pya.CellInstArray(cell.cell_index(), self.trans * pya.Trans(rotation, False, x, y))
         if group is None:
             self.top.insert(instance)
             return
@@ -82,12 +90,16 @@ class Canvas:
         return count_x * count_y
 
     def stack(self, lower, upper, region, margin_x=50, margin_y=50):
-        """Vias from one metal up to another over a region that every metal between covers"""
+        """Vias from one metal up to another over a region that every metal between covers; return the cuts"""
         order = METALS[METALS.index(lower):METALS.index(upper) + 1]
         for metal in order:
             self.box(metal, *region)
+        counts = {}
         for below, above in zip(order, order[1:]):
-            self.cuts(VIAS[below, above], region, margin_x, margin_y)
+            cut = VIAS[below, above]
+            least = ENCLOSURE.get(cut, 0)
+            counts[cut] = self.cuts(cut, region, max(margin_x, least), max(margin_y, least))
+        return counts
 
     def write(self, path):
         self.layout.write(str(path))

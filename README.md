@@ -38,8 +38,14 @@ list of figures not yet met and parts of the specification not yet built.
 | Refinement | `astavi refine specs/balun_lna.toml` (`make refine`) | designs/balun_lna.toml and the report build/balun_lna/refine.md |
 | Batch runs | `astavi simulate DESIGN... --corners C...` | every figure of the op, ac, sp and noise benches, tagged with its candidate and corner, in build/simulate/figures.csv |
 | Netlist | `astavi netlist designs/balun_lna.toml` | build/netlist/balun_lna.spice, build/netlist/balun_core.spice and the bench parameters build/netlist/balun_lna.params.spice |
-| Layout | `astavi layout designs/balun_lna.toml` | build/gds/balun_core.gds |
-| Layout check | `make check-layout` | guard ring, centroids and dummies of balun_core, printed |
+| Layout | `astavi layout designs/balun_lna.toml` | build/gds/balun_core.gds and build/gds/balun_lna.gds, each with the table of its current-carrying wires (CELL.wires.json) |
+| Layout check | `make check-layout` | guard ring, centroids and dummies of balun_core and of the whole block, and the mirrored output paths of the block, printed |
+| Current density | `make check-current` | the width and via cuts of every bias wire against the kit's current densities at ff_hot, printed (`make current-table` puts the table into doc/balun_lna.md) |
+| Wire resistance | `make check-resistance` | the resistance of the input and output wires against the project's own limits, printed |
+
+The committed view views/balun_lna.lef is the LEF abstract of the drawn block that `make lef` writes
+(`astavi lef build/gds/balun_lna.gds`, into build/lef/balun_lna.lef), and signoff's rebuilt check
+compares the two byte for byte.
 
 The specification `specs/balun_lna.toml` repeats the rows and corners of the locked limits and the
 project's own row `iref_headroom` of `signoff/balun_lna.toml` (a test keeps them equal) and adds the choices that the sizing starts from in `[sizing]`: the
@@ -140,7 +146,11 @@ block's figures with a PMOS mirror source in place of the ideal one.
 ## Benches
 
 signoff runs six benches at every corner of `signoff/balun_lna.toml`, the six locked corners and
-the 17 crossings of the ranges that the project adds. Each bench drives the block from a 50 ohm
+the 17 crossings of the ranges that the project adds, on the netlist that it extracts from the drawn
+block. The extraction holds the wiring capacitance but no wire resistance: with resistance, signoff
+ties each npn13G2 terminal to one node of its net, so the resistance between the balun's emitters
+and their capacitors follows where that node falls (the pending row astavi:extraction:rc).
+`make check-resistance` checks the resistance of the input and output wires in its place. Each bench drives the block from a 50 ohm
 source through a DC block and loads each output with 50 ohm through another. The DC blocks are
 1 F, except in the two transient benches, where they are 1 nF because ngspice's transient stops
 (timestep too small) with 1 F on the outputs.
@@ -178,15 +188,17 @@ choices of both benches and their figures at every corner.
 
 While you design, `signoff sim signoff/balun_lna.toml sp --corner ss_cold --schematic` prints the
 figures of one bench at one corner, and `make op-corners` prints the op bench at all six locked
-corners. After a signoff run, `make spec-table` writes every row at every corner and the mismatch
-rows into doc/spec_corners.md. `make op-table` writes the operating point of every corner, the
+corners. After a signoff run, `make schematic-values` runs every bench on the schematic at every
+corner, and `make spec-table` writes every row at every corner and the mismatch rows into
+doc/spec_corners.md, the schematic beside the extracted block, with the extracted wiring
+capacitance of each signal net beside the wiring allowance that the refinement assumed. `make op-table` writes the operating point of every corner, the
 crossings of the ranges included, into doc/op_corners.md. `make study-table` runs a small-signal
 study (S11, gain, imbalance and NF at three frequencies, from .ac and .noise with its own method)
 on the schematic at every corner and writes doc/study_corners.md. The sign-off figures are those
 of the benches in doc/spec_corners.md, and the study stays as a second simulation to compare them
-with and for the extracted balun_core, which signoff does not put into balun_lna. After a signoff run,
-`make study-core` compares the block with the schematic and with the extracted balun_core at four
-corners, and `make core-wiring` sums the extracted wiring capacitance on the collectors.
+with. After a signoff run, `make study-core` compares the block's schematic with the same schematic
+around the balun_core that signoff extracts on its own, at four corners, and `make core-wiring` sums
+the extracted wiring capacitance on the collectors of balun_core.
 `make study-spread` runs the op bench for each stage of the bias mirrors, for the design point with
 one part of its bias taken away or one size changed, and for the saturation of every stacked bias
 device at ss_cold, ff_hot_low and the high-reference crossings (astavi.bias.saturation_misses). It
@@ -252,6 +264,8 @@ built.
 - doc/patched_runs.md holds the rows that catch each patched copy (the survivors of the fault
   draws with seeds 20261222 and 77813, and the half-area CB arm), from `make patched-runs`.
 - doc/study_corners.md holds the small-signal study at every corner, with the command that made it.
-- doc/balun_core.md describes the drawn cell, its checks and its figures after extraction.
+- doc/balun_lna.md describes the drawn block: its floorplan, devices, checks, the table of its
+  bias wires, its area and its figures after extraction.
+- doc/balun_core.md describes the drawn balun cell, its checks and its figures after extraction.
 - doc/design_review.rst holds the findings of the design review and what covers each of them.
 - studies/ holds short ngspice studies of the plan's open cases, which `make studies` runs.

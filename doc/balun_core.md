@@ -24,7 +24,8 @@ change of one field gives a matching schematic and layout.
 | vss | vss | ground, substrate and guard ring |
 
 Every port is labelled on metal in the top cell (vss and nb on Metal1, vdd on Metal3, the six arm
-nets on Metal4). The collector tracks run on Metal5, so the block's cap_cmim capacitors, which are
+nets on Metal4). nb also leaves over the ring's right side on Metal2, labelled there, where
+balun_lna feeds the sinks' gates. The collector tracks run on Metal5, so the block's cap_cmim capacitors, which are
 built between Metal5 and TopMetal1, must not be placed over this cell.
 
 ## Devices and floorplan
@@ -39,7 +40,8 @@ Each dummy has every terminal on vss. The two sides of each group share one cent
 collector wiring on Metal4 and Metal5 is drawn as a mirror image, so that the two collector poles
 match at 3 GHz. The collectors run on Metal5 in narrow tracks, one near each arm row and one in the
 3.5 um gap between the rows, to keep their capacitance to the substrate and to the emitters low.
-The cell is 95.56 um by 41.4 um, as `astavi layout` prints it, and its area is 3964 um2 in the
+The Metal4 trunks of the collectors are 0.3 um wide for their capacitance, and those of the emitters
+and bases 1 um, for the resistance that would degenerate each arm. The cell is 95.56 um by 41.4 um, as `astavi layout` prints it, and its area is 3964 um2 in the
 report of `signoff run signoff/balun_lna.toml`.
 
 ## Checks
@@ -67,22 +69,22 @@ point.
 | Corner | balun_core | S11 (dB) | Gain (dB) | Imbalance (dB) | Phase (deg) | NF (dB) |
 |---|---|---|---|---|---|---|
 | tt | schematic | -13.24 | 22.17 | 0.035 | 1.63 | 3.65 |
-| tt | extracted | -13.61 | 21.35 | 0.038 | 1.84 | 3.67 |
+| tt | extracted | -13.62 | 21.33 | 0.033 | 1.89 | 3.67 |
 | ss_cold | schematic | -12.19 | 21.90 | 0.041 | 1.71 | 3.62 |
-| ss_cold | extracted | -12.49 | 21.06 | 0.032 | 1.93 | 3.65 |
+| ss_cold | extracted | -12.50 | 21.04 | 0.029 | 1.98 | 3.65 |
 | ff_hot | schematic | -14.00 | 22.41 | 0.024 | 1.57 | 3.68 |
-| ff_hot | extracted | -14.42 | 21.62 | 0.048 | 1.75 | 3.71 |
+| ff_hot | extracted | -14.43 | 21.60 | 0.044 | 1.81 | 3.71 |
 | ff_hot_low | schematic | -14.46 | 18.70 | 0.020 | 1.96 | 4.22 |
-| ff_hot_low | extracted | -14.97 | 17.88 | 0.052 | 2.24 | 4.27 |
+| ff_hot_low | extracted | -14.99 | 17.87 | 0.047 | 2.31 | 4.27 |
 
-The wiring of the cell (135 fF in all, in the report of `signoff run signoff/balun_lna.toml`) takes
-about 0.8 dB of gain at 3 GHz and adds 0.1 to 0.3 degrees of phase imbalance in the table above.
+The wiring of the cell (138 fF in all, in the report of `signoff run signoff/balun_lna.toml`) takes
+about 0.8 dB of gain at 3 GHz and adds 0.26 to 0.35 degrees of phase imbalance in the table above.
 `make core-wiring` sums the wiring capacitance of the extracted netlist on the collectors.
 
 | Net | Wiring capacitance (fF) |
 |---|---|
-| ce_c, to every other net | 10.94 |
-| cb_c, to every other net | 11.78 |
+| ce_c, to every other net | 11.24 |
+| cb_c, to every other net | 12.00 |
 | between ce_c and cb_c | 1.95 |
 
 The coupling between the two collectors costs the most gain per fF, because they swing in
@@ -91,5 +93,6 @@ track of one arm row only. The extra capacitance sits on cb_c on purpose, becaus
 cb_c lowers the phase imbalance and on ce_c raises it. An earlier drawing of the cell with vss
 shields beside the collector buses, which is not kept, lost 1.8 dB at 3 GHz in `make study-core`
 (14.13 dB at ff_hot_low), so every change to the arm routing should be measured with
-`make core-wiring` and `make study-core`. At ff_hot_low the least gain is now 3.88 dB above the
-specification's 14 dB, before the rest of the block is drawn.
+`make core-wiring` and `make study-core`. In this study, with the rest of the block on its
+schematic, the least gain at ff_hot_low is 17.87 dB, 3.87 dB above the specification's 14 dB. The
+whole block after extraction is in doc/balun_lna.md (After extraction) and doc/spec_corners.md.

@@ -92,19 +92,21 @@ either arm) and refuse a third-order slope outside 3 +- 0.3.
 
 ## Results
 
-The figures below come from `signoff run signoff/balun_lna.toml` on the schematic of the design
-point, tabulated by `make transient-table` (doc/transient_corners.md).
+The figures below come from `signoff run signoff/balun_lna.toml` on the netlist that it extracts
+from the drawn block, tabulated by `make transient-table` (doc/transient_corners.md), beside those
+of `signoff sim` of both benches on the schematic (`make schematic-values`, Table 5 of
+doc/spec_corners.md).
 
-| Row | Worst | Corner | Limit |
-|---|---|---|---|
-| gain_tran | 18.35 dB | x_ss_wcs_hot_low_iref_low | at least 14 dB |
-| gain_agreement | 0.0068 dB | x_ss_cold_iref_high | at most 0.2 dB |
-| vce_peak | 0.789 V | x_ss_cold_iref_high | at most 1.5 V |
-| iip3 (stretch) | -25.53 dBm | x_ss_cold_iref_high | at least -8 dBm |
+| Row | Worst on the schematic | Corner | Worst after extraction | Corner | Limit |
+|---|---|---|---|---|---|
+| gain_tran | 18.35 dB | x_ss_wcs_hot_low_iref_low | 14.64 dB | x_ss_wcs_hot_low_iref_low | at least 14 dB |
+| gain_agreement | 0.0068 dB | x_ss_cold_iref_high | 0.0061 dB | x_ss_cold_iref_high | at most 0.2 dB |
+| vce_peak | 0.789 V | x_ss_cold_iref_high | 0.777 V | ss_cold | at most 1.5 V |
+| iip3 (stretch) | -25.53 dBm | x_ss_cold_iref_high | -25.07 dBm | ss_cold | at least -8 dBm |
 
-The three methods agree within 0.0022 to 0.0068 dB at every corner and frequency. IIP3 lies
-between -25.5 and -20.9 dBm over the corners, 13 to 18 dB under the -8 dBm of the seed paper, and
-the stretch row is missed at every corner. Where the block compresses first was not studied.
-These rows are met on the schematic only, because the whole block is not drawn yet. Note that
-the twotone bench probes v(xdut.cce), v(xdut.ece), v(xdut.ccb) and v(xdut.ecb), so the drawn
-block must label these nets in its top cell.
+After extraction the three methods agree within 0.0061 dB at every corner and frequency. IIP3
+lies between -25.1 and -20.6 dBm over the corners, 12.6 to 17.1 dB under the -8 dBm of the seed paper,
+and the stretch row is missed at every corner, on the schematic and after extraction. Where the
+block compresses first was not studied. The twotone bench probes v(xdut.cce), v(xdut.ece),
+v(xdut.ccb) and v(xdut.ecb), which the netlist that signoff extracts keeps under the schematic's
+net names, so both runs probe the same nets.

@@ -152,6 +152,23 @@ def read_gds(path):
     return layout
 
 
+def require(*tools):
+    """Fail where a tool that the test runs is not on PATH, since a test that can't run is no pass"""
+    missing = [tool for tool in tools if not have(tool)]
+    if missing:
+        pytest.fail(f"{' and '.join(missing)} not on PATH, so the test can't run")
+
+
+@pytest.fixture
+def ngspice_on_path():
+    require("ngspice")
+
+
+@pytest.fixture
+def signoff_on_path():
+    require("signoff", "ngspice")
+
+
 def have(tool):
     return shutil.which(tool) is not None
 

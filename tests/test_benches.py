@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from astavi import design, rf, tran
-from conftest import DESIGN, have, project_copy, simulate, with_fields
+from conftest import DESIGN, project_copy, simulate, with_fields
 
-pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
-                                reason="signoff and ngspice are needed")
+# Fail, not skip, where signoff or ngspice is missing
+pytestmark = pytest.mark.usefixtures("signoff_on_path")
 
 SP_FIGURES = list(rf.FIGURES) + ["polarity_deg", "gain_worst_ghz"]
 TRAN_FIGURES = ["gain_min_db", "gain_spread_db"] + [f"gain_{method}_{tran.label(frequency)}_db"

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from astavi import kit, noise
-from conftest import ROOT, have, number
+from conftest import ROOT, number
 
 CASES = ROOT / "tests" / "cases"
 DECK = CASES / "noise_series_resistor.sp"
@@ -17,7 +17,7 @@ LIMITS = ROOT / "signoff" / "balun_lna.limits.toml"
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
-needs_ngspice = pytest.mark.skipif(not have("ngspice"), reason="ngspice is needed")
+needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
 
 
 def elements(text):

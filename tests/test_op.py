@@ -7,10 +7,10 @@ import tomllib
 import pytest
 
 from astavi import bias, design
-from conftest import DESIGN, ROOT, bench_limit, have, project_copy, simulate, with_fields
+from conftest import DESIGN, ROOT, bench_limit, project_copy, simulate, with_fields
 
-pytestmark = pytest.mark.skipif(not (have("signoff") and have("ngspice")),
-                                reason="signoff and ngspice are needed")
+# Fail, not skip, where signoff or ngspice is missing
+pytestmark = pytest.mark.usefixtures("signoff_on_path")
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from astavi import cli, design, refine, simulate, spec
-from conftest import DESIGN, ROOT, have
+from conftest import DESIGN, ROOT
 
 SPEC = ROOT / "specs" / "balun_lna.toml"
 
@@ -162,7 +162,7 @@ def test_design_text_reads_back():
         assert design.tomllib.loads(text)[section] == {name: point[section][name] for name in names}
 
 
-needs_ngspice = pytest.mark.skipif(not have("ngspice"), reason="ngspice is needed")
+needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
 
 
 @needs_ngspice

@@ -11,7 +11,7 @@ import skrf
 from functools import partial
 
 from astavi import rf
-from conftest import ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control, have, rewrite, run_post
+from conftest import ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control, require, rewrite, run_post
 
 BENCH = ROOT / "benches" / "sp.sp"
 CASES = ROOT / "tests" / "cases"
@@ -502,8 +502,7 @@ DECKS = {"sp_resistive_three_port.sp": star, "sp_ideal_balun_three_port.sp": bal
 
 @pytest.mark.parametrize("name", DECKS)
 def test_ngspice_run_gives_the_hand_figures(tmp_path, monkeypatch, name):
-    if not have("ngspice"):
-        pytest.skip("ngspice is not on PATH")
+    require("ngspice")
     deck = CASES / name
     print(f"ngspice on {name}: {deck.read_text().splitlines()[0]}")
     assert control(deck) == control(BENCH), f"the .control block of {name} is not that of {BENCH.name}"

@@ -10,9 +10,10 @@ import sys
 import pytest
 
 from astavi import config, design, kit, netlist, refine, simulate, spec
-from conftest import DESIGN, ROOT, have
+from conftest import DESIGN, ROOT
 
-pytestmark = pytest.mark.skipif(not have("ngspice"), reason="ngspice is needed")
+# Fail, not skip, where ngspice is missing
+pytestmark = pytest.mark.usefixtures("ngspice_on_path")
 
 CONFIG = ROOT / "signoff" / "balun_lna.toml"
 BENCHES = ROOT / "benches"

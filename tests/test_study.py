@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from astavi import config, design, netlist, study
-from conftest import DESIGN, ROOT, have
+from conftest import DESIGN, ROOT
 
 
 def rows(values):
@@ -58,7 +58,7 @@ def tt():
 # and 0 dB for 3 and -3, 15.56 dB and 6.02 dB for 3 and -1.5 or 1.5 and -3, and 6.02 dB and 6.02 dB
 # for 3 and 1.5, which are in phase and so 180 degrees off. The noise at in is 4kT(50 (2/3)^2 +
 # 100 (1/3)^2) over 4kT 50 (2/3)^2 from the source, 1.5 or 1.76 dB.
-@pytest.mark.skipif(not have("ngspice"), reason="ngspice is needed")
+@pytest.mark.usefixtures("ngspice_on_path")
 @pytest.mark.parametrize("outp, outn, gain, imbalance, phase", [
     ("3", "-3", 18.062, 0.0, 0.0),
     ("3", "-1.5", 15.563, 6.021, 0.0),
@@ -78,7 +78,7 @@ def test_ideal_balun_matches_a_hand_calculation(outp, outn, gain, imbalance, pha
 
 # A matched lossless line of 10 ps on outn lags it by 360 * 3e9 * 10e-12 = 10.8 degrees at 3 GHz,
 # the worst of the band, and leaves its amplitude
-@pytest.mark.skipif(not have("ngspice"), reason="ngspice is needed")
+@pytest.mark.usefixtures("ngspice_on_path")
 def test_delayed_output_gives_its_phase():
     figures = study.simulate(tt(), ideal("ideal_balun_delay.spice"))
     print(figures)

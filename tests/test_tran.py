@@ -13,7 +13,7 @@ from functools import partial
 
 from astavi import kit, tran
 from conftest import (ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control, field,
-                      have, number, rewrite, run_post, run_post_script)
+                      number, require, rewrite, run_post, run_post_script)
 
 BENCH = ROOT / "benches" / "tran.sp"
 POST = ROOT / "benches" / "tran_post.py"
@@ -691,8 +691,7 @@ def test_divider_case_is_the_bench_with_a_stand_in():
 
 
 def test_ngspice_run_gives_the_hand_figures(tmp_path, monkeypatch):
-    if not have("ngspice"):
-        pytest.skip("ngspice is not on PATH")
+    require("ngspice")
     elements = circuit(DIVIDER)
     gains = hand_gains(elements)
     print(f"{DIVIDER.name}: gains from circuit analysis {gains}")

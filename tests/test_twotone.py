@@ -12,7 +12,7 @@ from functools import partial
 
 from astavi import kit, noise, twotone
 from conftest import (DESIGN, ROOT, assert_refused, bench_limit, bench_misses, bench_rows, control,
-                      field, have, number, project_copy, rewrite, run_post, run_post_script, simulate)
+                      field, number, project_copy, require, rewrite, run_post, run_post_script, simulate)
 
 BENCH = ROOT / "benches" / "twotone.sp"
 POST = ROOT / "benches" / "twotone_post.py"
@@ -702,8 +702,7 @@ def test_cubic_case_is_the_bench_with_a_stand_in():
 @pytest.fixture(scope="module")
 def cubic_run(tmp_path_factory):
     """The folder of an ngspice run of the cubic case, with figures and intercepts read from it"""
-    if not have("ngspice"):
-        pytest.skip("ngspice is not on PATH")
+    require("ngspice")
     folder = tmp_path_factory.mktemp("cubic")
     shutil.copy(CUBIC, folder / CUBIC.name)
     kit.init_file(folder, kit=False)
@@ -766,7 +765,7 @@ def test_cubic_peak_vce_is_the_raw_and_hand_peak(cubic_run):
     assert hand["ce"] > hand["cb"]
 
 
-needs_signoff = pytest.mark.skipif(not (have("signoff") and have("ngspice")), reason="signoff and ngspice are needed")
+needs_signoff = pytest.mark.usefixtures("signoff_on_path")
 
 
 @pytest.fixture(scope="module")

@@ -152,6 +152,25 @@ def read_gds(path):
     return layout
 
 
+def labels_on_metal(layout, cell_name):
+    """{text: [(metal, whether it lies on that metal)]} of the texts that a cell itself holds"""
+    import klayout.db as db
+    from astavi.layout import LAYERS, METALS
+    top = layout.cell(cell_name)
+    found = {}
+    for name in METALS:
+        index = layout.find_layer(*LAYERS[f"{name}.text"])
+        if index is None:
+            continue
+        drawing = layout.find_layer(*LAYERS[name])
+        metal = db.Region() if drawing is None else db.Region(top.begin_shapes_rec(drawing))
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            found.setdefault(text.string, []).append((name, not metal.interacting(spot).is_empty()))
+    return found
+
+
 def require(*tools):
     """Fail where a tool that the test runs is not on PATH, since a test that can't run is no pass"""
     missing = [tool for tool in tools if not have(tool)]

@@ -5,8 +5,8 @@ import klayout.db as db
 import pytest
 
 from astavi import design, netlist
-from astavi.layout import GROUP_PROPERTY, LAYERS, METALS, LayoutError, build
-from conftest import DESIGN, expected_counts, read_gds, run_astavi, with_fields
+from astavi.layout import GROUP_PROPERTY, LAYERS, LayoutError, build
+from conftest import DESIGN, expected_counts, labels_on_metal, read_gds, run_astavi, with_fields
 
 
 def device_counts(layout):
@@ -41,18 +41,7 @@ def test_device_counts_follow_the_design_point(drawn):
 
 
 def test_every_port_is_labelled_on_its_metal(drawn):
-    top = drawn.cell("balun_core")
-    found = collections.defaultdict(list)
-    for name in METALS:
-        index = drawn.find_layer(*LAYERS[f"{name}.text"])
-        if index is None:
-            continue
-        drawing = drawn.find_layer(*LAYERS[name])
-        metal = db.Region() if drawing is None else db.Region(top.begin_shapes_rec(drawing))
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            text = shape.text
-            on_metal = metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
-            found[text.string].append((name, not on_metal.is_empty()))
+    found = labels_on_metal(drawn, "balun_core")
     print(f"labels: {dict(found)}")
     for port in netlist.CORE_PORTS.split():
         assert found.get(port), f"port {port} has no label on metal"

@@ -9,7 +9,7 @@ import pytest
 
 from astavi import design, netlist
 from astavi.layout import LAYERS, METALS, LayoutError, build
-from conftest import DESIGN, ROOT, read_gds, with_fields
+from conftest import DESIGN, ROOT, labels_on_metal, read_gds, with_fields
 
 # PCell of each model that the netlists name
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim", "npn13G2": "npn13G2"}
@@ -78,20 +78,7 @@ def test_other_point_draws_its_own_counts(tmp_path):
 
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(block):
-    layout = read_gds(block)
-    top = layout.cell("balun_lna")
-    found = collections.defaultdict(list)
-    for name in METALS:
-        index = layout.find_layer(*LAYERS[f"{name}.text"])
-        if index is None:
-            continue
-        drawing = layout.find_layer(*LAYERS[name])
-        metal = db.Region() if drawing is None else db.Region(top.begin_shapes_rec(drawing))
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            text = shape.text
-            spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
-            on_metal = not metal.interacting(spot).is_empty()
-            found[text.string].append((name, on_metal))
+    found = labels_on_metal(read_gds(block), "balun_lna")
     print(f"labels of the top cell: {dict(found)}")
     for port in netlist.BLOCK_PORTS.split():
         assert found.get(port), f"port {port} has no label in the top cell"

@@ -217,10 +217,11 @@ def test_missing_gds_fails(tmp_path):
     assert "no such GDS file" in result.stdout
 
 
+@pytest.mark.parametrize("cell, drawn", [("balun_core", "gds"), ("balun_lna", "block")])
 @pytest.mark.parametrize("content", ["random", "truncated", "empty"])
-def test_garbled_gds_fails(gds, tmp_path, content):
-    path = tmp_path / "balun_core.gds"
-    data = gds.read_bytes()
+def test_garbled_gds_fails(request, tmp_path, content, cell, drawn):
+    path = tmp_path / f"{cell}.gds"
+    data = request.getfixturevalue(drawn).read_bytes()
     data = {"random": random.Random(7).randbytes(4096), "truncated": data[:len(data) // 2], "empty": b""}
     path.write_bytes(data[content])
     result = check(path)
@@ -946,17 +947,6 @@ def test_block_unreadable_tag_fails(block, tmp_path):
         units_of(cell, "buffer dummy")[0].set_property(GROUP_PROPERTY, "buffer spare")
 
     block_fails_with(block, tmp_path, change, "unreadable group tag 'buffer spare'", count=None)
-
-
-@pytest.mark.parametrize("content", ["random", "truncated", "empty"])
-def test_garbled_block_fails(block, tmp_path, content):
-    path = tmp_path / "balun_lna.gds"
-    data = block.read_bytes()
-    data = {"random": random.Random(7).randbytes(4096), "truncated": data[:len(data) // 2], "empty": b""}
-    path.write_bytes(data[content])
-    result = check(path)
-    assert result.returncode == 2
-    assert "not a readable GDS" in result.stdout
 
 
 def test_block_design_without_dummy_field_fails(block, tmp_path):

@@ -396,16 +396,7 @@ def test_doc_names_its_generator():
 
 # Set the schematic and the extracted netlists side by side
 
-PAIR_CONFIG = """include = "{limits}"
-name = "pair"
-
-[[corner]]
-name = "hot"
-process = "ff"
-vdd = 1.32
-temp = 85
-params = {{iref_scale = 1.1}}
-"""
+PAIR_CONFIG = CONFIG_TEXT.replace('name = "small"', 'name = "pair"')
 
 SIDE = "Schematic and extraction side by side"
 NETS = "Extracted capacitance of the signal nets"

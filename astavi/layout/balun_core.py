@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from astavi import design as design_module  # noqa: E402
 from astavi.layout import LAYERS  # noqa: E402
-from astavi.layout.shapes import METALS, Canvas, snap  # noqa: E402
+from astavi.layout.shapes import METALS, Canvas, boxes, snap  # noqa: E402
 
 CELL = "balun_core"
 RING = 1000            # width of the ptap1 guard ring
@@ -73,12 +73,6 @@ def load_rows(balun):
     lower_dummies = dummies // 4 * 2
     return [with_dummies(["ce"] * upper + ["cb"] * upper, dummies - lower_dummies),
             with_dummies(["cb"] * lower + ["ce"] * lower, lower_dummies)]
-
-
-def boxes(cell, name):
-    layout = cell.layout()
-    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
-    return [polygon.bbox() for polygon in region.merged().each()]
 
 
 def edges(box):

@@ -10,8 +10,8 @@ ROOT = Path(globals().get("root") or Path(__file__).resolve().parents[2])
 sys.path.insert(0, str(ROOT))
 
 from astavi import design as design_module  # noqa: E402
-from astavi.layout import LAYERS  # noqa: E402
-from astavi.layout.shapes import Canvas, snap  # noqa: E402
+from astavi.layout import LAYERS, LayoutError  # noqa: E402
+from astavi.layout.shapes import Canvas, boxes, snap  # noqa: E402
 
 CELL = "balun_lna"
 CORE = "balun_core"
@@ -57,10 +57,6 @@ VSS_STRAP = 10000      # Metal5 straps from the vss capacitor plates to the inne
 OVERLAY_PITCH = 20000  # between the via stacks that join a rail's TopMetal1 overlay to its Metal3
 
 
-class LayoutError(RuntimeError):
-    pass
-
-
 def piece(metal, length, width):
     """A straight piece of a signal wire, in um"""
     return {"metal": metal, "length_um": length / 1000, "width_um": width / 1000}
@@ -90,12 +86,6 @@ def centred_row(matched, others, dummies):
     left = side + [kind for kind, count in others.items() if count % 2]
     row = side[::-1] + core + left
     return ["dummy"] * ((dummies + 1) // 2) + row + ["dummy"] * (dummies // 2)
-
-
-def boxes(cell, name):
-    layout = cell.layout()
-    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
-    return [polygon.bbox() for polygon in region.merged().each()]
 
 
 class Unit:

@@ -1,10 +1,7 @@
 """Drawing helpers on IHP SG13G2"""
 import pya
 
-from astavi.layout import GROUP_PROPERTY, LAYERS
-
-# Metals that the via stacks join, from the bottom up
-METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
+from astavi.layout import GROUP_PROPERTY, LAYERS, METALS
 VIAS = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2", ("metal3", "metal4"): "via3",
         ("metal4", "metal5"): "via4", ("metal5", "topmetal1"): "topvia1", ("topmetal1", "topmetal2"): "topvia2"}
 
@@ -15,6 +12,13 @@ CUT = {"cont": (160, 180, 200, 4), "via1": (190, 220, 290, 3), "via2": (190, 220
 
 # Least enclosure of a cut by the metals around it (TV1.d and TV2.c, TV2.d), which a stack keeps
 ENCLOSURE = {"topvia1": 420, "topvia2": 500}
+
+
+def boxes(cell, name):
+    """Bounding boxes of the merged shapes of one layer in a cell and every cell under it"""
+    layout = cell.layout()
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    return [polygon.bbox() for polygon in region.merged().each()]
 
 
 class Canvas:

@@ -126,10 +126,19 @@ op-table: netlist
 # Benches that make schematic-values runs on the schematic
 SCHEMATIC_BENCHES = op ac sp tran noise twotone
 
-# Simulate every bench on the schematic at every corner and merge their values for the spec table
+# Simulate every bench on the schematic at every corner and merge their values for the spec table. signoff sim
+# exits 1 where a row misses, which the table shows; any other status, or a row line that is neither met nor
+# missed, stops the target
 schematic-values: netlist
 	mkdir -p build/schematic
-	for bench in $(SCHEMATIC_BENCHES); do signoff sim $(CONFIG) $$bench --schematic -j $(JOBS) || exit 1; done
+	for bench in $(SCHEMATIC_BENCHES); do \
+		status=0; signoff sim $(CONFIG) $$bench --schematic -j $(JOBS) > build/schematic/$$bench.out 2>&1 || status=$$?; \
+		cat build/schematic/$$bench.out; \
+		[ $$status -eq 0 ] || [ $$status -eq 1 ] || exit 1; \
+		grep -q '^row ' build/schematic/$$bench.out || { echo "schematic-values: signoff sim printed no row of $$bench"; exit 1; }; \
+		if grep '^row ' build/schematic/$$bench.out | grep -Ev '^row [a-z0-9_]+, (met|missed) on the schematic: ' ; then \
+			echo "schematic-values: a row of $$bench above is neither met nor missed"; exit 1; fi; \
+	done
 	$(PYTHON) -m astavi.spectable --merge build/schematic/values.csv $(foreach bench,$(SCHEMATIC_BENCHES),build/signoff/balun_lna.sim.$(bench)/spec/values.csv)
 
 # Write the spec table of every corner into the docs, the schematic beside the extracted block, after a

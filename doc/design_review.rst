@@ -50,26 +50,29 @@ astavi:sizing:refine.
      - blocker
      - Each side has an NMOS common-source buffer, AC-coupled from its collector, with an rppd
        drain load. The netlister draws the buffers so (tests/test_netlist.py).
-     - The ac and sp benches give the gain at all 23 corners in ``signoff run``, least 18.36 dB at
-       x_ss_wcs_hot_low_iref_low on the schematic (doc/spec_corners.md), and 15.12 dB there with the
-       wiring allowance of the refinement (doc/refine.md). tests/test_benches.py
+     - The ac and sp benches give the gain at all 24 corners in ``signoff run``, least 17.62 dB at
+       x_ss_wcs_passives_bcs_hot_low_iref_low on the schematic (doc/spec_corners.md), and 15.12 dB at
+       x_ss_wcs_hot_low_iref_low at the refined point with the wiring allowance of the refinement
+       (doc/refine.md). tests/test_benches.py
        finds the .ac and .sp gains equal within 0.01 dB at 3 GHz at tt. The first sizing's report
        gives the gain at tt, ss_cold and ff_hot_low with 30 fF on each collector and each buffer
        gate (least 15.58 dB at ff_hot_low) beside the model and ngspice on the schematic (18.62
        and 17.78 dB there, doc/first_sizing.md). The tran bench gives the transient gain at all
-       23 corners in ``signoff run``, least 18.35 dB at x_ss_wcs_hot_low_iref_low
+       24 corners in ``signoff run``, least 14.38 dB at x_ss_wcs_passives_bcs_hot_low_iref_low
        (doc/transient_corners.md).
    * - R3
      - The noise budget left out the balun's shot noise, RC and the load ports.
      - serious
      - The noise is taken per device from .noise, and the inverter carries most of the current.
-     - The noise bench (benches/noise.sp) runs at all 23 corners in ``signoff run`` and prints
+     - The noise bench (benches/noise.sp) runs at all 24 corners in ``signoff run`` and prints
        the largest devices and arrays at 3 GHz by name (astavi/noise.py). On the schematic the
-       worst noise figure is 4.22 dB at ff_hot_low (doc/spec_corners.md), and 4.426 dB there with
-       the wiring allowance of the refinement (doc/refine.md). At tt RF (17.9 %), the inverter
-       PMOS (16.2 %) and the inverter NMOS (10.9 %) are the largest parts of the output noise
-       power after the source (43.2 %), and the CE arm adds 5.6 %
-       (post.log of the noise bench at tt in the ``signoff run`` that wrote doc/spec_corners.md).
+       worst noise figure is 4.57 dB at x_ss_wcs_passives_bcs_hot_low_iref_low, over the 4.5 dB
+       limit (doc/spec_corners.md), and 4.426 dB at ff_hot_low at the refined point with
+       the wiring allowance of the refinement (doc/refine.md). At tt RF (17.1 %), the inverter
+       PMOS (16.1 %) and the inverter NMOS (10.8 %) are the largest parts of the output noise
+       power after the source (40.9 %), and the CE arm adds 6.3 %
+       (post.log and noise.raw of the noise bench at tt in the ``signoff run`` that wrote
+       doc/spec_corners.md, with the units of each device summed).
        tests/test_noise.py compares the method with a hand calculation of a 50 ohm source, a
        50 ohm series resistor and a 50 ohm load (F = 6) at 27 C and 85 C within 0.02 dB. The first sizing's
        report puts the shares of its noise network beside those of the noise bench at tt,
@@ -88,7 +91,7 @@ astavi:sizing:refine.
        op, ac, sp and noise benches at all 23 corners, and S11 is -11.30 dB at
        x_ss_cold_iref_high, which holds the 1 dB aim with 0.30 dB to spare. On the bare schematic
        the refinement's own runs give S11 of -11.58 dB there, and ``signoff run`` measures S11 at
-       all 23 corners with the sp bench (doc/spec_corners.md). The first point scored -1.0190,
+       all 24 corners with the sp bench (doc/spec_corners.md). The first point scored -1.0190,
        under the -1 of a candidate that misses a row's own limit, and the refined point 0.0158
        (doc/refine.md). tests/test_equations.py compares the
        S11 of the loaded inverter at 3 GHz with ngspice within 0.3 dB, and
@@ -98,14 +101,14 @@ astavi:sizing:refine.
      - VBE-copied arm currents differ by about 13 % sigma, and the old CB reference had no
        headroom.
      - blocker
-     - Both emitter currents are forced by NMOS sinks of 12 mirror units each, copies of the
+     - Both emitter currents are forced by NMOS sinks of 14 mirror units each, copies of the
        reference diode. Every matched device is an array of repeated units.
-     - The op bench prints the CE to CB current ratio at every corner (doc/op_corners.md, 0.9902
-       to 0.9991), and tests/test_op.py checks it and the pick of the larger VCE against unequal
+     - The op bench prints the CE to CB current ratio at every corner (doc/op_corners.md, 0.9885
+       to 0.9990), and tests/test_op.py checks it and the pick of the larger VCE against unequal
        sinks (one arm at three quarters of the other's units, in both orders). ``signoff run``
        runs the sp bench over the 40 fixed-seed mismatch samples at tt. On the schematic the
-       worst gain imbalance is 0.26 dB (sample 40) and the worst phase imbalance 2.51 degrees
-       (sample 7), against 0.37 dB and 2.2 degrees in the probe with ideal bias sources
+       worst gain imbalance is 0.42 dB (sample 10) and the worst phase imbalance 2.88 degrees
+       (sample 10), against 0.37 dB and 2.2 degrees in the probe with ideal bias sources
        (doc/spec_corners.md, Table 2).
    * - R6
      - With forced currents, a CB arm at half its area moves the imbalance only 0.33 to 0.44 dB.
@@ -113,8 +116,8 @@ astavi:sizing:refine.
      - The planted fault takes the CB arm to 2 of its 8 units. Every array size is its own
        field of the design point.
      - tests/test_netlist.py changes cb_units alone. The fault cb_emitter_area
-       (tests/faults/cb_emitter_area.patch, 2 of 8 units) fails spec:gain_imbalance at all 23
-       corners in ``signoff run``, 0.81 to 1.66 dB (worst at x_ss_cold_iref_high). The half-area
+       (tests/faults/cb_emitter_area.patch, 2 of 8 units) fails spec:gain_imbalance at all 24
+       corners in ``signoff run``, 0.90 to 1.83 dB (worst at x_ss_cold_iref_high). The half-area
        case (tests/misses/cb_half_area.patch, 4 of 8 units) was a listed miss of the
        gain-imbalance row at the earlier design point. At the refined point ``make patched-runs``
        finds that the row catches it at 6 of the 23 corners (0.56 dB at
@@ -129,8 +132,8 @@ astavi:sizing:refine.
      - The tran deck runs .ac, .sp and the transient sines in one control block on one circuit
        with three 50 ohm ports, and its post script (astavi/tran.py) prints the three gains at
        0.5, 1.5 and 3 GHz and their largest spread.
-     - ``signoff run`` runs the tran bench at all 23 corners. The largest spread is 0.0068 dB at
-       x_ss_cold_iref_high and the least transient gain 18.35 dB at x_ss_wcs_hot_low_iref_low
+     - ``signoff run`` runs the tran bench at all 24 corners. The largest spread is 0.0052 dB at
+       ss_cold and the least transient gain 14.38 dB at x_ss_wcs_passives_bcs_hot_low_iref_low
        (doc/transient_corners.md). tests/test_tran.py runs the same deck on a resistive divider
        and holds the .ac, .sp and transient gains within 0.005 dB of a nodal analysis of the
        divider with its DC blocks and ports (0.0002 dB at most in its run), checks each figure just past its limit (spread
@@ -147,7 +150,7 @@ astavi:sizing:refine.
        tests/test_rf.py gives 180 degrees with S21 and S31 exchanged, and tests the rule at 89 and
        91 degrees. tests/test_benches.py swaps the ports in the design point and reads 180 degrees
        at tt. The fault output_swap (tests/faults/output_swap.patch) fails
-       spec:phase_imbalance at all 23 corners in ``signoff run``, with 180 degrees at each.
+       spec:phase_imbalance at all 24 corners in ``signoff run``, with 180 degrees at each.
    * - R9
      - In a batch, a candidate that fails shifts the figures of the ones after it.
      - serious
@@ -169,9 +172,9 @@ astavi:sizing:refine.
      - A mirror error in one arm moves the supply current too little to reach the 10 mA row.
      - serious
      - The planted fault halves the reference diode (2 units to 1), which doubles every branch.
-     - The fault mirror_ratio in signoff/balun_lna.toml fails spec:supply_current on the
-       schematic at all 23 corners in the ``signoff run`` of this design point, with 11.10 to
-       15.66 mA over the corners and the most at ff_hot.
+     - The fault mirror_ratio in signoff/balun_lna.toml fails spec:supply_current after
+       extraction at all 24 corners in the ``signoff run`` of this design point, with 11.26 to
+       15.89 mA over the corners and the most at ff_hot.
    * - R11
      - An objective over every row runs the transients for every candidate, about a day.
      - serious
@@ -183,7 +186,7 @@ astavi:sizing:refine.
        corners as one batch for each corner and as one process for each candidate: the batch
        takes 21.0 s and one process a candidate 52.8 s, a ratio of 2.51, measured at the design
        point before the bias change (doc/bench_simulate.md). The tran and twotone benches run in
-       ``signoff run`` on the design point that the refinement wrote, at every corner,
+       ``signoff run`` on the design point, at every corner,
        and not inside the refinement. At tt the tran bench takes about 20 s and the twotone
        bench about 80 s for one corner, against a few seconds for the op, ac, sp and noise
        benches of one candidate in a batch.
@@ -196,8 +199,8 @@ astavi:sizing:refine.
      - ``make studies`` runs studies/base_bias_headroom.sp at ss_cold. The plan's scheme gives a
        PMOS VSD of 0.10 V against a VDSAT of 0.19 V, a replica current of 12.2 uA instead of
        18 uA, and emitters at 0.147 V, 19 mV above the sink VDSAT. The rppd gives emitters at
-       0.245 V and 7 % more sink current. The op bench gives emitters at 0.237 V (CE) and
-       0.243 V (CB) against a sink VDSAT of 0.128 V at ss_cold (doc/op_corners.md).
+       0.245 V and 7 % more sink current. The op bench gives emitters at 0.232 V (CE) and
+       0.239 V (CB) against a sink VDSAT of 0.128 V at ss_cold (doc/op_corners.md).
    * - C2
      - The corners never cross a high reference current with the low supply, and a crossing run
        only with the op bench cannot see an S11 miss.
@@ -205,10 +208,10 @@ astavi:sizing:refine.
      - signoff/balun_lna.toml adds the crossings of the ranges (ss with bcs passives, ff with wcs
        passives, ss hot, ff cold, each at both supply ends and both reference ends) and ss_cold
        with iref_scale 1.1 as corners of its own, so every bench runs there.
-     - The op bench at all 17 crossings (doc/op_corners.md). At ss_cold with iref_scale 1.1 the
+     - The op bench at all 18 crossings (doc/op_corners.md). At ss_cold with iref_scale 1.1 the
        inverter output is 0.315 V against an NMOS VDSAT of 0.214 V, and the supply current stays
-       at or under 8.89 mA at the crossings. ``make study-table`` runs the small-signal study on
-       the schematic at all 23 corners (doc/study_corners.md). ``signoff run`` runs the sp, ac and noise benches at every crossing
+       at or under 9.01 mA at the crossings. ``make study-table`` runs the small-signal study on
+       the schematic at all 24 corners (doc/study_corners.md). ``signoff run`` runs the sp, ac and noise benches at every crossing
        (doc/spec_corners.md). At the first point of the
        earlier review S11 missed at two crossings (-9.50 dB at x_ss_cold_iref_high and -9.96 dB
        at x_ss_wcs_hot_low_iref_high). ``astavi refine`` scores every crossing, and at the point
@@ -233,10 +236,10 @@ astavi:sizing:refine.
        ``[spice]``. The benches carry no reference current, and the refinement's batch decks, the
        first sizing, ``astavi.study`` and ``make study-spread`` take the same field.
      - ``test_reference_current_comes_from_the_design_point``: at 40 uA the op bench's
-       reference branch reads 40.0000 uA at tt and the supply current falls from 7.495 to
-       6.231 mA. ``test_batch_takes_each_candidates_reference_current`` runs 50 and 40 uA in one
+       reference branch reads 40.0000 uA at tt and the supply current falls from 7.596 to
+       6.313 mA. ``test_batch_takes_each_candidates_reference_current`` runs 50 and 40 uA in one
        batch. A point without ``iref_ua`` writes no netlist. The mirror-ratio hand check at 40 uA
-       (tests/test_op.py) reads 6.231 mA against 5.805 mA from the ratios, within its 10 %
+       (tests/test_op.py) reads 6.313 mA against 5.885 mA from the ratios, within its 10 %
        bound. The buffer copy's excess grows as the current falls (7.6 % at 50 uA and
        13.7 % at 40 uA), and the feed's stays small (-1.9 and -0.4 %). On a patched copy,
        ``iref_ua`` a fifth up is caught by supply_current (10.48 mA at ff_hot, 3 of the 23
@@ -278,8 +281,8 @@ astavi:sizing:refine.
        schematic (doc/spec_corners.md). ``make study-spread`` runs the op, ac, sp and noise
        benches with iref from a 1:1 PMOS mirror of eight PMOS units fed from vdd at ss_cold,
        ff_hot and x_ss_wcs_hot_low_iref_low. It delivers 1.011 to 1.036 times its set current,
-       and with the wiring allowance the gain at x_ss_wcs_hot_low_iref_low is 15.27 dB against
-       15.12 dB with the ideal source (doc/current_spread.md). tests/test_refine.py and
+       and with the wiring allowance the gain at x_ss_wcs_hot_low_iref_low is 15.92 dB against
+       15.78 dB with the ideal source (doc/current_spread.md). tests/test_refine.py and
        tests/test_optable.py check the row and the figure just past the limit and without the
        figure, and tests/test_op.py compares the cascode gate at tt with a hand calculation of
        two stacked VGS (0.717 V against 0.734 V in the op bench).
@@ -294,7 +297,7 @@ astavi:sizing:refine.
        corners and a triode device at the fast corners with the high supply.
      - ``make study-spread`` prints its VDS over VDSAT at ss_cold, ff_hot_low and the nine
        high-reference crossings. It is in triode at 5 of these 11 corners, and without it the
-       spread at the design point is 1.608 against 1.483 (doc/current_spread.md). The
+       spread at the design point is 1.607 against 1.484 (doc/current_spread.md). The
        refinement does not see which state it is in.
    * - B3
      - The inverter mirror diode keeps little VDS over VDSAT at the slow, high-reference
@@ -316,9 +319,9 @@ astavi:sizing:refine.
      - ``astavi refine`` aims the supply current at 9.25 mA, which keeps 0.75 mA (three sigma)
        for mismatch (``supply_margin_ma`` of the specification's ``[refine]``), and the
        refinement was run again with it.
-     - The design point draws 9.09 mA at ff_hot (doc/spec_corners.md), and
+     - The design point draws 9.21 mA at ff_hot (doc/spec_corners.md), and
        ``test_supply_current_holds_over_mismatch_at_ff_hot`` (tests/test_op.py) runs the op bench
-       over the 40 fixed-seed samples at ff_hot, 8.72 to 9.74 mA (0.253 mA sigma) at this point.
+       over the 40 fixed-seed samples at ff_hot, 8.81 to 9.99 mA (0.280 mA sigma) at this point.
    * - B5
      - The supply current still spreads 1.48 from ss_cold to ff_hot against 1.22 from the
        reference. The stack that biases the feed cascode carries 10 uA at ss_cold and 29 uA at
@@ -326,7 +329,7 @@ astavi:sizing:refine.
        diode and the emitter sinks move most.
      - minor
      - Not built. The emitter sinks keep too little VDS at ss_cold for a cascode.
-     - ``make study-spread`` gives 1.483 at the design point, with the emitter sinks at 1.253
+     - ``make study-spread`` gives 1.484 at the design point, with the emitter sinks at 1.255
        and the buffer copy at 1.150 (doc/current_spread.md). It stays open in the pending row
        astavi:sizing:refine.
 
@@ -508,6 +511,12 @@ astavi:sizing:refine.
      - minor
      - Open. No decoupling capacitor and no bench with supply inductance.
      - None yet.
+   * - G1
+     - After extraction, gain 13.74 dB at 3 GHz with slow transistors against fast passives, a
+       crossing that no corner held.
+     - minor
+     - Corner added; emitter sinks 12 to 14 units, rc 944 to 809 ohm.
+     - ``signoff run``: 14.38 dB.
 
 Other findings
 --------------
@@ -516,21 +525,20 @@ Before the bias change, the supply current of the design point spread from 5.629
 to 9.799 mA at ff_hot (doc/refine_before_bias.md), a ratio of 1.74 against the 1.22 of the
 reference currents alone. The bias change puts a cascode on the NMOS feed of the PMOS mirror and a
 device with its gate at vdd above the inverter mirror diode, and it draws the PMOS mirror unit at
-8 um / 1 um on two fingers instead of 2 um / 0.5 um. At the point that ``astavi refine`` wrote on
-the new bias with the supply current aimed at 9.25 mA, the supply current spreads from 6.13 mA at
-ss_cold to 9.09 mA at ff_hot (doc/op_corners.md), a ratio of 1.483 (doc/current_spread.md). At tt
-the op bench reads 7.495 mA against 7.256 mA from the reference current times the drawn mirror
-ratios, within the 10 % bound of ``test_supply_current_matches_the_mirror_ratios``
+8 um / 1 um on two fingers instead of 2 um / 0.5 um. At the design point, on the new bias, the supply
+current spreads from 6.21 mA at ss_cold to 9.21 mA at ff_hot (doc/op_corners.md), a ratio of 1.484
+(doc/current_spread.md). At tt the op bench reads 7.596 mA against 7.356 mA from the reference
+current times the drawn mirror ratios, within the 10 % bound of ``test_supply_current_matches_the_mirror_ratios``
 (tests/test_op.py). ``make study-spread`` writes the study of the
 spread on the new bias into doc/current_spread.md. The spread stays open in the pending row
 astavi:sizing:refine.
 
-The extracted balun_core takes 0.8 dB of gain at 3 GHz and adds 0.1 to 0.3 degrees of phase
+The extracted balun_core takes 0.8 dB of gain at 3 GHz and adds 0.18 to 0.27 degrees of phase
 imbalance in ``make study-core`` (doc/balun_core.md). In that study the least gain with the
-extracted core at ff_hot_low is 17.88 dB, 3.88 dB above the specification, before the inverter,
+extracted core at ff_hot_low is 18.37 dB, 4.37 dB above the specification, before the inverter,
 the buffers and their wiring are drawn. The refinement's wiring allowance (30 fF on each
 collector, against the 11 to 12 fF that ``make core-wiring`` finds in the core) leaves 15.12 dB at
-x_ss_wcs_hot_low_iref_low at the present point (doc/refine.md).
+x_ss_wcs_hot_low_iref_low at the refined point (doc/refine.md).
 
 The transient benches found three limits of the simulation that the plan did not name. First,
 ngspice's transient stops with "timestep too small" when the DC blocks on the outputs are 1 F, so
@@ -548,6 +556,6 @@ where the emitter level and the peak VCE agreed within 10 mV between steps of 10
 study. The cause of the step dependence was not found, and the peak VCE above -30 dBm stays open in
 the pending row balun_lna:spec:vce_peak.
 
-IIP3, a stretch row, is -25.53 to -20.94 dBm over the 23 corners on the schematic
-(doc/transient_corners.md), 13 to 18 dB under the -8 dBm of the seed paper. Where the block
+IIP3, a stretch row, is -24.71 to -20.19 dBm over the 24 corners on the schematic
+(doc/spec_corners.md), 12 to 17 dB under the -8 dBm of the seed paper. Where the block
 compresses first was not studied.

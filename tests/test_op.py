@@ -137,7 +137,7 @@ def test_vce_matches_a_hand_calculation(nominal):
 
 
 @pytest.mark.xfail(strict=True, reason="the refinement holds no bound on the forward base-collector voltage: with RC "
-                                       "at 944 ohm the CB arm's VBC is 0.366 V at x_ff_wcs_hot_high_iref_high, past "
+                                       "at 809 ohm the CB arm's VBC is 0.362 V at x_ff_wcs_hot_high_iref_high, past "
                                        "the 0.27 V that the first sizing holds at the typical resistor")
 def test_forward_base_collector_voltage_within_the_sizing_bound(tmp_path):
     # Take VBC = v(base) - v(collector), the collector at the sink's VDS plus VCE

@@ -33,22 +33,22 @@ built between Metal5 and TopMetal1, must not be placed over this cell.
 | Group | Devices | Arrangement |
 |---|---|---|
 | Arms | 8 + 8 npn13G2 (Nx = 1) and 4 dummies | two rows, D A B B A A B B A D over D B A A B B A A B D, every unit in one orientation |
-| Collector loads | 2 + 2 rppd units in series (w = 2 um, 472 ohm each) and 2 dummies | two rows, D A B D over B A, both chains drawn as mirror images |
-| Emitter sinks | 12 + 12 sg13_lv_nmos units (w = 8 um, l = 1 um, ng = 2) and 2 dummies | one row, D A B B A A B B ... A B B A D |
+| Collector loads | 2 + 2 rppd units in series (w = 2 um, 404.5 ohm each) and 2 dummies | two rows, D A B D over B A, both chains drawn as mirror images |
+| Emitter sinks | 14 + 14 sg13_lv_nmos units (w = 8 um, l = 1 um, ng = 2) and 2 dummies | one row, D A B B A A B B ... A B B A D |
 
 Each dummy has every terminal on vss. The two sides of each group share one centroid. The
 collector wiring on Metal4 and Metal5 is drawn as a mirror image, so that the two collector poles
 match at 3 GHz. The collectors run on Metal5 in narrow tracks, one near each arm row and one in the
 3.5 um gap between the rows, to keep their capacitance to the substrate and to the emitters low.
 The Metal4 trunks of the collectors are 0.3 um wide for their capacitance, and those of the emitters
-and bases 1 um, for the resistance that would degenerate each arm. The cell is 95.56 um by 41.4 um, as `astavi layout` prints it, and its area is 3964 um2 in the
+and bases 1 um, for the resistance that would degenerate each arm. The cell is 109.56 um by 40.36 um, as `astavi layout` prints it, and its area is 4431 um2 in the
 report of `signoff run signoff/balun_lna.toml`.
 
 ## Checks
 
 | Check | Command | Result on this design point |
 |---|---|---|
-| DRC, LVS and extraction | `signoff run signoff/balun_lna.toml` | pass, 52 devices and 9 ports match |
+| DRC, LVS and extraction | `signoff run signoff/balun_lna.toml` | pass, 56 devices and 9 ports match |
 | Guard ring, centroids and dummies | `make check-layout` | LAYOUT CHECK PASS |
 
 The layout checker reads the GDS. It finds the guard ring from the drawn layers (a closed loop
@@ -68,17 +68,17 @@ point.
 
 | Corner | balun_core | S11 (dB) | Gain (dB) | Imbalance (dB) | Phase (deg) | NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | schematic | -13.24 | 22.17 | 0.035 | 1.63 | 3.65 |
-| tt | extracted | -13.62 | 21.33 | 0.033 | 1.89 | 3.67 |
-| ss_cold | schematic | -12.19 | 21.90 | 0.041 | 1.71 | 3.62 |
-| ss_cold | extracted | -12.50 | 21.04 | 0.029 | 1.98 | 3.65 |
-| ff_hot | schematic | -14.00 | 22.41 | 0.024 | 1.57 | 3.68 |
-| ff_hot | extracted | -14.43 | 21.60 | 0.044 | 1.81 | 3.71 |
-| ff_hot_low | schematic | -14.46 | 18.70 | 0.020 | 1.96 | 4.22 |
-| ff_hot_low | extracted | -14.99 | 17.87 | 0.047 | 2.31 | 4.27 |
+| tt | schematic | -12.72 | 22.58 | 0.033 | 1.44 | 3.63 |
+| tt | extracted | -13.03 | 21.80 | 0.029 | 1.63 | 3.66 |
+| ss_cold | schematic | -11.60 | 22.32 | 0.041 | 1.51 | 3.62 |
+| ss_cold | extracted | -11.85 | 21.52 | 0.030 | 1.71 | 3.64 |
+| ff_hot | schematic | -13.72 | 22.82 | 0.020 | 1.37 | 3.66 |
+| ff_hot | extracted | -14.08 | 22.08 | 0.042 | 1.55 | 3.69 |
+| ff_hot_low | schematic | -14.10 | 19.14 | 0.017 | 1.71 | 4.18 |
+| ff_hot_low | extracted | -14.54 | 18.37 | 0.045 | 1.98 | 4.23 |
 
-The wiring of the cell (138 fF in all, in the report of `signoff run signoff/balun_lna.toml`) takes
-about 0.8 dB of gain at 3 GHz and adds 0.26 to 0.35 degrees of phase imbalance in the table above.
+The wiring of the cell (148 fF in all, in the report of `signoff run signoff/balun_lna.toml`) takes
+about 0.8 dB of gain at 3 GHz and adds 0.18 to 0.27 degrees of phase imbalance in the table above.
 `make core-wiring` sums the wiring capacitance of the extracted netlist on the collectors.
 
 | Net | Wiring capacitance (fF) |
@@ -94,5 +94,5 @@ cb_c lowers the phase imbalance and on ce_c raises it. An earlier drawing of the
 shields beside the collector buses, which is not kept, lost 1.8 dB at 3 GHz in `make study-core`
 (14.13 dB at ff_hot_low), so every change to the arm routing should be measured with
 `make core-wiring` and `make study-core`. In this study, with the rest of the block on its
-schematic, the least gain at ff_hot_low is 17.87 dB, 3.87 dB above the specification's 14 dB. The
+schematic, the least gain at ff_hot_low is 18.37 dB, 4.37 dB above the specification's 14 dB. The
 whole block after extraction is in doc/balun_lna.md (After extraction) and doc/spec_corners.md.

@@ -33,10 +33,11 @@ the bottom, the left side and the top, so that both output halves have the same 
 Each capacitor's first node in the netlist is its top plate as drawn. The top plates are on in,
 the inverter output, the CE emitter, the base node and the collectors, and the bottom plates on the
 NMOS gate, the CE base, the CB emitter, vss and the buffer gates. At 3 GHz both plates of a coupling
-capacitor are one node, so either way round costs about the same. With the CE base's and the CB
-emitter's capacitors the other way round, the extracted block gave 14.634 dB of gain and 4.651 dB of
-noise figure at x_ss_wcs_hot_low_iref_low (sp and noise benches of a `signoff run`), and as drawn
-now 14.642 dB and 4.653 dB (`signoff sim` of the same benches at that corner). The choice follows
+capacitor are one node, so either way round costs about the same. On the refined point, with 12
+emitter-sink units and rc of 944 ohm, the CE base's and the CB emitter's capacitors drawn the other
+way round gave 14.634 dB of gain and 4.651 dB of noise figure after extraction at
+x_ss_wcs_hot_low_iref_low (sp and noise benches of a `signoff run`), and drawn as now 14.642 dB and
+4.653 dB (`signoff sim` of the same benches at that corner). The choice follows
 the wiring: the six top
 plates on the inverter output share one TopMetal1 plane, and the seven bottom plates on vss one
 Metal5 plane.
@@ -90,8 +91,8 @@ Every wire meets its least width and via cuts.
 
 | wire | cell | net | metal | width (um) | branch | current at ff_hot (mA) | least width (um) | margin | via cuts | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cb collector stub of one unit | balun_core | cb_c | metal2 | 0.29 | arm_cb x 0.125 | 0.0462 | 0.2000 | 1.450 | none given | met |
-| ce collector stub of one unit | balun_core | ce_c | metal2 | 0.29 | arm_ce x 0.125 | 0.0461 | 0.2000 | 1.450 | none given | met |
+| cb collector stub of one unit | balun_core | cb_c | metal2 | 0.29 | arm_cb x 0.125 | 0.0538 | 0.2000 | 1.450 | none given | met |
+| ce collector stub of one unit | balun_core | ce_c | metal2 | 0.29 | arm_ce x 0.125 | 0.0537 | 0.2000 | 1.450 | none given | met |
 | buffer cb source strap | balun_lna | vss | metal2 | 0.29 | buffer_cb x 0.1667 | 0.2138 | 0.2000 | 1.450 | 2 via2 (least 1) | met |
 | buffer ce source strap | balun_lna | vss | metal2 | 0.29 | buffer_ce x 0.1667 | 0.2138 | 0.2000 | 1.450 | 2 via2 (least 1) | met |
 | buffer cb drain strap | balun_lna | outp | metal2 | 0.29 | buffer_cb x 0.1667 | 0.2138 | 0.2000 | 1.450 | 8 via2 (least 1) | met |
@@ -104,22 +105,22 @@ Every wire meets its least width and via cuts.
 | inverter vdd bus | balun_lna | vdd | metal3 | 4 | inverter | 5.3987 | 2.6994 | 1.482 | none given | met |
 | inverter vss bus | balun_lna | vss | metal3 | 4 | inverter | 5.3987 | 2.6994 | 1.482 | none given | met |
 | inverter vdd bridge over the vss strap | balun_lna | vdd | metal4 | 4 | inverter | 5.3987 | 2.6994 | 1.482 | 32 via3 (least 14) | met |
-| cb collector trunk | balun_core | cb_c | metal4 | 0.3 | arm_cb | 0.3697 | 0.2000 | 1.500 | none given | met |
-| cb sink bus | balun_core | cb_e | metal2 | 0.3 | arm_cb | 0.3697 | 0.2000 | 1.500 | none given | met |
-| ce collector trunk | balun_core | ce_c | metal4 | 0.3 | arm_ce | 0.3690 | 0.2000 | 1.500 | none given | met |
-| ce sink bus | balun_core | ce_e | metal2 | 0.3 | arm_ce | 0.3690 | 0.2000 | 1.500 | none given | met |
-| vss bus of the sinks, to one end | balun_core | vss | metal2 | 0.3 | arms x 0.5 | 0.3693 | 0.2000 | 1.500 | none given | met |
-| inner vss rail | balun_lna | vss | metal3 | 8 | supply | 9.0363 | 4.5181 | 1.771 | none given | met |
-| outer vdd rail | balun_lna | vdd | metal3 | 8 | supply | 9.0363 | 4.5181 | 1.771 | none given | met |
-| vdd track of the loads | balun_core | vdd | metal3 | 0.8 | arms | 0.7387 | 0.3693 | 2.166 | none given | met |
-| cb load link track | balun_core | cb_c | metal3 | 0.5 | arm_cb | 0.3697 | 0.2000 | 2.500 | none given | met |
-| ce load link track | balun_core | ce_c | metal3 | 0.5 | arm_ce | 0.3690 | 0.2000 | 2.500 | none given | met |
-| ring tie to a vss rail | balun_lna | vss | metal1 | 2 | arms | 0.7387 | 0.7387 | 2.708 | none given | met |
-| vdd link to the collector loads | balun_lna | vdd | metal3 | 1 | arms | 0.7387 | 0.3693 | 2.708 | none given | met |
+| cb collector trunk | balun_core | cb_c | metal4 | 0.3 | arm_cb | 0.4306 | 0.2000 | 1.500 | none given | met |
+| cb sink bus | balun_core | cb_e | metal2 | 0.3 | arm_cb | 0.4306 | 0.2000 | 1.500 | none given | met |
+| ce collector trunk | balun_core | ce_c | metal4 | 0.3 | arm_ce | 0.4296 | 0.2000 | 1.500 | none given | met |
+| ce sink bus | balun_core | ce_e | metal2 | 0.3 | arm_ce | 0.4296 | 0.2000 | 1.500 | none given | met |
+| vss bus of the sinks, to one end | balun_core | vss | metal2 | 0.3 | arms x 0.5 | 0.4301 | 0.2000 | 1.500 | none given | met |
+| inner vss rail | balun_lna | vss | metal3 | 8 | supply | 9.1578 | 4.5789 | 1.747 | none given | met |
+| outer vdd rail | balun_lna | vdd | metal3 | 8 | supply | 9.1578 | 4.5789 | 1.747 | none given | met |
+| vdd track of the loads | balun_core | vdd | metal3 | 0.8 | arms | 0.8602 | 0.4301 | 1.860 | none given | met |
+| ring tie to a vss rail | balun_lna | vss | metal1 | 2 | arms | 0.8602 | 0.8602 | 2.325 | none given | met |
+| vdd link to the collector loads | balun_lna | vdd | metal3 | 1 | arms | 0.8602 | 0.4301 | 2.325 | none given | met |
+| cb load link track | balun_core | cb_c | metal3 | 0.5 | arm_cb | 0.4306 | 0.2000 | 2.500 | none given | met |
+| ce load link track | balun_core | ce_c | metal3 | 0.5 | arm_ce | 0.4296 | 0.2000 | 2.500 | none given | met |
 | drain load cb pad stack | balun_lna | vdd | metal1 | 3.96 | buffer_cb | 1.2828 | 1.2828 | 3.087 | 9 via1 (least 4) | met |
 | drain load ce pad stack | balun_lna | vdd | metal1 | 3.96 | buffer_ce | 1.2828 | 1.2828 | 3.087 | 9 via1 (least 4) | met |
-| cb emitter trunk | balun_core | cb_e | metal4 | 1 | arm_cb | 0.3697 | 0.2000 | 5.000 | none given | met |
-| ce emitter trunk | balun_core | ce_e | metal4 | 1 | arm_ce | 0.3690 | 0.2000 | 5.000 | none given | met |
+| cb emitter trunk | balun_core | cb_e | metal4 | 1 | arm_cb | 0.4306 | 0.2000 | 5.000 | none given | met |
+| ce emitter trunk | balun_core | ce_e | metal4 | 1 | arm_ce | 0.4296 | 0.2000 | 5.000 | none given | met |
 | buffer cb output bus | balun_lna | outp | metal3 | 3.5 | buffer_cb | 1.2828 | 0.6414 | 5.457 | none given | met |
 | buffer ce output bus | balun_lna | outn | metal3 | 3.5 | buffer_ce | 1.2828 | 0.6414 | 5.457 | none given | met |
 | drain load cb to the vdd rail | balun_lna | vdd | metal4 | 3.96 | buffer_cb | 1.2828 | 0.6414 | 6.174 | 112 via3 (least 4) | met |
@@ -144,15 +145,15 @@ through the design review of the changed plan (findings F1 to F9 of the design r
 ## Area
 
 `make layout` prints the block's size and the area of its MIM capacitors. For the design point of
-designs/balun_lna.toml it printed 517.66 um by 320.12 um, 165713 um2, of which the MIM layer takes
+designs/balun_lna.toml it printed 516.62 um by 320.12 um, 165380 um2, of which the MIM layer takes
 52667 um2 (31.8 %). `signoff run signoff/balun_lna.toml` reports the same area as the figure
-balun_lna.area_um2 (1.6571e+05). About a third of the rest is the band over the grid that mirrors
+balun_lna.area_um2 (1.6538e+05). About a third of the rest is the band over the grid that mirrors
 the bias band under it, which keeps the two output halves' rails at the same distance from the
 axis.
 
 ## After extraction
 
-signoff extracts the drawn block with Magic and runs every bench on that netlist at all 23 corners
+signoff extracts the drawn block with Magic and runs every bench on that netlist at all 24 corners
 and over the mismatch samples. The extraction holds the wiring capacitance and no wire resistance.
 With resistance (`parasitics = "rc"`), signoff ties each npn13G2 terminal to one node of its net,
 so the resistance between the arms' emitters and their capacitors follows where that node falls.
@@ -190,12 +191,15 @@ doc/spec_corners.md (`make schematic-values` and `make spec-table` after a sign-
 extracted capacitance of each signal net beside the wiring allowance that the refinement assumed.
 
 In the `signoff run signoff/balun_lna.toml` of this design point, every row of the specification
-holds after extraction at all 23 corners and over the mismatch samples except the noise figure,
-4.653 dB at x_ss_wcs_hot_low_iref_low and 4.615 dB at ff_hot_low against at most 4.5 dB (4.22 dB at
-worst on the schematic), and the stretch row iip3, which misses on the schematic too. The least
-gain falls from 18.36 dB on the schematic to 14.64 dB, both at x_ss_wcs_hot_low_iref_low, against
-at least 14 dB. The wiring that costs the most is on the inverter output: 194 fF on o1, for which
-the refinement assumed none, and 78 fF on in against an allowance of 20 fF. The pending row
-balun_lna:spec:noise_figure gives the noise figure that each group of nets costs, and the margin
-is to be recovered by a refinement that closes on the extracted parasitics, not by easing a limit.
+holds after extraction at all 24 corners and over the mismatch samples except the noise figure,
+5.019 dB at x_ss_wcs_passives_bcs_hot_low_iref_low, 4.566 dB at x_ss_wcs_hot_low_iref_low and
+4.536 dB at ff_hot_low against at most 4.5 dB, and the stretch row iip3, which misses on the
+schematic too. On the schematic the noise figure misses at x_ss_wcs_passives_bcs_hot_low_iref_low
+alone, 4.567 dB (`make schematic-values`). The least gain falls from 17.62 dB on the schematic to
+14.38 dB, both at x_ss_wcs_passives_bcs_hot_low_iref_low, where slow transistors meet fast
+passives, against at least 14 dB. The wiring that costs the most noise is on the
+inverter output: 194 fF on o1, for which the refinement assumed none, and 78 fF on in against an
+allowance of 20 fF. The pending row balun_lna:spec:noise_figure gives the noise figure that each
+group of nets costs, and the margin is to be recovered by a refinement that closes on the extracted
+parasitics, not by easing a limit.
 All four planted faults were caught in that run.

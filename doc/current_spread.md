@@ -16,21 +16,21 @@ The op bench (benches/op.sp) gives the supply current (idd, vdd plus the referen
 
 | corner | idd mA | iref headroom V | cascode gate V |
 |---|---|---|---|
-| ss_cold | 6.13 | 0.652 | 0.810 |
-| tt | 7.49 | 0.832 | 0.734 |
-| ff_hot | 9.09 | 1.006 | 0.674 |
-| ff_hot_low | 7.02 | 0.784 | 0.612 |
-| x_ss_bcs_cold_low_iref_high | 7.42 | 0.639 | 0.825 |
-| x_ss_bcs_cold_high_iref_high | 8.15 | 0.879 | 0.885 |
-| x_ff_wcs_hot_low_iref_high | 8.07 | 0.766 | 0.587 |
-| x_ff_wcs_hot_high_iref_high | 8.89 | 1.006 | 0.644 |
-| x_ss_wcs_hot_low_iref_high | 7.51 | 0.678 | 0.720 |
-| x_ss_wcs_hot_high_iref_high | 8.20 | 0.918 | 0.786 |
-| x_ff_bcs_cold_low_iref_high | 7.97 | 0.726 | 0.690 |
-| x_ff_bcs_cold_high_iref_high | 8.73 | 0.966 | 0.740 |
-| x_ss_cold_iref_high | 7.30 | 0.639 | 0.810 |
+| ss_cold | 6.21 | 0.652 | 0.810 |
+| tt | 7.60 | 0.832 | 0.734 |
+| ff_hot | 9.21 | 1.006 | 0.674 |
+| ff_hot_low | 7.11 | 0.784 | 0.612 |
+| x_ss_bcs_cold_low_iref_high | 7.52 | 0.639 | 0.825 |
+| x_ss_bcs_cold_high_iref_high | 8.26 | 0.879 | 0.885 |
+| x_ff_wcs_hot_low_iref_high | 8.18 | 0.766 | 0.587 |
+| x_ff_wcs_hot_high_iref_high | 9.01 | 1.006 | 0.644 |
+| x_ss_wcs_hot_low_iref_high | 7.62 | 0.678 | 0.720 |
+| x_ss_wcs_hot_high_iref_high | 8.31 | 0.918 | 0.786 |
+| x_ff_bcs_cold_low_iref_high | 8.07 | 0.726 | 0.690 |
+| x_ff_bcs_cold_high_iref_high | 8.84 | 0.966 | 0.740 |
+| x_ss_cold_iref_high | 7.39 | 0.639 | 0.810 |
 
-The supply current spreads by 1.483 from ss_cold (6.13 mA) to ff_hot (9.09 mA). The least iref headroom of these corners is 0.639 V at x_ss_bcs_cold_low_iref_high.
+The supply current spreads by 1.484 from ss_cold (6.21 mA) to ff_hot (9.21 mA). The least iref headroom of these corners is 0.639 V at x_ss_bcs_cold_low_iref_high.
 
 ## Error of each mirror stage (run `base`)
 
@@ -43,8 +43,8 @@ The ratio is the copy's current over the current that its drawn size predicts fr
 | mpd -> mpb | 0.989 | 1.013 | 1.028 | 1.040 | 0.436 / 0.530 | 0.626 / 0.473 | 0.816 / 0.406 |
 | mid -> min | 1.012 | 1.030 | 1.085 | 1.073 | 0.338 / 0.319 | 0.518 / 0.459 | 0.702 / 0.513 |
 | mbd -> mbce | 1.004 | 1.076 | 1.155 | 1.150 | 0.652 / 0.644 | 0.705 / 0.574 | 0.765 / 0.504 |
-| mref -> msce (CE emitter sink) | 0.892 | 1.027 | 1.118 | 1.253 | 0.237 / 0.428 | 0.425 / 0.368 | 0.613 / 0.314 |
-| mref -> mscb (CB emitter sink) | 0.896 | 1.030 | 1.120 | 1.251 | 0.243 / 0.428 | 0.433 / 0.368 | 0.619 / 0.314 |
+| mref -> msce (CE emitter sink) | 0.889 | 1.024 | 1.116 | 1.255 | 0.232 / 0.428 | 0.419 / 0.368 | 0.606 / 0.314 |
+| mref -> mscb (CB emitter sink) | 0.894 | 1.028 | 1.118 | 1.252 | 0.239 / 0.428 | 0.428 / 0.368 | 0.613 / 0.314 |
 
 ## What each part of the bias buys
 
@@ -54,31 +54,31 @@ The sink headroom is the VDS of the first CE emitter sink (v(xdut.ece)) minus it
 
 | change | run | kind | idd ss_cold mA | idd ff_hot mA | ff_hot/ss_cold | sink VDS-VDSAT ss_cold mV |
 |---|---|---|---|---|---|---|
-| design point as loaded | `base` | none | 6.13 | 9.09 | 1.483 | 109 |
-| without the feed cascode (mfeed on pb, no mfc, stack or rcas) | `no_feed_cascode` | bias topology | 6.68 | 10.42 | 1.559 | 109 |
-| without xmic1 (xmid's drain on ninv) | `no_inverter_triode` | bias topology | 5.54 | 8.91 | 1.608 | 109 |
-| PMOS unit w 2, l 0.5, ng 1 (the old unit) | `old_pmos_unit` | size | 6.03 | 9.10 | 1.510 | 109 |
-| (a) mirror unit l 2, w 16 | `a_mirror_l2` | size | 6.25 | 9.11 | 1.459 | 108 |
-| (a) mirror unit l 4, w 32 | `a_mirror_l4` | size | 6.33 | 9.12 | 1.442 | 107 |
-| (b) PMOS unit l 1, w 4 | `b_pmos_l1` | size | 6.11 | 9.04 | 1.479 | 109 |
-| (c) buffer l 0.18 | `c_buffer_l018` | size | 6.17 | 9.09 | 1.473 | 109 |
-| (c) buffer l 0.25 | `c_buffer_l025` | size | 6.19 | 9.06 | 1.463 | 109 |
+| design point as loaded | `base` | none | 6.21 | 9.21 | 1.484 | 104 |
+| without the feed cascode (mfeed on pb, no mfc, stack or rcas) | `no_feed_cascode` | bias topology | 6.76 | 10.54 | 1.559 | 104 |
+| without xmic1 (xmid's drain on ninv) | `no_inverter_triode` | bias topology | 5.62 | 9.04 | 1.607 | 104 |
+| PMOS unit w 2, l 0.5, ng 1 (the old unit) | `old_pmos_unit` | size | 6.10 | 9.22 | 1.511 | 104 |
+| (a) mirror unit l 2, w 16 | `a_mirror_l2` | size | 6.33 | 9.23 | 1.459 | 104 |
+| (a) mirror unit l 4, w 32 | `a_mirror_l4` | size | 6.41 | 9.24 | 1.442 | 102 |
+| (b) PMOS unit l 1, w 4 | `b_pmos_l1` | size | 6.19 | 9.16 | 1.480 | 104 |
+| (c) buffer l 0.18 | `c_buffer_l018` | size | 6.25 | 9.21 | 1.474 | 104 |
+| (c) buffer l 0.25 | `c_buffer_l025` | size | 6.27 | 9.18 | 1.464 | 104 |
 
 The table below gives, for the same runs, how much the copy/drawn ratio of each stage moves from ss_cold to ff_hot (its ratio at ff_hot over its ratio at ss_cold).
 
 | run | mref -> mfeed | mpd -> mpi | mpd -> mpb | mid -> min | mbd -> mbce | mref -> msce (CE emitter sink) | mref -> mscb (CB emitter sink) |
 |---|---|---|---|---|---|---|---|
-| `base` | 1.059 | 1.049 | 1.040 | 1.073 | 1.150 | 1.253 | 1.251 |
-| `no_feed_cascode` | 1.142 | 1.048 | 1.039 | 1.058 | 1.115 | 1.253 | 1.251 |
-| `no_inverter_triode` | 1.059 | 1.045 | 1.040 | 1.236 | 1.150 | 1.253 | 1.251 |
-| `old_pmos_unit` | 1.059 | 1.072 | 1.059 | 1.072 | 1.145 | 1.253 | 1.251 |
-| `a_mirror_l2` | 1.044 | 1.049 | 1.040 | 1.073 | 1.154 | 1.196 | 1.193 |
-| `a_mirror_l4` | 1.033 | 1.049 | 1.040 | 1.073 | 1.156 | 1.151 | 1.149 |
-| `b_pmos_l1` | 1.059 | 1.044 | 1.036 | 1.074 | 1.152 | 1.253 | 1.251 |
-| `c_buffer_l018` | 1.059 | 1.049 | 1.035 | 1.073 | 1.128 | 1.253 | 1.251 |
-| `c_buffer_l025` | 1.059 | 1.049 | 1.033 | 1.073 | 1.101 | 1.253 | 1.251 |
+| `base` | 1.059 | 1.049 | 1.040 | 1.073 | 1.150 | 1.255 | 1.252 |
+| `no_feed_cascode` | 1.142 | 1.048 | 1.039 | 1.058 | 1.115 | 1.255 | 1.252 |
+| `no_inverter_triode` | 1.059 | 1.045 | 1.040 | 1.236 | 1.150 | 1.255 | 1.252 |
+| `old_pmos_unit` | 1.059 | 1.072 | 1.059 | 1.072 | 1.145 | 1.255 | 1.252 |
+| `a_mirror_l2` | 1.044 | 1.049 | 1.040 | 1.073 | 1.154 | 1.197 | 1.194 |
+| `a_mirror_l4` | 1.033 | 1.049 | 1.040 | 1.073 | 1.156 | 1.152 | 1.150 |
+| `b_pmos_l1` | 1.059 | 1.044 | 1.036 | 1.074 | 1.152 | 1.255 | 1.252 |
+| `c_buffer_l018` | 1.059 | 1.049 | 1.035 | 1.073 | 1.128 | 1.255 | 1.252 |
+| `c_buffer_l025` | 1.059 | 1.049 | 1.033 | 1.073 | 1.101 | 1.255 | 1.252 |
 
-The feed cascode holds the mref -> mfeed stage to a move of 1.059, against 1.142 without it, and the supply current spreads by 1.483 with it against 1.559 without. xmic1 holds the mid -> min stage to 1.073, against 1.236 without it (supply-current spread 1.608). The PMOS unit of 8 um by 1 um on two fingers holds mpd -> mpi to 1.049, against 1.072 with the old unit (supply-current spread 1.510).
+The feed cascode holds the mref -> mfeed stage to a move of 1.059, against 1.142 without it, and the supply current spreads by 1.484 with it against 1.559 without. xmic1 holds the mid -> min stage to 1.073, against 1.236 without it (supply-current spread 1.607). The PMOS unit of 8 um by 1 um on two fingers holds mpd -> mpi to 1.049, against 1.072 with the old unit (supply-current spread 1.511).
 
 ## Saturation of the bias devices (run `base`)
 
@@ -86,17 +86,17 @@ The table gives VDS minus VDSAT in mV, from @n.xdut.INSTANCE.MODEL[vds] and [vds
 
 | corner | xmref1 | xmfeed1 | xmfc1 | xmcs1 | xmcs2 | xmpd1 | xmpi1 | xmpb1 | xmic1 | xmid | xmbd | xmsce1 | xmscb1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 300 | 210 | 81 | 319 | 276 | 403 | 220 | 309 | 213 | 118 | 492 | 109 | 115 |
-| ff_hot_low | 110 | 100 | 223 | 141 | 106 | 213 | 332 | 422 | -106 | 178 | 288 | 198 | 203 |
-| x_ss_bcs_cold_low_iref_high | 306 | 204 | 59 | 324 | 281 | 409 | 190 | 286 | 243 | 86 | 500 | 115 | 117 |
-| x_ss_bcs_cold_high_iref_high | 306 | 264 | 240 | 342 | 296 | 410 | 433 | 520 | 25 | 286 | 502 | 352 | 355 |
-| x_ff_wcs_hot_low_iref_high | 119 | 54 | 237 | 133 | 100 | 221 | 302 | 399 | -78 | 154 | 297 | 138 | 161 |
-| x_ff_wcs_hot_high_iref_high | 119 | 109 | 421 | 150 | 114 | 222 | 543 | 634 | -261 | 263 | 299 | 372 | 397 |
-| x_ss_wcs_hot_low_iref_high | 207 | 87 | 102 | 215 | 174 | 317 | 184 | 293 | 137 | 92 | 415 | 141 | 163 |
-| x_ss_wcs_hot_high_iref_high | 207 | 150 | 278 | 236 | 191 | 318 | 429 | 527 | -74 | 280 | 417 | 375 | 398 |
-| x_ff_bcs_cold_low_iref_high | 219 | 167 | 192 | 241 | 205 | 315 | 295 | 384 | 40 | 155 | 389 | 114 | 116 |
-| x_ff_bcs_cold_high_iref_high | 219 | 217 | 383 | 255 | 217 | 316 | 537 | 619 | -166 | 317 | 391 | 351 | 353 |
-| x_ss_cold_iref_high | 306 | 191 | 73 | 319 | 276 | 409 | 191 | 287 | 242 | 87 | 499 | 96 | 103 |
+| ss_cold | 300 | 210 | 81 | 319 | 276 | 403 | 220 | 309 | 213 | 118 | 492 | 104 | 111 |
+| ff_hot_low | 110 | 100 | 223 | 141 | 106 | 213 | 332 | 422 | -106 | 178 | 288 | 192 | 197 |
+| x_ss_bcs_cold_low_iref_high | 306 | 204 | 59 | 324 | 281 | 409 | 190 | 286 | 243 | 86 | 500 | 112 | 114 |
+| x_ss_bcs_cold_high_iref_high | 306 | 264 | 240 | 342 | 296 | 410 | 433 | 520 | 25 | 286 | 502 | 349 | 351 |
+| x_ff_wcs_hot_low_iref_high | 119 | 54 | 237 | 133 | 100 | 221 | 302 | 399 | -78 | 154 | 297 | 128 | 154 |
+| x_ff_wcs_hot_high_iref_high | 119 | 109 | 421 | 150 | 114 | 222 | 543 | 634 | -261 | 263 | 299 | 361 | 390 |
+| x_ss_wcs_hot_low_iref_high | 207 | 87 | 102 | 215 | 174 | 317 | 184 | 293 | 137 | 92 | 415 | 130 | 156 |
+| x_ss_wcs_hot_high_iref_high | 207 | 150 | 278 | 236 | 191 | 318 | 429 | 527 | -74 | 280 | 417 | 364 | 391 |
+| x_ff_bcs_cold_low_iref_high | 219 | 167 | 192 | 241 | 205 | 315 | 295 | 384 | 40 | 155 | 389 | 110 | 113 |
+| x_ff_bcs_cold_high_iref_high | 219 | 217 | 383 | 255 | 217 | 316 | 537 | 619 | -166 | 317 | 391 | 347 | 350 |
+| x_ss_cold_iref_high | 306 | 191 | 73 | 319 | 276 | 409 | 191 | 287 | 242 | 87 | 499 | 91 | 99 |
 
 Every device other than xmic1 keeps its VDS above its VDSAT at these corners. The least margin among them is 54 mV, on xmfeed1 at x_ff_wcs_hot_low_iref_high.
 
@@ -117,20 +117,20 @@ The four benches run through astavi.simulate at each corner, with the design poi
 
 | corner | source | netlist | iref delivered uA | copy VDS-VDSAT mV | iref headroom V | idd mA | S11 max dB | gain min dB (sp) | NF max dB | misses |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ideal | bare | 45.00 | no device | 0.652 | 6.13 | -12.19 | 21.90 | 3.62 | none |
-| ss_cold | ideal | wiring | 45.00 | no device | 0.652 | 6.13 | -11.88 | 18.73 | 3.75 | none |
-| ss_cold | mirror | bare | 45.49 | 522 | 0.651 | 6.19 | -12.16 | 22.02 | 3.61 | none |
-| ss_cold | mirror | wiring | 45.49 | 522 | 0.651 | 6.19 | -11.86 | 18.85 | 3.73 | none |
-| ff_hot | ideal | bare | 55.00 | no device | 1.006 | 9.09 | -14.00 | 22.41 | 3.68 | none |
-| ff_hot | ideal | wiring | 55.00 | no device | 1.006 | 9.09 | -13.46 | 19.38 | 3.79 | none |
-| ff_hot | mirror | bare | 57.00 | 820 | 1.003 | 9.35 | -13.92 | 22.76 | 3.63 | none |
-| ff_hot | mirror | wiring | 57.00 | 820 | 1.003 | 9.35 | -13.38 | 19.73 | 3.73 | none |
-| x_ss_wcs_hot_low_iref_low | ideal | bare | 45.00 | no device | 0.696 | 6.35 | -13.07 | 18.36 | 4.16 | none |
-| x_ss_wcs_hot_low_iref_low | ideal | wiring | 45.00 | no device | 0.696 | 6.35 | -12.77 | 15.12 | 4.40 | none |
-| x_ss_wcs_hot_low_iref_low | mirror | bare | 45.64 | 518 | 0.695 | 6.43 | -13.02 | 18.50 | 4.13 | none |
-| x_ss_wcs_hot_low_iref_low | mirror | wiring | 45.64 | 518 | 0.695 | 6.43 | -12.72 | 15.27 | 4.37 | none |
+| ss_cold | ideal | bare | 45.00 | no device | 0.652 | 6.21 | -11.60 | 22.32 | 3.62 | none |
+| ss_cold | ideal | wiring | 45.00 | no device | 0.652 | 6.21 | -11.32 | 19.30 | 3.73 | none |
+| ss_cold | mirror | bare | 45.49 | 522 | 0.651 | 6.27 | -11.57 | 22.44 | 3.60 | none |
+| ss_cold | mirror | wiring | 45.49 | 522 | 0.651 | 6.27 | -11.29 | 19.42 | 3.71 | none |
+| ff_hot | ideal | bare | 55.00 | no device | 1.006 | 9.21 | -13.72 | 22.82 | 3.66 | none |
+| ff_hot | ideal | wiring | 55.00 | no device | 1.006 | 9.21 | -13.19 | 19.97 | 3.76 | none |
+| ff_hot | mirror | bare | 57.00 | 820 | 1.003 | 9.47 | -13.64 | 23.16 | 3.62 | none |
+| ff_hot | mirror | wiring | 57.00 | 820 | 1.003 | 9.47 | -13.11 | 20.32 | 3.70 | none |
+| x_ss_wcs_hot_low_iref_low | ideal | bare | 45.00 | no device | 0.696 | 6.44 | -12.43 | 18.85 | 4.12 | none |
+| x_ss_wcs_hot_low_iref_low | ideal | wiring | 45.00 | no device | 0.696 | 6.44 | -12.15 | 15.78 | 4.33 | none |
+| x_ss_wcs_hot_low_iref_low | mirror | bare | 45.64 | 518 | 0.695 | 6.52 | -12.39 | 18.99 | 4.10 | none |
+| x_ss_wcs_hot_low_iref_low | mirror | wiring | 45.64 | 518 | 0.695 | 6.52 | -12.11 | 15.92 | 4.30 | none |
 
-The mirror delivers 1.0110 to 1.0363 times the current of the ideal source (nominal 50 uA times iref_scale) at these corners, on both netlists. Its copy sits at the iref headroom (0.651 to 1.003 V) while its diode sits at its own VGS (0.405 to 0.533 V), so the copy carries a little more than its diode. The copy stays in saturation, with a VDS-VDSAT of 518 to 820 mV. Against the ideal source, the mirror moves idd by at most 0.255 mA, the iref headroom by at most 3.4 mV, S11 by at most 0.08 dB, the gain by at most 0.36 dB and the noise figure by at most 0.05 dB, on either netlist. No run misses a row of the specification among the figures that the table shows.
+The mirror delivers 1.0110 to 1.0363 times the current of the ideal source (nominal 50 uA times iref_scale) at these corners, on both netlists. Its copy sits at the iref headroom (0.651 to 1.003 V) while its diode sits at its own VGS (0.405 to 0.533 V), so the copy carries a little more than its diode. The copy stays in saturation, with a VDS-VDSAT of 518 to 820 mV. Against the ideal source, the mirror moves idd by at most 0.259 mA, the iref headroom by at most 3.4 mV, S11 by at most 0.08 dB, the gain by at most 0.35 dB and the noise figure by at most 0.05 dB, on either netlist. No run misses a row of the specification among the figures that the table shows.
 
 ## What was run and what was not
 

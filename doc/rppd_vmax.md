@@ -42,7 +42,7 @@ The op bench (benches/op.sp) ran at each corner. For each rppd the study read bo
 | xrgcb | balun_lna | gcb, nbuf | x_ss_bcs_cold_high_iref_high | 0.665 | 9.9e+09 | no |
 | xrdcb | balun_lna | vdd, outp | ff_hot | 1.320 | 9.9e+09 | no |
 
-These figures come from the op runs (build/studies/rppd_vmax/op/CORNER/run.log) at every corner of signoff/balun_lna.toml (23).
+These figures come from the op runs (build/studies/rppd_vmax/op/CORNER/run.log) at every corner of signoff/balun_lna.toml (24).
 
 ## Each corner
 
@@ -52,40 +52,41 @@ For each corner, the table gives the greatest rppd voltage against the substrate
 |---|---|---|---|---|---|---|
 | tt | 1.200 | xrcas | 0 | 0 | 0 | 0 |
 | ss_cold | 1.080 | xrcas | 0 | 0 | 0 | 0 |
-| ff_hot | 1.320 | xrcas | 0 | 0 | 0 | 0 |
-| ff_hot_low | 1.080 | xrcas | 0 | 0 | 0 | 0 |
+| ff_hot | 1.320 | xrcas | 0 | 14 | 64 | 64 |
+| ff_hot_low | 1.080 | xrcas | 0 | 9 | 45 | 45 |
 | sf | 1.200 | xrcas | 0 | 0 | 0 | 0 |
 | fs | 1.200 | xrcas | 0 | 0 | 0 | 0 |
 | x_ss_bcs_cold_low_iref_low | 1.080 | xrcas | 0 | 0 | 0 | 0 |
 | x_ss_bcs_cold_low_iref_high | 1.080 | xrcas | 0 | 0 | 0 | 0 |
 | x_ss_bcs_cold_high_iref_low | 1.320 | xrcas | 0 | 0 | 0 | 0 |
 | x_ss_bcs_cold_high_iref_high | 1.320 | xrcas | 0 | 0 | 0 | 0 |
-| x_ff_wcs_hot_low_iref_low | 1.080 | xrcas | 0 | 0 | 158 | 158 |
-| x_ff_wcs_hot_low_iref_high | 1.080 | xrcas | 0 | 46 | 44 | 44 |
-| x_ff_wcs_hot_high_iref_low | 1.320 | xrcas | 0 | 2 | 0 | 0 |
-| x_ff_wcs_hot_high_iref_high | 1.320 | xrcas | 0 | 0 | 30 | 30 |
-| x_ss_wcs_hot_low_iref_low | 1.080 | xrcas | 0 | 3 | 200 | 200 |
-| x_ss_wcs_hot_low_iref_high | 1.080 | xrcas | 0 | 50 | 160 | 160 |
-| x_ss_wcs_hot_high_iref_low | 1.320 | xrcas | 0 | 18 | 128 | 128 |
-| x_ss_wcs_hot_high_iref_high | 1.320 | xrcas | 0 | 75 | 100 | 100 |
+| x_ff_wcs_hot_low_iref_low | 1.080 | xrcas | 0 | 21 | 623 | 623 |
+| x_ff_wcs_hot_low_iref_high | 1.080 | xrcas | 0 | 26 | 357 | 357 |
+| x_ff_wcs_hot_high_iref_low | 1.320 | xrcas | 0 | 76 | 478 | 478 |
+| x_ff_wcs_hot_high_iref_high | 1.320 | xrcas | 0 | 20 | 593 | 593 |
+| x_ss_wcs_hot_low_iref_low | 1.080 | xrcas | 0 | 112 | 68 | 68 |
+| x_ss_wcs_hot_low_iref_high | 1.080 | xrcas | 0 | 1 | 648 | 648 |
+| x_ss_wcs_hot_high_iref_low | 1.320 | xrcas | 0 | 4 | 558 | 558 |
+| x_ss_wcs_hot_high_iref_high | 1.320 | xrcas | 0 | 2 | 109 | 109 |
 | x_ff_bcs_cold_low_iref_low | 1.080 | xrcas | 0 | 0 | 0 | 0 |
 | x_ff_bcs_cold_low_iref_high | 1.080 | xrcas | 0 | 0 | 0 | 0 |
 | x_ff_bcs_cold_high_iref_low | 1.320 | xrcas | 0 | 0 | 0 | 0 |
 | x_ff_bcs_cold_high_iref_high | 1.320 | xrcas | 0 | 0 | 0 | 0 |
+| x_ss_wcs_passives_bcs_hot_low_iref_low | 1.080 | xrcas | 0 | 154 | 581 | 581 |
 | x_ss_cold_iref_high | 1.080 | xrcas | 0 | 0 | 0 | 0 |
 
-These figures come from the op runs and from the batch runs (build/studies/rppd_vmax/batch/CORNER/run1/batch.log) at every corner of signoff/balun_lna.toml (23).
+These figures come from the op runs and from the batch runs (build/studies/rppd_vmax/batch/CORNER/run1/batch.log) at every corner of signoff/balun_lna.toml (24).
 
 ## Reading
 
 No rppd is past vmax at any corner. The greatest voltage is 1.320 V, which 6 resistors reach (the first is xrcas at ff_hot), against a vmax of 9.9e+09 V. The resistors are therefore inside the range where the kit's model holds as far as vmax goes, and this is no finding of the design.
 
-The batch runs printed 820 vmax warnings. The model warns only when a body end sits more than 9.9e+09 V from the substrate, while every rppd node sits within 1.320 V of vss at the operating point. The warnings therefore come from iterates that ngspice tried on its way to the operating point, not from the operating point itself. The log agrees, since 820 of them fall inside an analysis before ngspice notes that its gmin or source stepping is complete. The resistors named in them are xrbb, xrbce, xrcas, xrcb1, xrcb2, xrce1, xrce2, xrdcb, xrdce, xrf, xrgcb, xrgce, xrgn.
+The batch runs printed 4124 vmax warnings. The model warns only when a body end sits more than 9.9e+09 V from the substrate, while every rppd node sits within 1.320 V of vss at the operating point. The warnings therefore come from iterates that ngspice tried on its way to the operating point, not from the operating point itself. The log agrees, since 4124 of them fall inside an analysis before ngspice notes that its gmin or source stepping is complete. The resistors named in them are xrbb, xrbce, xrcas, xrcb1, xrcb2, xrce1, xrce2, xrdcb, xrdce, xrf, xrgcb, xrgce, xrgn.
 
-The op runs of this study printed 194 vmax warnings. The op bench and the batch hold the same circuit lines in a different order, and their supply currents differ by at most 1.0 nA at these corners, so both reach the same operating point.
+The op runs of this study printed 439 vmax warnings. The op bench and the batch hold the same circuit lines in a different order, and their supply currents differ by at most 0.0 nA at these corners, so both reach the same operating point.
 
 ## What was run and what was not
 
-The study wrote the netlist of the design point with astavi netlist and ran the op bench at every corner of signoff/balun_lna.toml (23). It then ran the project's batch (op, ac, noise and sp) of the design point alone at the same corners, only to count the warnings. ngspice ran one process at a time. The study read the kit's resistor corners, its rppd model card and the r3_cmc Verilog-A source in the kit. The statement on the process specification comes from reading its rppd section, not from a run.
+The study wrote the netlist of the design point with astavi netlist and ran the op bench at every corner of signoff/balun_lna.toml (24). It then ran the project's batch (op, ac, noise and sp) of the design point alone at the same corners, only to count the warnings. ngspice ran one process at a time. The study read the kit's resistor corners, its rppd model card and the r3_cmc Verilog-A source in the kit. The statement on the process specification comes from reading its rppd section, not from a run.
 
 The tran and twotone benches, mismatch samples and the extracted netlist were not run, so the signal swing on top of the operating point was not checked. The batch of many candidates that the refinement runs was not run. The current density of each rppd was not compared with the rating of the process specification.

@@ -10,26 +10,27 @@ frequencies, and a figure outside the specification's limit in the column head i
 
 | corner | balun_core | S11 (dB), at most -10 | gain (dB), at least 14 | imbalance (dB), at most 0.5 | phase (deg), at most 5 | NF (dB), at most 4.5 |
 |---|---|---|---|---|---|---|
-| tt | schematic | -13.24 | 22.17 | 0.035 | 1.63 | 3.65 |
-| ss_cold | schematic | -12.19 | 21.90 | 0.041 | 1.71 | 3.62 |
-| ff_hot | schematic | -14.00 | 22.41 | 0.024 | 1.57 | 3.68 |
-| ff_hot_low | schematic | -14.46 | 18.70 | 0.020 | 1.96 | 4.22 |
-| sf | schematic | -13.34 | 22.26 | 0.034 | 1.65 | 3.61 |
-| fs | schematic | -13.15 | 22.20 | 0.035 | 1.62 | 3.67 |
-| x_ss_bcs_cold_low_iref_low | schematic | -13.83 | 21.32 | 0.009 | 1.38 | 3.93 |
-| x_ss_bcs_cold_low_iref_high | schematic | -13.20 | 23.44 | 0.012 | 1.17 | 3.66 |
-| x_ss_bcs_cold_high_iref_low | schematic | -13.84 | 23.20 | 0.010 | 1.22 | 3.73 |
-| x_ss_bcs_cold_high_iref_high | schematic | -13.37 | 25.30 | 0.014 | 1.04 | 3.47 |
-| x_ff_wcs_hot_low_iref_low | schematic | -12.96 | 19.20 | 0.079 | 2.43 | 3.88 |
-| x_ff_wcs_hot_low_iref_high | schematic | -12.41 | 21.18 | 0.088 | 2.08 | 3.57 |
-| x_ff_wcs_hot_high_iref_low | schematic | -13.07 | 20.90 | 0.068 | 2.24 | 3.66 |
-| x_ff_wcs_hot_high_iref_high | schematic | -12.57 | 22.80 | 0.074 | 1.93 | 3.39 |
-| x_ss_wcs_hot_low_iref_low | schematic | -13.07 | 18.36 | 0.077 | 2.51 | 4.16 |
-| x_ss_wcs_hot_low_iref_high | schematic | -12.38 | 20.31 | 0.086 | 2.14 | 3.86 |
-| x_ss_wcs_hot_high_iref_low | schematic | -13.34 | 20.08 | 0.067 | 2.31 | 3.93 |
-| x_ss_wcs_hot_high_iref_high | schematic | -12.80 | 22.03 | 0.073 | 1.97 | 3.63 |
-| x_ff_bcs_cold_low_iref_low | schematic | -13.34 | 22.02 | 0.010 | 1.32 | 3.72 |
-| x_ff_bcs_cold_low_iref_high | schematic | -12.87 | 24.17 | 0.013 | 1.13 | 3.43 |
-| x_ff_bcs_cold_high_iref_low | schematic | -13.27 | 23.83 | 0.012 | 1.17 | 3.55 |
-| x_ff_bcs_cold_high_iref_high | schematic | -12.87 | 25.89 | 0.015 | 1.00 | 3.29 |
-| x_ss_cold_iref_high | schematic | -11.58 | 23.93 | 0.048 | 1.45 | 3.38 |
+| tt | schematic | -12.72 | 22.58 | 0.033 | 1.44 | 3.63 |
+| ss_cold | schematic | -11.60 | 22.32 | 0.041 | 1.51 | 3.62 |
+| ff_hot | schematic | -13.72 | 22.82 | 0.020 | 1.37 | 3.66 |
+| ff_hot_low | schematic | -14.10 | 19.14 | 0.017 | 1.71 | 4.18 |
+| sf | schematic | -12.85 | 22.67 | 0.033 | 1.45 | 3.59 |
+| fs | schematic | -12.61 | 22.62 | 0.034 | 1.43 | 3.66 |
+| x_ss_bcs_cold_low_iref_low | schematic | -13.30 | 21.67 | 0.006 | 1.22 | 3.92 |
+| x_ss_bcs_cold_low_iref_high | schematic | -12.70 | 23.77 | 0.010 | 1.04 | 3.65 |
+| x_ss_bcs_cold_high_iref_low | schematic | -13.27 | 23.52 | 0.008 | 1.08 | 3.73 |
+| x_ss_bcs_cold_high_iref_high | schematic | -12.84 | 25.59 | 0.011 | 0.93 | 3.47 |
+| x_ff_wcs_hot_low_iref_low | schematic | -12.44 | 19.72 | 0.085 | 2.11 | 3.85 |
+| x_ff_wcs_hot_low_iref_high | schematic | -11.94 | 21.68 | 0.096 | 1.80 | 3.55 |
+| x_ff_wcs_hot_high_iref_low | schematic | -12.56 | 21.40 | 0.073 | 1.94 | 3.64 |
+| x_ff_wcs_hot_high_iref_high | schematic | -12.10 | 23.28 | 0.079 | 1.64 | 3.37 |
+| x_ss_wcs_hot_low_iref_low | schematic | -12.43 | 18.85 | 0.083 | 2.18 | 4.12 |
+| x_ss_wcs_hot_low_iref_high | schematic | -11.80 | 20.79 | 0.094 | 1.85 | 3.83 |
+| x_ss_wcs_hot_high_iref_low | schematic | -12.67 | 20.55 | 0.071 | 2.00 | 3.91 |
+| x_ss_wcs_hot_high_iref_high | schematic | -12.18 | 22.48 | 0.078 | 1.69 | 3.62 |
+| x_ff_bcs_cold_low_iref_low | schematic | -12.95 | 22.39 | 0.007 | 1.17 | 3.71 |
+| x_ff_bcs_cold_low_iref_high | schematic | -12.51 | 24.52 | 0.011 | 1.01 | 3.43 |
+| x_ff_bcs_cold_high_iref_low | schematic | -12.86 | 24.17 | 0.009 | 1.04 | 3.55 |
+| x_ff_bcs_cold_high_iref_high | schematic | -12.49 | 26.21 | 0.013 | 0.94 | 3.30 |
+| x_ss_wcs_passives_bcs_hot_low_iref_low | schematic | -14.55 | 17.62 | 0.066 | 2.17 | 4.57 miss |
+| x_ss_cold_iref_high | schematic | -11.05 | 24.33 | 0.047 | 1.29 | 3.38 |

@@ -3,7 +3,7 @@
 The specification checks the differential gain three ways and asks that they agree within
 0.2 dB, bounds the collector-emitter voltage of every npn13G2 at 1.5 V during a two-tone run at
 its largest input level, and asks for an IIP3 of at least -8 dBm as a stretch row. Two benches
-measure these rows, and signoff runs both at all 23 corners of `signoff/balun_lna.toml`.
+measure these rows, and signoff runs both at all 24 corners of `signoff/balun_lna.toml`.
 
 | Bench | Rows | Deck and post script |
 |---|---|---|
@@ -20,7 +20,8 @@ signoff runs each bench in its own folder, so the tran bench runs .ac, .sp and t
 sines on one circuit in one ngspice run. The circuit is that of the sp bench, three 50 ohm ports
 (1 in, 2 outp, 3 outn), whose port sources keep their 50 ohm in .ac and in the transient too. The
 DC blocks are 1 nF, because ngspice's transient stops with "timestep too small" when the output
-blocks are 1 F. At tt the 1 nF blocks read 0.0016 dB under the ac bench's 1 F blocks at 3 GHz.
+blocks are 1 F. At tt the 1 nF blocks read 0.0014 dB under the ac bench's 1 F blocks at 3 GHz after
+extraction (19.4575 against 19.4589 dB in the signoff run).
 
 | Quantity | Value |
 |---|---|
@@ -70,10 +71,10 @@ have all terminals on vss, so these two differences cover every npn13G2 of the b
 stops at -30 dBm per tone. Above that level the CE emitter's DC level sags over about 1 us, and
 its value depends on the time step without converging between 20 and 2 ps, so the peak VCE there
 is not established (doc/twotone_convergence.md, `make study-twotone`). At -30 dBm the fundamental
-of the run at tt has already compressed by about 4 dB (post.log of the twotone bench in the
+of the run at tt has already compressed by about 3 dB (post.log of the twotone bench in the
 signoff run), and the peak VCE of the bench's 100 ns run is within 2 mV of that of the last
 window of a 200 ns run. Runs longer than 200 ns were made at -20 dBm only, and the -35 dBm level,
-which the IIP3 fit reaches at six of the 23 corners (doc/transient_corners.md), was not part
+which the IIP3 fit reaches at 12 of the 24 corners (doc/transient_corners.md), was not part
 of the study.
 
 ## Hand checks
@@ -99,13 +100,13 @@ doc/spec_corners.md).
 
 | Row | Worst on the schematic | Corner | Worst after extraction | Corner | Limit |
 |---|---|---|---|---|---|
-| gain_tran | 18.35 dB | x_ss_wcs_hot_low_iref_low | 14.64 dB | x_ss_wcs_hot_low_iref_low | at least 14 dB |
-| gain_agreement | 0.0068 dB | x_ss_cold_iref_high | 0.0061 dB | x_ss_cold_iref_high | at most 0.2 dB |
-| vce_peak | 0.789 V | x_ss_cold_iref_high | 0.777 V | ss_cold | at most 1.5 V |
-| iip3 (stretch) | -25.53 dBm | x_ss_cold_iref_high | -25.07 dBm | ss_cold | at least -8 dBm |
+| gain_tran | 17.62 dB | x_ss_wcs_passives_bcs_hot_low_iref_low | 14.38 dB | x_ss_wcs_passives_bcs_hot_low_iref_low | at least 14 dB |
+| gain_agreement | 0.0055 dB | x_ss_cold_iref_high | 0.0052 dB | ss_cold | at most 0.2 dB |
+| vce_peak | 0.802 V | x_ss_cold_iref_high | 0.793 V | x_ss_cold_iref_high | at most 1.5 V |
+| iip3 (stretch) | -24.71 dBm | x_ss_cold_iref_high | -24.42 dBm | ss_cold | at least -8 dBm |
 
-After extraction the three methods agree within 0.0061 dB at every corner and frequency. IIP3
-lies between -25.1 and -20.6 dBm over the corners, 12.6 to 17.1 dB under the -8 dBm of the seed paper,
+After extraction the three methods agree within 0.0052 dB at every corner and frequency. IIP3
+lies between -24.4 and -19.8 dBm over the corners, 11.8 to 16.4 dB under the -8 dBm of the seed paper,
 and the stretch row is missed at every corner, on the schematic and after extraction. Where the
 block compresses first was not studied. The twotone bench probes v(xdut.cce), v(xdut.ece),
 v(xdut.ccb) and v(xdut.ecb), which the netlist that signoff extracts keeps under the schematic's
